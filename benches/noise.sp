@@ -1,0 +1,19 @@
+scrim-preamp input noise at 500 kHz
+.include cells/scrim_core.spice
+.include cells/scrim_preamp.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+vsquid squid 0 dc 0 ac 1
+
+.control
+* KLU gives wrong .noise results, so the sparse solver is forced
+option sparse
+noise v(out) vsquid lin 3 499k 501k
+setplot noise1
+let en = inoise_spectrum[1]*1e9
+echo "en_500k = $&en"
+let gain = onoise_spectrum[1]/inoise_spectrum[1]
+echo "noise gain at 500 kHz: $&gain"
+.endc
+.end

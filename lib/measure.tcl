@@ -1,0 +1,302 @@
+# Measurement procs for simulation results of the preamplifier.
+# Every proc raises an error on a missing or garbled input; none of them
+# returns a default value in place of a measurement.
+
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# True when text is a finite decimal number (nan, inf and hex are refused).
+proc measure::is_number {text} {
+    variable number_pattern
+    return [regexp $number_pattern $text]
+}
+
+proc measure::require_number {value what} {
+    if {![is_number $value]} {
+        error "$what is not a finite number: \"$value\""
+    }
+}
+
+proc measure::require_numbers {values what} {
+    set index 0
+    foreach value $values {
+        if {![is_number $value]} {
+            error "$what item $index is not a finite number: \"$value\""
+        }
+        incr index
+    }
+}
+
+proc measure::require_same_length {first second what} {
+    if {[llength $first] != [llength $second]} {
+        error "$what have unequal lengths: [llength $first] and [llength $second]"
+    }
+}
+
+proc measure::require_increasing {values what} {
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] <= [lindex $values [expr {$index - 1}]]} {
+            error "$what not increasing at item $index"
+        }
+    }
+}
+
+# Reads a whitespace-separated numeric table (ngspice wrdata) into columns.
+proc measure::read_columns {path} {
+    if {![file isfile $path]} {
+        error "table file not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set line_number 0
+    set width 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path line $line_number: not a finite number: \"$field\""
+            }
+        }
+        if {$width == 0} {
+            set width [llength $fields]
+        } elseif {[llength $fields] != $width} {
+            error "$path line $line_number: [llength $fields] fields, expected $width"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "table file has no data rows: $path"
+    }
+    set columns {}
+    for {set column 0} {$column < $width} {incr column} {
+        set values {}
+        foreach row $rows {
+            lappend values [expr {double([lindex $row $column])}]
+        }
+        lappend columns $values
+    }
+    return $columns
+}
+
+# Trapezoid weights of non-uniform samples, so the fit follows the time integral.
+proc measure::trapezoid_weights {times} {
+    set last [expr {[llength $times] - 1}]
+    set weights {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set before [lindex $times [expr {max($index - 1, 0)}]]
+        set after [lindex $times [expr {min($index + 1, $last)}]]
+        lappend weights [expr {($after - $before) / 2.0}]
+    }
+    return $weights
+}
+
+# Solves a 3x3 linear system (rows of {a b c rhs}) by Gaussian elimination.
+proc measure::solve3 {rows} {
+    for {set pivot 0} {$pivot < 3} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < 3} {incr row} {
+            if {abs([lindex $rows $row $pivot]) > abs([lindex $rows $best $pivot])} {
+                set best $row
+            }
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $best]
+        lset rows $best $swap
+        set head [lindex $rows $pivot $pivot]
+        if {abs($head) < 1e-300} {
+            error "tone fit is singular"
+        }
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $rows $row $pivot] / $head}]
+            for {set column 0} {$column < 4} {incr column} {
+                lset rows $row $column [expr {[lindex $rows $row $column]
+                    - $factor * [lindex $rows $pivot $column]}]
+            }
+        }
+    }
+    set solution {}
+    for {set row 0} {$row < 3} {incr row} {
+        lappend solution [expr {[lindex $rows $row 3] / [lindex $rows $row $row]}]
+    }
+    return $solution
+}
+
+# Amplitude of a tone: weighted least-squares fit of a*sin + b*cos + c.
+proc measure::tone_amplitude {times values frequency} {
+    require_number $frequency "frequency"
+    if {$frequency <= 0} {
+        error "frequency must be positive: $frequency"
+    }
+    require_same_length $times $values "times and values"
+    require_numbers $times "times"
+    require_numbers $values "values"
+    require_increasing $times "times"
+    set count [llength $times]
+    set cycles [expr {$count < 2 ? 0.0
+        : ([lindex $times end] - [lindex $times 0]) * $frequency}]
+    if {$cycles < 3.0} {
+        error "samples cover [format %.3g $cycles] cycles, at least 3 needed"
+    }
+    if {$count < 4.0 * $cycles} {
+        error "$count samples for [format %.3g $cycles] cycles, at least 4 per cycle needed"
+    }
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set start [lindex $times 0]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    lassign [lrepeat 9 0.0] ss sc s1 cc c1 w1 ys yc y1
+    foreach time $times value $values weight [trapezoid_weights $times] {
+        set phase [expr {$omega * ($time - $start)}]
+        set s [expr {sin($phase)}]
+        set c [expr {cos($phase)}]
+        set y [expr {$value - $mean}]
+        set ss [expr {$ss + $weight * $s * $s}]
+        set sc [expr {$sc + $weight * $s * $c}]
+        set s1 [expr {$s1 + $weight * $s}]
+        set cc [expr {$cc + $weight * $c * $c}]
+        set c1 [expr {$c1 + $weight * $c}]
+        set w1 [expr {$w1 + $weight}]
+        set ys [expr {$ys + $weight * $y * $s}]
+        set yc [expr {$yc + $weight * $y * $c}]
+        set y1 [expr {$y1 + $weight * $y}]
+    }
+    lassign [solve3 [list [list $ss $sc $s1 $ys] [list $sc $cc $c1 $yc] \
+        [list $s1 $c1 $w1 $y1]]] a b
+    return [expr {hypot($a, $b)}]
+}
+
+# Gain in dB of an output amplitude over an input amplitude.
+proc measure::gain_db {output_amplitude input_amplitude} {
+    require_number $output_amplitude "output amplitude"
+    require_number $input_amplitude "input amplitude"
+    if {$output_amplitude <= 0 || $input_amplitude <= 0} {
+        error "amplitudes must be positive: $output_amplitude, $input_amplitude"
+    }
+    return [expr {20.0 * log10(double($output_amplitude) / $input_amplitude)}]
+}
+
+# Frequency where the gain crosses level between two {frequency gain} points,
+# interpolated linearly in log frequency.
+proc measure::crossing {near far level} {
+    lassign $near near_frequency near_gain
+    lassign $far far_frequency far_gain
+    set fraction [expr {($level - $near_gain) / ($far_gain - $near_gain)}]
+    return [expr {exp(log($near_frequency)
+        + $fraction * (log($far_frequency) - log($near_frequency)))}]
+}
+
+# Walks {frequency gain} points away from the reference until the gain
+# falls to level; returns the crossing frequency or an empty string.
+proc measure::edge_search {points level} {
+    set near [lindex $points 0]
+    foreach far [lrange $points 1 end] {
+        if {[lindex $far 1] <= $level} {
+            return [crossing $near $far $level]
+        }
+        set near $far
+    }
+    return ""
+}
+
+# Gain at a frequency inside the sweep, interpolated in log frequency.
+proc measure::gain_at {frequencies gains frequency} {
+    set index 0
+    while {[lindex $frequencies [expr {$index + 1}]] < $frequency} {
+        incr index
+    }
+    set low [list [lindex $frequencies $index] [lindex $gains $index]]
+    incr index
+    set high [list [lindex $frequencies $index] [lindex $gains $index]]
+    set fraction [expr {log($frequency / [lindex $low 0])
+        / log([lindex $high 0] / [lindex $low 0])}]
+    return [expr {[lindex $low 1] + $fraction * ([lindex $high 1] - [lindex $low 1])}]
+}
+
+# Band edges (-3 dB from the gain at the reference frequency) and peaking.
+proc measure::band_edges {frequencies magnitudes_db reference_frequency} {
+    require_same_length $frequencies $magnitudes_db "frequencies and magnitudes"
+    if {[llength $frequencies] < 2} {
+        error "sweep needs at least 2 points, got [llength $frequencies]"
+    }
+    require_numbers $frequencies "frequencies"
+    require_numbers $magnitudes_db "magnitudes"
+    require_number $reference_frequency "reference frequency"
+    if {[lindex $frequencies 0] <= 0} {
+        error "frequencies must be positive"
+    }
+    require_increasing $frequencies "frequencies"
+    if {$reference_frequency < [lindex $frequencies 0]
+            || $reference_frequency > [lindex $frequencies end]} {
+        error "reference frequency $reference_frequency outside the sweep\
+            [lindex $frequencies 0] .. [lindex $frequencies end]"
+    }
+    set reference_db [gain_at $frequencies $magnitudes_db $reference_frequency]
+    set level [expr {$reference_db - 3.0}]
+    set below [list [list $reference_frequency $reference_db]]
+    set above $below
+    foreach frequency $frequencies gain $magnitudes_db {
+        if {$frequency < $reference_frequency} {
+            set below [linsert $below 1 [list $frequency $gain]]
+        } elseif {$frequency > $reference_frequency} {
+            lappend above [list $frequency $gain]
+        }
+    }
+    set f_low [edge_search $below $level]
+    if {$f_low eq ""} {
+        error "f_low not found: gain stays above reference - 3 dB down to the sweep start"
+    }
+    set f_high [edge_search $above $level]
+    if {$f_high eq ""} {
+        error "f_high not found: gain stays above reference - 3 dB up to the sweep end"
+    }
+    set peak_db [expr {[tcl::mathfunc::max {*}$magnitudes_db] - $reference_db}]
+    return [dict create reference_db $reference_db f_low $f_low f_high $f_high \
+        peak_db $peak_db]
+}
+
+# Span and largest adjacent step of trim gains listed in code order.
+proc measure::trim_span_step {gains} {
+    if {[llength $gains] < 2} {
+        error "trim needs at least 2 gains, got [llength $gains]"
+    }
+    require_numbers $gains "gains"
+    set step -1.0
+    set worst_code -1
+    for {set code 0} {$code < [llength $gains] - 1} {incr code} {
+        set change [expr {abs([lindex $gains [expr {$code + 1}]] - [lindex $gains $code])}]
+        if {$change > $step} {
+            set step $change
+            set worst_code $code
+        }
+    }
+    set span [expr {double([lindex $gains end]) - [lindex $gains 0]}]
+    return [dict create span $span step $step worst_code $worst_code]
+}
+
+# Code whose gain is closest to target; the lower code wins a tie.
+proc measure::nearest_code {gains target} {
+    if {[llength $gains] == 0} {
+        error "nearest code needs at least one gain"
+    }
+    require_numbers $gains "gains"
+    require_number $target "target"
+    set best 0
+    set best_distance [expr {abs([lindex $gains 0] - $target)}]
+    for {set code 1} {$code < [llength $gains]} {incr code} {
+        set distance [expr {abs([lindex $gains $code] - $target)}]
+        if {$distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return $best
+}
