@@ -1,6 +1,6 @@
-# Measurement procs for simulation results of the preamplifier.
-# Every proc raises an error on a missing or garbled input; none of them
-# returns a default value in place of a measurement.
+# Measurements
+
+# Every proc raises an error on a missing or garbled input and never returns a default in place of a figure.
 
 namespace eval measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}

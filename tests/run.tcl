@@ -1,6 +1,4 @@
-# Test runner: tclsh tests/run.tcl
-# Sources lib/measure.tcl and every tests/*.test file, runs each case and
-# prints one line per case, then "N passed, N failed".
+# Measurement tests
 
 set test_folder [file dirname [file normalize [info script]]]
 set root_folder [file dirname $test_folder]

@@ -1,0 +1,43 @@
+# scrim-preamp
+
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := tone noise ac psrr supply startup trimsweep trim
+CROSSINGS := tone ac noise trimsweep startup
+
+.PHONY: all results test unit signoff headroom crossings clean
+
+all: results
+
+# typical-corner benches and their results table
+results:
+	$(SIGNOFF) sim signoff/preamp.toml $(BENCHES) --corner tt --samples 0 --out build/results
+	@cat build/results/spec/table.md
+
+# everything CI runs
+test: signoff unit
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+unit:
+	tclsh tests/run.tcl
+
+# headroom and current split at ss, 0 C, 1.62 V for codes 0 and 15
+headroom:
+	$(SIGNOFF) sim signoff/preamp.toml headroom --corner ss --schematic --out build/headroom
+	@grep -A1 -E "^(code|v\(|input|sink|cascode|output_finger|source_finger|tail|split)" build/headroom/spec/headroom/ss/run.log | grep -v -- "--"
+
+# shortest benches at the crossings of the corners
+crossings:
+	$(SIGNOFF) sim signoff/preamp.toml $(CROSSINGS) --corner ss --at temp=85 --out build/crossings/ss_85
+	$(SIGNOFF) sim signoff/preamp.toml $(CROSSINGS) --corner ff --at temp=0 --out build/crossings/ff_0
+	$(SIGNOFF) sim signoff/preamp.toml $(CROSSINGS) --corner ff --at temp=85 --at vdd=1.62 --out build/crossings/ff_85_1v62
+
+clean:
+	rm -rf build

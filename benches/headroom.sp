@@ -1,0 +1,34 @@
+scrim-preamp headroom at codes 0 and 15
+.include cells/scrim_core.spice
+.include cells/scrim_preamp.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+vsquid squid 0 dc 0
+
+.control
+foreach code 0 15
+  alterparam code=$code
+  reset
+  op
+  echo "code $code: node levels"
+  print v(out) v(bypass) v(xdut.xcore.fold) v(xdut.mirror) v(xdut.casc) v(xdut.xgate)
+
+  * saturation margins, |vds| less |vdsat|
+  let input = abs(@m.xdut.xcore.xinput.xin.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xinput.xin.msky130_fd_pr__pfet_01v8[vdsat])
+  let sink = abs(@m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+  let cascode = abs(@m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[vdsat])
+  let output_finger = abs(@m.xdut.xcore.xload.xoutput.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xload.xoutput.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let source_finger = abs(@m.xdut.xcore.xload.xsource.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xload.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let tail = abs(@m.xdut.xbias.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "code $code: saturation margins in V"
+  print input sink cascode output_finger source_finger tail
+
+  * current split at fold
+  let gms = @m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[gmbs]
+  let split = gms/(gms + @m.xdut.xcore.xinput.xin.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[gds])
+  echo "code $code: current split s"
+  print split
+end
+.endc
+.end
