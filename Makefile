@@ -1,7 +1,7 @@
 # scrim-preamp
 
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tone noise ac psrr supply startup trimsweep trim
 CROSSINGS := tone ac noise trimsweep startup
 
