@@ -1,0 +1,43 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. Figures come from the schematic, from `signoff sim` at the corner named.
+
+## Sink noise 2.2 nV/rtHz in the first cut
+
+The first cut gave 2.21 nV/rtHz at tt. The fold sink (nfet_01v8, 144/2, not degenerated) contributed 1.6 nV/rtHz of flicker noise referred to the input, more than the input device itself. The sink now has 96 fingers of 12/4 (4600 um2) and a 120 ohm poly degeneration, which suppresses its channel and flicker noise about five times in power. The noise at tt fell to 1.26 nV/rtHz.
+
+## Sink in triode at tt
+
+The cascode gate sat at 1.15 V, so `fold` settled at 0.43 V, under the sink's saturation voltage. Its gds rose to 0.9 mS and the current split fell to 0.82. The cascode bias was raised and later rebuilt (see the temperature drift below).
+
+## Gain spread of 2.3 dB over mismatch
+
+With the code chosen at 27 C, the held gain over the 20-sample mismatch run spread from 22.2 to 33 dB at 0 C. The output current was the difference of the cascode current and the current-source fingers, and the cascode current is itself the difference of the sink and input currents, so a 2% error of the 12/0.5 tail replica moved the output current by about 40%. A servo now compares `mirror` with a reference diode of nine load units and drives the current-source gate, so the unit current follows the reference and not the differences.
+
+## Servo too weak for the worst sample
+
+With a loop gain near 5, sample 13 still came out 3.5 dB high at code 8, outside the trim's reach, and drifted by 1.2 dB to 0 C. The servo's input pair now runs in strong inversion (1/8) with a 5 uA tail into 1.5 Mohm, a loop gain near 30 with the crossover near 10 kHz. The held gain over mismatch now spreads from 23.71 to 24.22 dB at tt.
+
+## Gain drift of 0.48 dB from 27 C to 85 C
+
+The cascode gate came from a long strong-inversion diode, while the cascode runs in weak inversion, so `fold` rose by 80 mV towards 85 C as the input source fell by 100 mV. The input's gds doubled and the current split fell from 0.92 to 0.87. The cascode gate is now a copy of the cascode at its current density standing on a 110 kohm level resistor, and `fold` stays between 0.56 and 0.60 V from 0 to 85 C at tt.
+
+## Uneven trim steps at ss
+
+At ss the step from code 7 to 8 was 0.302 dB while single-unit steps were 0.27 dB. The binary groups were drawn as one multi-finger device each, which does not carry exactly n times the current of a single-finger unit. Every group is now n repeated unit devices, and the largest step is 0.278 to 0.290 dB over the three corners.
+
+## Trim span 3.99 dB at ff
+
+At 85 C the mirror node carries extra conductance worth about six units, mostly from the current-source fingers, which shrank the span below 4.0 dB. The current-source fingers are now 12/4 instead of 6/2 and the fixed groups hold 52 units instead of 55. The span is now 4.07 dB at ff and 4.29 dB at ss.
+
+## Reference pin at 1.55 V
+
+A stacked-diode cascode mirror put the `iref` pin at 1.55 V, so the bench source lost 1.55 uA into its 1 Mohm and the cascoded legs had no compliance at 1.62 V. The mirror is now a low-voltage cascode with its gates on the pin (0.75 V).
+
+## Trim search ran at the corner temperature
+
+The trim bench set the temperature once and then called `reset` for each code, which restores the deck's temperature. The search therefore ran at the corner's temperature and the held gain equalled the searched one. The temperature is now set after every `reset`.
+
+## Noise target at tt missed
+
+The noise at tt is 1.26 nV/rtHz on the schematic, above the 1.2 nV/rtHz aimed for at typical, though within the specification's 1.5 nV/rtHz at every corner (1.42 nV/rtHz at ff). The input device (0.8 nV/rtHz thermal, 0.4 nV/rtHz flicker) and the degenerated sink dominate. More input current would raise gm but also f_low, which is 79 kHz at ff, 0 C. This stays open.
