@@ -21,8 +21,9 @@ foreach code 0 15
   let output_finger = abs(@m.xdut.xcore.xload.xoutput.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xload.xoutput.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let source_finger = abs(@m.xdut.xcore.xload.xsource.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xload.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let tail = abs(@m.xdut.xbias.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let servo_tail = abs(@m.xdut.xbias.xsl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xsl.msky130_fd_pr__nfet_01v8[vdsat])
   echo "code $code: saturation margins in V"
-  print input sink cascode output_finger source_finger tail
+  print input sink cascode output_finger source_finger tail servo_tail
 
   * current split at fold
   let gms = @m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[gmbs]

@@ -39,12 +39,12 @@ First review of the plan
      - A 200 kohm, 150 pF sink filter leaves ``out`` 3% low at 210 us at ss, 0 C.
      - serious
      - 50 kohm with 300 pF for the sink and tail filters (15 us).
-     - startup row, 0.18% at ss.
+     - startup row, 0.026% at ss.
    * - R6
      - The cascode current is a difference of the sink and input currents, so small mirror errors move it eight times larger.
      - serious
      - Tail replica with a held drain, and the servo fallback on the current-source gate (see C4).
-     - gain row at 0, 27 and 85 C at each corner and gain_mismatch over 20 samples (23.71 to 24.22 dB).
+     - gain row at 0, 27 and 85 C at each corner and gain_mismatch over 20 samples (23.71 to 24.28 dB).
 
 Second review of the plan
 -------------------------
@@ -72,7 +72,7 @@ Second review of the plan
      - With 146 current-source fingers on ``hold``, the ``hold`` filter adds a pole near 50 kHz and f_low reaches about 106 kHz cold with low passives.
      - serious
      - The current-source fingers take their gate from the servo, not from ``hold``, so ``hold`` carries only the 15 switched fingers and its low-frequency effect at code 8 is 0.14 dB. Its time constant is at least 20 us to keep the trim span.
-     - f_low row (at most 79 kHz over the corners and crossings). The crossing with low passives at ss is pending (``passive_crossings``).
+     - f_low row (at most 81 kHz over the corners and crossings). The crossing with low passives at ss is pending (``passive_crossings``).
 
 Review of the changed plan
 --------------------------
@@ -91,5 +91,25 @@ The first circuit changed the plan in four places: the servo on the current-sour
    * - C4
      - The output current is the cascode current less the current-source fingers, and a 2% tail replica error moves it by 40%. The held gain spread from 22.2 to 33 dB over mismatch.
      - blocker
-     - A servo compares ``mirror`` with nine reference units at 10 uA and drives the current-source gate through 1.5 Mohm into 300 pF (loop gain near 30, crossover near 10 kHz).
+     - A servo compares ``mirror`` with nine reference units at 10 uA and drives the current-source gate through 1.5 Mohm into 300 pF (loop gain near 70, crossover near 15 kHz).
      - gain_mismatch row, f_low and stability rows, startup row.
+   * - D1
+     - With 100 kohm to the bias diode the servo is a proportional stage with a loop gain of 3 to 4.4, so a fifth of any cascode-current error still reaches the output current.
+     - serious
+     - 1.5 Mohm to the bias diode and 600 pF to vdd, a loop gain near 70 with the crossover near 15 kHz.
+     - gain_mismatch row (23.71 to 24.28 dB), f_low row.
+   * - D2
+     - With a 1/8 input pair the servo tail is left 0.07 V at ss, 0 C, 1.62 V, under its 0.17 V saturation voltage, and carries half its current, which halves the slew at start-up.
+     - serious
+     - The pair is 8/8, and the tail keeps 0.06 V of margin there.
+     - ``make headroom`` prints the servo tail margin. startup row.
+   * - D3
+     - At ff the held gain falls by 0.40 dB from 27 C to 85 C. A code that lands below 23.90 dB at 27 C would miss 23.5 dB at 85 C. ``fold`` rises by 20 mV while the input source falls by 100 mV, so the current split falls from 0.959 to 0.943.
+     - serious
+     - Not fixed. The gain row holds at 23.69 dB at ff, 85 C. Deriving the cascode level from the replica source, so that ``fold`` follows the input source, is the fix to try next.
+     - gain row at ff, 85 C.
+   * - D4
+     - Noise reaches 1.47 nV/rtHz at ff, 85 C, 1.62 V and 1.45 nV/rtHz at ss, 85 C, against 1.5, before the drawn gate resistance adds about 0.01 nV/rtHz.
+     - minor
+     - Not fixed. The budget must be kept when the core is drawn.
+     - ``make crossings``. The noise row on the extracted core is pending (``core_layout``).

@@ -38,19 +38,21 @@ Every figure below comes from `signoff run signoff/preamp.toml` on the schematic
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | input noise at 500 kHz, 10 ohm (nV/rtHz) | at most 1.5 | 1.263 | 1.215 | 1.417 |
-| gain after trim, held at 0, 27, 85 C (dB) | 23.5 to 24.5 | 23.92 to 24.07 | 23.75 to 24.10 | 23.66 to 24.06 |
-| gain after trim over mismatch, 0 and 85 C (dB) | 23.5 to 24.5 | 23.71 to 24.22 | | |
-| lower -3 dB edge (kHz) | at most 100 | 69.7 | 67.1 | 67.3 |
-| upper -3 dB edge (MHz) | at least 10 | 51.7 | 50.0 | 50.0 |
-| peaking above the 500 kHz gain (dB) | at most 1 | 0.073 | 0.067 | 0.068 |
-| supply rejection at 1 MHz (dB) | at least 34 | 54.6 | 54.0 | 54.5 |
+| gain after trim, held at 0, 27, 85 C (dB) | 23.5 to 24.5 | 23.91 to 24.05 | 23.77 to 24.10 | 23.69 to 24.09 |
+| gain after trim over mismatch, 0 and 85 C (dB) | 23.5 to 24.5 | 23.71 to 24.28 | | |
+| lower -3 dB edge (kHz) | at most 100 | 71.9 | 70.7 | 68.7 |
+| upper -3 dB edge (MHz) | at least 10 | 47.5 | 46.2 | 46.0 |
+| peaking above the 500 kHz gain (dB) | at most 1 | 0.074 | 0.071 | 0.068 |
+| supply rejection at 1 MHz (dB) | at least 34 | 54.5 | 54.0 | 54.5 |
 | supply current (mA) | at most 4 | 1.78 | | |
-| start-up error at 200 us (%) | at most 1 | 0.065 | 0.183 | 0.111 |
+| start-up error at 200 us (%) | at most 1 | 0.026 | 0.026 | 0.040 |
 | trim span (dB) | at least 4 | 4.26 | 4.29 | 4.07 |
 | largest trim step (dB) | at most 0.3 | 0.289 | 0.290 | 0.278 |
-| untrimmed gain at code 8 (dB) | 22 to 26 | 24.34 | 24.04 | 23.93 |
+| untrimmed gain at code 8 (dB) | 22 to 26 | 24.33 | 24.06 | 23.96 |
 
-The stretch rows give 1.26 nV/rtHz of noise at tt against 1.1 (missed) and 54.6 dB of supply rejection at tt against 45 (met). The model row is not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+`make crossings` ran the shortest testbenches once at ss 85 C, ff 0 C and ff 85 C 1.62 V on the schematic, and every row held there. The worst figures were 1.47 nV/rtHz of noise and 23.26 dB of untrimmed gain at ff 85 C 1.62 V, and an f_low of 81.3 kHz at ff 0 C.
+
+The stretch rows give 1.26 nV/rtHz of noise at tt against 1.1 (missed) and 54.5 dB of supply rejection at tt against 45 (met). The model row is not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Using the testbenches
 
@@ -67,7 +69,7 @@ The trim search applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, measure
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits in `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice with the SKY130 PDK under `PDK_ROOT`, and tclsh with tcllib, which `.ci/run` installs. A whole `.ci/run` took 40 s of wall time on this 8-core machine.
+The project needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits in `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice with the SKY130 PDK under `PDK_ROOT`, and tclsh with tcllib, which `.ci/run` installs. A whole `.ci/run` took 40 s of wall time on this 8-core machine, most of it in the trim search.
 
 ## Documents
 
