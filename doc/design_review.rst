@@ -91,12 +91,12 @@ The first circuit changed the plan in four places: the servo on the current-sour
    * - C4
      - The output current is the cascode current less the current-source fingers, and a 2% tail replica error moves it by 40%. The held gain spread from 22.2 to 33 dB over mismatch.
      - blocker
-     - A servo compares ``mirror`` with nine reference units at 10 uA and drives the current-source gate through 1.5 Mohm into 300 pF (loop gain near 70, crossover near 15 kHz).
+     - A servo compares ``mirror`` with nine reference units at 10 uA and drives the current-source gate through 1.5 Mohm into 600 pF (loop gain estimated near 70, crossover near 13 kHz).
      - gain_mismatch row, f_low and stability rows, startup row.
    * - D1
      - With 100 kohm to the bias diode the servo is a proportional stage with a loop gain of 3 to 4.4, so a fifth of any cascode-current error still reaches the output current.
      - serious
-     - 1.5 Mohm to the bias diode and 600 pF to vdd, a loop gain near 70 with the crossover near 15 kHz.
+     - 1.5 Mohm to the bias diode and 600 pF to vdd, a loop gain estimated near 70 with the crossover near 13 kHz.
      - gain_mismatch row (23.71 to 24.28 dB), f_low row.
    * - D2
      - With a 1/8 input pair the servo tail is left 0.07 V at ss, 0 C, 1.62 V, under its 0.17 V saturation voltage, and carries half its current, which halves the slew at start-up.

@@ -16,7 +16,7 @@ With the code chosen at 27 C, the held gain over the 20-sample mismatch run spre
 
 ## Servo too weak for the worst sample
 
-With a loop gain near 5, sample 13 still came out 3.5 dB high at code 8, outside the trim's reach, and drifted by 1.2 dB to 0 C. The servo now drives the current-source gate through 1.5 Mohm into 600 pF with an 8/8 input pair on a 5 uA tail, a loop gain near 70 with the crossover near 15 kHz. The held gain over mismatch now spreads from 23.71 to 24.28 dB at tt.
+With a loop gain near 5, sample 13 still came out 3.5 dB high at code 8, outside the trim's reach, and drifted by 1.2 dB to 0 C. The servo now drives the current-source gate through 1.5 Mohm into 600 pF with an 8/8 input pair on a 5 uA tail, a loop gain estimated near 70 with the crossover near 13 kHz. The held gain over mismatch now spreads from 23.71 to 24.28 dB at tt.
 
 ## Gain drift of 0.48 dB from 27 C to 85 C
 
