@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tone noise ac psrr supply startup trimsweep trim
 CROSSINGS := tone ac noise trimsweep startup
 
-.PHONY: all results test unit signoff headroom crossings clean
+.PHONY: all results test unit signoff headroom crossings noise-sources clean
 
 all: results
 
@@ -32,6 +32,12 @@ unit:
 headroom:
 	$(SIGNOFF) sim signoff/preamp.toml headroom --corner ss --schematic --out build/headroom
 	@grep -A1 -E "^(code|v\(|input|sink|cascode|output_finger|source_finger|tail|split)" build/headroom/spec/headroom/ss/run.log | grep -v -- "--"
+
+# output noise of every device at tt, poly resistors first
+noise-sources:
+	$(SIGNOFF) sim signoff/preamp.toml noise --corner tt --schematic --out build/noise
+	@grep -E "^onoise_r\..*rbody_thermal" build/noise/spec/noise/tt/noise_sources.txt
+	@grep -E "^onoise\.m\.[^ ]*msky130_fd_pr__[a-z0-9_]* " build/noise/spec/noise/tt/noise_sources.txt | sort -g -r -k3 | head -12
 
 # shortest benches at the crossings of the corners
 crossings:

@@ -9,11 +9,14 @@ vsquid squid 0 dc 0 ac 1
 .control
 * KLU gives wrong .noise results, so the sparse solver is forced
 option sparse
-noise v(out) vsquid lin 3 499k 501k
+noise v(out) vsquid lin 1 500k 500k 1
 setplot noise1
-let en = inoise_spectrum[1]*1e9
+let en = inoise_spectrum*1e9
 echo "en_500k = $&en"
-let gain = onoise_spectrum[1]/inoise_spectrum[1]
+let gain = onoise_spectrum/inoise_spectrum
 echo "noise gain at 500 kHz: $&gain"
+
+* keep every device's share for make noise-sources
+print all > noise_sources.txt
 .endc
 .end

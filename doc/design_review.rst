@@ -67,7 +67,7 @@ Second review of the plan
      - The tail replica's scaled input copy drains into the sink's reference diode near 1.0 V, so it falls into triode and stops tracking the tail.
      - serious
      - The copy drains into the reference sink below a replica cascode fed by the cascode reference current, and the sink gates come from that cascode's drain, so the replica drain sits at the ``fold`` level.
-     - ``rfold`` sits at 0.54 V against ``fold`` at 0.57 V, and the replica source at 1.024 V against 1.024 V, at tt. The gain rows and the servo cover what remains.
+     - replica_source row (at most 0.54 mV from the input source) and replica_drain row (at most 62 mV from ``fold``), both kept in the project configuration.
    * - C3
      - With 146 current-source fingers on ``hold``, the ``hold`` filter adds a pole near 50 kHz and f_low reaches about 106 kHz cold with low passives.
      - serious

@@ -49,10 +49,16 @@ Every figure below comes from `signoff run signoff/preamp.toml` on the schematic
 | trim span (dB) | at least 4 | 4.26 | 4.29 | 4.07 |
 | largest trim step (dB) | at most 0.3 | 0.289 | 0.290 | 0.278 |
 | untrimmed gain at code 8 (dB) | 22 to 26 | 24.33 | 24.06 | 23.96 |
+| tail replica source against the input source (mV) | at most 20 | 0.30 | 0.54 | 0.43 |
+| tail replica drain against fold (mV) | at most 100 | 32 | 14 | 62 |
+
+The last two rows are the project's own, in `signoff/preamp.toml`. They keep the case in which the replica of the tail would leave its operating point and stop tracking the tail.
 
 `make crossings` ran the shortest testbenches once at ss 85 C, ff 0 C and ff 85 C 1.62 V on the schematic, and every row held there. The worst figures were 1.47 nV/rtHz of noise and 23.26 dB of untrimmed gain at ff 85 C 1.62 V, and an f_low of 81.3 kHz at ff 0 C.
 
 The stretch rows give 1.26 nV/rtHz of noise at tt against 1.1 (missed) and 54.5 dB of supply rejection at tt against 45 (met). The model row is not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+
+`make noise-sources` at tt on the schematic shows thermal noise from each of the eight poly resistors, so none of them is silent in `.noise`. The input device gives 15.2 nV/rtHz at the output and the degenerated sink 7.1 nV/rtHz, against a total of 20.8 nV/rtHz.
 
 ## Using the testbenches
 
@@ -64,6 +70,7 @@ The testbenches are plain ngspice decks in `benches/`, except the trim search an
 | `make test` | runs `signoff run` on each configuration in `signoff/`, prints the open items and runs the measurement tests, as CI does |
 | `make headroom` | prints node levels, saturation margins and the current split s at ss, 0 C, 1.62 V for codes 0 and 15 |
 | `make crossings` | runs the shortest testbenches at ss 85 C, ff 0 C and ff 85 C 1.62 V |
+| `make noise-sources` | lists the output noise of every poly resistor and of the largest transistor contributors at tt |
 
 The trim search applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, measures the output amplitude by a sine fit, walks from code 8 until two codes bracket 24 dB and keeps the nearer one. It then holds that code and measures the gain at the corner's temperature, in the same ngspice session, so one mismatch draw serves the whole search.
 
