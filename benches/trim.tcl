@@ -3,6 +3,7 @@
 set root [file join [file dirname [info script]] ..]
 source [file join $root lib measure.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib trim.tcl]
 
 set target_db 24.0
 set nominal_step_db 0.28
@@ -26,37 +27,13 @@ proc tone_gain {session folder code temperature} {
 }
 
 # search at 27 C
-set codes {8}
-set gains [list [tone_gain $session $folder 8 27]]
-puts [format "27 C  code  8  gain %.4f dB" [lindex $gains 0]]
-set code [expr {8 + round(($target_db - [lindex $gains 0]) / $nominal_step_db)}]
-set code [expr {min(15, max(0, $code))}]
-
-# walk until two measured neighbours bracket the target
-while {1} {
-    if {[lsearch -exact $codes $code] < 0} {
-        lappend codes $code
-        lappend gains [tone_gain $session $folder $code 27]
-        puts [format "27 C  code %2d  gain %.4f dB" $code [lindex $gains end]]
-    }
-    set gain [lindex $gains [lsearch -exact $codes $code]]
-    set next [expr {$gain < $target_db ? $code + 1 : $code - 1}]
-    if {$next < 0 || $next > 15} {
-        break
-    }
-    set index [lsearch -exact $codes $next]
-    if {$index >= 0} {
-        set other [lindex $gains $index]
-        if {($other - $target_db) * ($gain - $target_db) <= 0} {
-            break
-        }
-    }
-    set code $next
-    if {[llength $codes] > 16} {
-        error "trim search did not converge"
-    }
+proc gain_at_27 {session folder code} {
+    set gain [tone_gain $session $folder $code 27]
+    puts [format "27 C  code %2d  gain %.4f dB" $code $gain]
+    return $gain
 }
-set chosen [lindex $codes [measure::nearest_code $gains $target_db]]
+set result [trim::search [list gain_at_27 $session $folder] $target_db $nominal_step_db]
+set chosen [dict get $result code]
 puts "chosen code $chosen"
 
 # held code at the corner's temperature

@@ -1,4 +1,4 @@
-# Cases for lib/measure.tcl; sourced by tests/run.tcl.
+# Measurement cases
 
 set pi [expr {acos(-1.0)}]
 

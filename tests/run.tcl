@@ -8,6 +8,7 @@ set case_folder [file join $test_folder cases]
 set expected_misses {}
 
 source [file join $root_folder lib measure.tcl]
+source [file join $root_folder lib trim.tcl]
 
 set cases {}
 set check_count 0

@@ -72,7 +72,7 @@ The testbenches are plain ngspice decks in `benches/`, except the trim search an
 | `make crossings` | runs the shortest testbenches at ss 85 C, ff 0 C and ff 85 C 1.62 V |
 | `make noise-sources` | lists the output noise of every poly resistor and of the largest transistor contributors at tt |
 
-The trim search applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, measures the output amplitude by a sine fit, walks from code 8 until two codes bracket 24 dB and keeps the nearer one. It then holds that code and measures the gain at the corner's temperature, in the same ngspice session, so one mismatch draw serves the whole search.
+The trim search applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, measures the output amplitude by a sine fit, walks from code 8 until two codes bracket 24 dB and keeps the nearer one. It refuses a trim whose gain does not rise with the code. It then holds that code and measures the gain at the corner's temperature, in the same ngspice session, so one mismatch draw serves the whole search.
 
 ## Tools
 
