@@ -1,7 +1,7 @@
 * scrim-preamp bias
 
 .subckt scrim_bias vdd vss iref source casc sinkg xgate pbias unitref servo_tail
-* reference mirror, 2.5 uA fingers of 2/4 for a 0.5% match at 8 and 11 fingers
+* reference mirror, 2.5 uA fingers of 2/4
 * Low-voltage cascode: the mirror gates hang on the iref pin and every lower drain sits near 0.3 V.
 xref_cas iref ncas nref vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xref nref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9

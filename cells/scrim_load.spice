@@ -5,7 +5,8 @@
 * 52 rather than 55 because the mirror node carries about 6 units of extra conductance at 85 C, which would cut the span to 4.0 dB.
 xfeedback mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 mult=52 m=52 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* current-source fingers, 17 copies of the bias leg (161 uA) at Vov near 0.3 V so their noise current stays well under the fed-back side's
+* current-source fingers, 17 of 12/4 carrying about 160 uA, their gate set by the servo
+* Long and in strong inversion, so their noise current stays well under the fed-back side's.
 xsource mirror xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=204 l=4 nf=17 ad=31.32 as=31.32 pd=213.9 ps=213.9
 
 * fixed output fingers, B = 52 units
