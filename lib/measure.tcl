@@ -6,7 +6,8 @@ namespace eval measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# True when text is a finite decimal number (nan, inf and hex are refused).
+# Accept finite decimals only
+# Tcl's own double check accepts nan, inf and hex, so a pattern is used instead.
 proc measure::is_number {text} {
     variable number_pattern
     return [regexp $number_pattern $text]
@@ -42,7 +43,7 @@ proc measure::require_increasing {values what} {
     }
 }
 
-# Reads a whitespace-separated numeric table (ngspice wrdata) into columns.
+# Read a wrdata table into columns
 proc measure::read_columns {path} {
     if {![file isfile $path]} {
         error "table file not found: $path"
@@ -85,7 +86,7 @@ proc measure::read_columns {path} {
     return $columns
 }
 
-# Trapezoid weights of non-uniform samples, so the fit follows the time integral.
+# Weight uneven time steps
 proc measure::trapezoid_weights {times} {
     set last [expr {[llength $times] - 1}]
     set weights {}
@@ -97,7 +98,7 @@ proc measure::trapezoid_weights {times} {
     return $weights
 }
 
-# Solves a 3x3 linear system (rows of {a b c rhs}) by Gaussian elimination.
+# Solve three normal equations
 proc measure::solve3 {rows} {
     for {set pivot 0} {$pivot < 3} {incr pivot} {
         set best $pivot
@@ -131,7 +132,7 @@ proc measure::solve3 {rows} {
     return $solution
 }
 
-# Amplitude of a tone: weighted least-squares fit of a*sin + b*cos + c.
+# Fit the tone amplitude
 proc measure::tone_amplitude {times values frequency} {
     require_number $frequency "frequency"
     if {$frequency <= 0} {
@@ -174,7 +175,7 @@ proc measure::tone_amplitude {times values frequency} {
     return [expr {hypot($a, $b)}]
 }
 
-# Gain in dB of an output amplitude over an input amplitude.
+# Gain in dB
 proc measure::gain_db {output_amplitude input_amplitude} {
     require_number $output_amplitude "output amplitude"
     require_number $input_amplitude "input amplitude"
@@ -184,8 +185,7 @@ proc measure::gain_db {output_amplitude input_amplitude} {
     return [expr {20.0 * log10(double($output_amplitude) / $input_amplitude)}]
 }
 
-# Frequency where the gain crosses level between two {frequency gain} points,
-# interpolated linearly in log frequency.
+# Interpolate a crossing in log frequency
 proc measure::crossing {near far level} {
     lassign $near near_frequency near_gain
     lassign $far far_frequency far_gain
@@ -194,8 +194,7 @@ proc measure::crossing {near far level} {
         + $fraction * (log($far_frequency) - log($near_frequency)))}]
 }
 
-# Walks {frequency gain} points away from the reference until the gain
-# falls to level; returns the crossing frequency or an empty string.
+# Walk away from the reference to a crossing
 proc measure::edge_search {points level} {
     set near [lindex $points 0]
     foreach far [lrange $points 1 end] {
@@ -207,7 +206,7 @@ proc measure::edge_search {points level} {
     return ""
 }
 
-# Gain at a frequency inside the sweep, interpolated in log frequency.
+# Gain at one frequency
 proc measure::gain_at {frequencies gains frequency} {
     set index 0
     while {[lindex $frequencies [expr {$index + 1}]] < $frequency} {
@@ -221,7 +220,7 @@ proc measure::gain_at {frequencies gains frequency} {
     return [expr {[lindex $low 1] + $fraction * ([lindex $high 1] - [lindex $low 1])}]
 }
 
-# Band edges (-3 dB from the gain at the reference frequency) and peaking.
+# Band edges and peaking
 proc measure::band_edges {frequencies magnitudes_db reference_frequency} {
     require_same_length $frequencies $magnitudes_db "frequencies and magnitudes"
     if {[llength $frequencies] < 2} {
@@ -263,7 +262,7 @@ proc measure::band_edges {frequencies magnitudes_db reference_frequency} {
         peak_db $peak_db]
 }
 
-# Span and largest adjacent step of trim gains listed in code order.
+# Trim span and largest step
 proc measure::trim_span_step {gains} {
     if {[llength $gains] < 2} {
         error "trim needs at least 2 gains, got [llength $gains]"
@@ -282,7 +281,8 @@ proc measure::trim_span_step {gains} {
     return [dict create span $span step $step worst_code $worst_code]
 }
 
-# Code whose gain is closest to target; the lower code wins a tie.
+# Nearest code to a target
+# The lower code wins a tie.
 proc measure::nearest_code {gains target} {
     if {[llength $gains] == 0} {
         error "nearest code needs at least one gain"

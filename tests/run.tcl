@@ -4,7 +4,8 @@ set test_folder [file dirname [file normalize [info script]]]
 set root_folder [file dirname $test_folder]
 set case_folder [file join $test_folder cases]
 
-# Cases known to fail; they print "miss" and do not change the exit code.
+# listed misses
+# A listed case that fails prints "miss" and leaves the exit code alone.
 set expected_misses {}
 
 source [file join $root_folder lib measure.tcl]
@@ -56,7 +57,7 @@ proc check_relative {actual expected fraction what} {
     check_passed
 }
 
-# The script must raise an error whose message matches the glob pattern.
+# Expect an error
 proc check_error {script pattern what} {
     if {![catch {uplevel 1 $script} message]} {
         error "$what: no error raised, returned \"$message\""
@@ -79,7 +80,7 @@ set temp_base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set temp_folder [file join $temp_base scrim-preamp-tests-[pid]]
 file mkdir $temp_folder
 
-# Writes text to a new file in the temporary folder and returns its path.
+# Write a scratch file
 proc temp_file {name text} {
     set path [file join $::temp_folder $name]
     set channel [open $path w]
