@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tone noise ac psrr supply startup trimsweep trim
+BENCHES := tone noise ac psrr supply startup trimsweep trim replica
 CROSSINGS := tone ac noise trimsweep startup
 
 .PHONY: all results test unit signoff headroom crossings noise-sources clean
