@@ -31,7 +31,7 @@ unit:
 # headroom and current split at ss, 0 C, 1.62 V for codes 0 and 15
 headroom:
 	$(SIGNOFF) sim signoff/preamp.toml headroom --corner ss --schematic --out build/headroom
-	@grep -A1 -E "^(code|v\(|input|sink|cascode|output_finger|source_finger|tail|split)" build/headroom/spec/headroom/ss/run.log | grep -v -- "--"
+	@grep -A1 -E "^(code|v\(|input|sink|cascode|output_finger|source_finger|tail|servo_tail|split)" build/headroom/spec/headroom/ss/run.log | grep -v -- "--"
 
 # output noise of every device at tt, poly resistors first
 noise-sources:

@@ -22,8 +22,7 @@ proc tone_gain {session folder code temperature} {
     set table [file join $folder tone_${code}_$temperature.txt]
     file delete $table
     spice::run $session "alterparam code=$code\nreset\noption temp=$temperature\ntran 20n 30u 14u 20n\nwrdata $table v(out) v(squid)"
-    lassign [measure::read_columns $table] time output - source
-    return [measure::gain_db [measure::tone_amplitude $time $output 500e3] [measure::tone_amplitude $time $source 500e3]]
+    return [dict get [measure::table_gain $table 500e3] gain_db]
 }
 
 # search at 27 C

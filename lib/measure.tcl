@@ -220,6 +220,19 @@ proc measure::gain_at {frequencies gains frequency} {
     return [expr {[lindex $low 1] + $fraction * ([lindex $high 1] - [lindex $low 1])}]
 }
 
+# Tone gain from a wrdata table
+# The table holds time, output, time and source, as `wrdata FILE v(out) v(squid)` writes it.
+proc measure::table_gain {path frequency} {
+    set columns [read_columns $path]
+    if {[llength $columns] != 4} {
+        error "$path has [llength $columns] columns, expected time, output, time, source"
+    }
+    lassign $columns time output - source
+    set output_amplitude [tone_amplitude $time $output $frequency]
+    set source_amplitude [tone_amplitude $time $source $frequency]
+    return [dict create output $output_amplitude source $source_amplitude gain_db [gain_db $output_amplitude $source_amplitude]]
+}
+
 # Band edges and peaking
 proc measure::band_edges {frequencies magnitudes_db reference_frequency} {
     require_same_length $frequencies $magnitudes_db "frequencies and magnitudes"

@@ -361,3 +361,29 @@ case nearest_code_bad_input {
     check_error {measure::nearest_code {21.9 x 22.5} 24.0} "*item 1*" "text gain"
     check_error {measure::nearest_code {21.9 22.2} inf} "*target*" "inf target"
 }
+
+# Write times and two tones as wrdata does
+proc tone_table {name output_amplitude source_amplitude} {
+    lassign [sine_samples 500e3 1.0 0.0 0.3 10 50 5] times unit
+    set text ""
+    foreach time $times value $unit {
+        set output [expr {1.0 + $output_amplitude * $value}]
+        set source [expr {$source_amplitude * $value}]
+        append text "$time $output $time $source\n"
+    }
+    return [temp_file $name $text]
+}
+
+case table_gain_known_tone {
+    set tone [measure::table_gain [tone_table gain.dat 1.585e-3 1e-4] 500e3]
+    check_near [dict get $tone gain_db] 24.0 0.01 "gain"
+    check_relative [dict get $tone source] 1e-4 0.001 "source amplitude"
+    set swapped [measure::table_gain [tone_table swapped.dat 1e-4 1.585e-3] 500e3]
+    check_near [dict get $swapped gain_db] -24.0 0.01 "swapped columns give the opposite sign"
+}
+
+case table_gain_bad_input {
+    check_error {measure::table_gain [file join $::temp_folder absent.dat] 500e3} "*not found*" "missing table"
+    check_error {measure::table_gain [temp_file two.dat "0 1.1\n1e-7 1.2\n"] 500e3} "*2 columns*" "two columns"
+    check_error {measure::table_gain [case_file wrdata_nan.dat] 500e3} "*not a finite number*nan*" "nan field"
+}
