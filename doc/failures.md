@@ -41,3 +41,7 @@ The trim bench set the temperature once and then called `reset` for each code, w
 ## Noise target at tt missed
 
 The noise at tt is 1.26 nV/rtHz on the schematic, above the 1.2 nV/rtHz aimed for at typical, though within the specification's 1.5 nV/rtHz at every corner (1.42 nV/rtHz at ff). The input device (0.8 nV/rtHz thermal, 0.4 nV/rtHz flicker) and the degenerated sink dominate. More input current would raise gm but also f_low, which is 79 kHz at ff, 0 C. This stays open.
+
+## Servo tail out of saturation at ss
+
+With a 1/8 input pair, the servo's tail sat 0.07 V above vss at ss, 0 C, 1.62 V, under its 0.17 V saturation voltage, and carried half its 5 uA. The pair is now 8/8, and `make headroom` shows the tail 0.06 V above saturation there.
