@@ -5,7 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tone noise ac psrr supply startup trimsweep trim replica
 CROSSINGS := tone ac noise trimsweep startup
 
-.PHONY: all results test unit signoff headroom crossings noise-sources clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR ?= build/layout
+BLOCKS ?= input fold load trim core
+
+.PHONY: all results test unit signoff layout headroom crossings noise-sources clean
 
 all: results
 
@@ -13,6 +17,10 @@ all: results
 results:
 	$(SIGNOFF) sim signoff/preamp.toml $(BENCHES) --corner tt --samples 0 --out build/results
 	@cat build/results/spec/table.md
+
+# core layout from the kit's device generators, .mag and .gds under build/
+layout:
+	LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_BLOCKS="$(BLOCKS)" $(MAGIC) layout/scrim_core.tcl < /dev/null
 
 # everything CI runs
 test: signoff unit

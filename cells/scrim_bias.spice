@@ -1,14 +1,14 @@
 * scrim-preamp bias
 
-.subckt scrim_bias vdd vss iref source casc sinkg xgate pbias unitref servo_tail
+.subckt scrim_bias vdd vss iref source casc sinkg xgate pbias unitref servo_tail gref sink_gate
 * reference mirror, 2.5 uA fingers of 2/4
 * Low-voltage cascode: the mirror gates hang on the iref pin and every lower drain sits near 0.3 V.
 xref_cas iref ncas nref vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xref nref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
-* tail leg, 27.5 uA
-xtl_cas tailref ncas ntl vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xtl ntl iref vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* tail leg, 30 uA
+xtl_cas tailref ncas ntl vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xtl ntl iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * current-source leg, 10 uA
 xxl_cas xref ncas nxl vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -32,31 +32,33 @@ xncas_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.
 * pmos bias diode, two 5 uA units
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* tail diode, one tail finger (ratio 48)
-xtail_diode tailref tailref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail diode, one tail unit of two fingers (ratio 48)
+xtail_diode tailref tailref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * tail gate filter, 50 kohm into 300 pF to vdd (15 us, equal to the sink filter)
 * A pfet gate capacitor is used because 300 pF of MIM would be larger than the core.
 xtail_res tailref tailg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xtail_cap vdd tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 mult=18 m=18 ad=14.5 as=14.5 pd=205.8 ps=205.8
 
-* tail, 48 fingers of 12/0.5, 1.32 mA with Vdsat near 0.2 V
+* tail, 96 fingers of 12/1, 1.44 mA with Vdsat near 0.2 V
 * Not cascoded because source sits 0.5 V under vdd at ss, 0 C, 1.62 V.
-xtail source tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=576 l=0.5 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
+* L 1 rather than 0.5, because source falls 0.15 V from 0 C to 85 C and the short tail's current rose 12% with it, which moved the gain by 0.5 dB.
+xtail source tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1152 l=1 nf=96 ad=167 as=170.5 pd=1180 ps=1204
 
-* tail replica, one tail finger into a 5-finger copy of the input device
+* tail replica, one tail unit into a 5-finger copy of the input device
 * The copy holds the replica drain at the input's source level, so channel-length modulation and supply cancel.
-xtail_replica rsource tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail_replica rsource tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xinput_copy rfold vss rsource rsource sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
 
 * cascode reference, 5 uA from one pmos unit through a 1:48 cascode replica
 xcref gref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc_replica gref casc rfold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc_replica gref casc rfold vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.5 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
 
-* reference sink, two sink fingers and one resistor unit (ratio 48), its gate taken from the replica cascode drain
+* reference sink, four sink fingers and one resistor unit (ratio 48), its gate taken from the replica cascode drain
 * rfold then sits at the fold level, and the sink copies tail plus cascode reference.
-xsink_ref rfold gref rsink_source vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xsink_ref_res rsink_source vss vss sky130_fd_pr__res_high_po w=1.41 l=25
+* The gate is a port of its own so that a loop bench can open the replica loop there. The macro ties it to gref.
+xsink_ref rfold sink_gate rsink_source vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xsink_ref_res rsink_source vss vss sky130_fd_pr__res_high_po w=1.41 l=38
 * loop pole of the replica, also a first filter for the sink gate
 xgref_cap vss gref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=1 m=1 ad=14.5 as=14.5 pd=205.8 ps=205.8
 

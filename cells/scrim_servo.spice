@@ -1,8 +1,8 @@
 * scrim-preamp load servo
 
 .subckt scrim_servo vdd vss mirror unitref servo_tail xgate
-* reference diode, 9 load units at 10 uA, so a unit runs at 1.11 uA and the output near 75 uA
-xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.56 l=1 nf=9 ad=1.096 as=1.096 pd=10.16 ps=10.16
+* reference diode, 8 load units at 10 uA, so a unit runs at 1.25 uA and the output near 84 uA
+xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=1 nf=8 ad=0.9744 as=1.218 pd=9.04 ps=11.3
 
 * input pair, 8/8 at 2.5 uA a side, Vov near 0.13 V
 * mirror falls to 0.87 V at ss, 0 C, 1.62 V, so the pair is wide enough to leave its tail saturated there.
