@@ -2,14 +2,13 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tone noise ac psrr supply startup trimsweep trim replica
-CROSSINGS := tone ac noise trimsweep startup
+BENCHES := tone noise ac psrr supply startup trimsweep trim replica servo_loop replica_loop sink_ratio
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR ?= build/layout
 BLOCKS ?= input fold load trim core
 
-.PHONY: all results test unit signoff layout headroom crossings noise-sources clean
+.PHONY: all results test unit signoff layout layout-image headroom supply-ends noise-sources clean
 
 all: results
 
@@ -21,11 +20,18 @@ results:
 # core layout from the kit's device generators, .mag and .gds under build/
 layout:
 	LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_BLOCKS="$(BLOCKS)" $(MAGIC) layout/scrim_core.tcl < /dev/null
+	for block in $(BLOCKS); do \
+		LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_GDS=scrim_$$block $(MAGIC) layout/scrim_core.tcl < /dev/null || exit 1; \
+	done
+
+# picture of the drawn core for the documents
+layout-image: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/scrim_core.gds doc/scrim_core.png
 
 # everything CI runs
 test: signoff unit
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -47,11 +53,11 @@ noise-sources:
 	@grep -E "^onoise_r\..*rbody_thermal" build/noise/spec/noise/tt/noise_sources.txt
 	@grep -E "^onoise\.m\.[^ ]*msky130_fd_pr__[a-z0-9_]* " build/noise/spec/noise/tt/noise_sources.txt | sort -g -r -k3 | head -12
 
-# shortest benches at the crossings of the corners
-crossings:
-	$(SIGNOFF) sim signoff/preamp.toml $(CROSSINGS) --corner ss --at temp=85 --out build/crossings/ss_85
-	$(SIGNOFF) sim signoff/preamp.toml $(CROSSINGS) --corner ff --at temp=0 --out build/crossings/ff_0
-	$(SIGNOFF) sim signoff/preamp.toml $(CROSSINGS) --corner ff --at temp=85 --at vdd=1.62 --out build/crossings/ff_85_1v62
+# held gain at both supply ends of each process corner, code chosen at 27 C and that supply
+supply-ends:
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim signoff/preamp.toml trim --corner $$corner --samples 0 --at vdd=1.62,1.98 --at temp=0,27,85 --out build/supply_ends/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -26,8 +26,13 @@ foreach code 0 15
   print input sink cascode output_finger source_finger tail servo_tail
 
   * current split at fold
+  * The sink's output conductance is its gds divided down by the 180 ohm degeneration.
   let gms = @m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xfold.xcascode.msky130_fd_pr__nfet_01v8[gmbs]
-  let split = gms/(gms + @m.xdut.xcore.xinput.xin.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[gds])
+  let degeneration = v(xdut.xcore.xfold.sink_source)/@m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[id]
+  let sink_gm = @m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[gmbs]
+  let sink_gds = @m.xdut.xcore.xfold.xsink.msky130_fd_pr__nfet_01v8[gds]
+  let sink_out = sink_gds/(1 + (sink_gm + sink_gds)*degeneration)
+  let split = gms/(gms + @m.xdut.xcore.xinput.xin.msky130_fd_pr__pfet_01v8[gds] + sink_out)
   echo "code $code: current split s"
   print split
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again after the first circuit changed it. Each finding below names the failing case, its severity, the fix and the test or run that covers it. Figures are from the schematic.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, again after the first circuit changed it, and once more after the repairs of the first circuit. Each finding below names the failing case, its severity, the fix and the test or run that covers it. Figures of the first three tables are from the schematic, and figures of the last two from ``signoff run signoff/preamp.toml`` with the core extracted from its layout.
 
 First review of the plan
 ------------------------
@@ -29,12 +29,12 @@ First review of the plan
      - The gain equation omits the current split at ``fold`` (0.82 to 0.90), so the model would miss by about 1 dB.
      - serious
      - Gain is gm_in s k / g_out. The cascode is wide and in weak inversion, and the sink is degenerated.
-     - function_typical row. ``make headroom`` prints s = 0.944 at ss, 0 C. The model row is pending.
+     - function_typical row. ``make headroom`` prints s = 0.963 at ss, 0 C. The model row is pending.
    * - R4
      - 160 input fingers give 1.1 to 2.9 ohm of gate resistance.
      - serious
-     - 240 fingers of 12 um with contacts at both gate ends.
-     - gate_resistance row and the layout fault, both pending until the core is drawn.
+     - 240 fingers of 12 um in four rows, three poly contacts at each end of every finger and gate straps on metal1 to metal3 at both ends of every row.
+     - gate_resistance row of ``signoff/core.toml`` (0.874 ohm at ss, from the drawn gate) and the layout fault ``input_gate_one_end`` (2.64 ohm at ss, caught).
    * - R5
      - A 200 kohm, 150 pF sink filter leaves ``out`` 3% low at 210 us at ss, 0 C.
      - serious
@@ -61,8 +61,8 @@ Second review of the plan
    * - C1
      - Noise, f_low and f_high are bound to the extracted core, but the benches include the schematic core, so wiring added by the layout would not move them.
      - serious
-     - Not built yet. When the core is drawn, its extracted netlist must replace the schematic in these benches, which must fail when it is missing.
-     - Listed as ``core_layout`` in ``signoff/pending``. The README and the results table say that these rows run on the schematic.
+     - The core is drawn, and ``signoff/preamp.toml`` lists it with its layout, so every bench simulates its extracted netlist and fails when the layout is missing.
+     - Every row of ``signoff/preamp.toml``. The results table names the extracted core.
    * - C2
      - The tail replica's scaled input copy drains into the sink's reference diode near 1.0 V, so it falls into triode and stops tracking the tail.
      - serious
@@ -72,7 +72,7 @@ Second review of the plan
      - With 146 current-source fingers on ``hold``, the ``hold`` filter adds a pole near 50 kHz and f_low reaches about 106 kHz cold with low passives.
      - serious
      - The current-source fingers take their gate from the servo, not from ``hold``, so ``hold`` carries only the 15 switched fingers and its low-frequency effect at code 8 is 0.14 dB. Its time constant is at least 20 us to keep the trim span.
-     - f_low row (at most 81 kHz over the corners and crossings). The crossing with low passives at ss is pending (``passive_crossings``).
+     - f_low row at every corner and crossing, the crossing with low passives at ss included (at most 83.6 kHz, at ff, 0 C).
 
 Review of the changed plan
 --------------------------
@@ -106,10 +106,83 @@ The first circuit changed the plan in four places: the servo on the current-sour
    * - D3
      - At ff the held gain falls by 0.40 dB from 27 C to 85 C. A code that lands below 23.90 dB at 27 C would miss 23.5 dB at 85 C. ``fold`` rises by 20 mV while the input source falls by 100 mV, so the current split falls from 0.959 to 0.943.
      - serious
-     - Not fixed. The gain row holds at 23.69 dB at ff, 85 C. Deriving the cascode level from the replica source, so that ``fold`` follows the input source, is the fix to try next.
-     - gain row at ff, 85 C.
+     - Fixed by V4 below. The drift came mostly from the tail current, which rose with its source-drain voltage, and only in part from the current split.
+     - gain row at every corner and crossing (23.961 to 24.123 dB).
    * - D4
      - Noise reaches 1.47 nV/rtHz at ff, 85 C, 1.62 V and 1.45 nV/rtHz at ss, 85 C, against 1.5, before the drawn gate resistance adds about 0.01 nV/rtHz.
      - minor
-     - Not fixed. The budget must be kept when the core is drawn.
-     - ``make crossings``. The noise row on the extracted core is pending (``core_layout``).
+     - Fixed by V5 below.
+     - noise row at every corner and crossing on the extracted core (at most 1.383 nV/rtHz).
+
+Review of the first circuit
+---------------------------
+
+The netlists were read and the benches run outside CI on scratch copies, at the crossings of the specification's ranges and with the loops opened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The crossings ran only as ``make crossings``, and the crossings with the passives against the transistors were said to be out of reach. ff at 85 C, 1.62 V with high passives gave an untrimmed gain of 23.19 dB and a start-up error of 0.13%.
+     - serious
+     - The five crossings are corners of ``signoff/preamp.toml`` with every row of the specification: ss at 85 C, ff at 0 C, ff at 85 C and 1.62 V, ss at 0 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives.
+     - Every row at eight corners. The worst crossing figures are 1.383 nV/rtHz (ff, 85 C, 1.62 V), 83.6 kHz (ff, 0 C) and an untrimmed gain of 23.40 dB (ff, 85 C, 1.62 V, high passives).
+   * - V2
+     - The stability of the servo and of the replica loop was not shown.
+     - serious
+     - Loop-gain benches wire the macro's blocks with a series source at a gate: between ``mirror`` and the servo's sense input, and between ``gref`` and the reference sink's gate, which is now a port of the bias block.
+     - servo_margin and replica_margin rows, at least 60 degrees at every corner (91.8 degrees at ss with a 27 kHz crossover, and 104.2 degrees at ff, 0 C).
+   * - V3
+     - The trim span was 4.065 dB at ff against 4.0, and the largest step 0.290 dB at ss against 0.3, before any wiring.
+     - serious
+     - The 17 current-source fingers sat 0.08 V from triode at ff, 85 C, and their conductance at ``mirror`` cut the span. There are now 34 of them.
+     - trim_span and trim_step rows on the extracted core: at least 4.221 dB (ff) and at most 0.292 dB (ss), against the aims of 4.12 dB and 0.295 dB.
+   * - V4
+     - The held gain fell 0.40 dB from 27 C to 85 C at ff, and reached 23.69 dB.
+     - serious
+     - The tail, its diode and its replica are L 1 instead of 0.5, because the short tail's current rose 12% from 0 C to 85 C with its source-drain voltage.
+     - gain row at every corner and crossing: 23.961 to 24.123 dB against the aim of 24 +/- 0.35 dB. ``make supply-ends`` holds the code at both supply ends of each process corner (see the README).
+   * - V5
+     - The noise reached 1.47 nV/rtHz at ff, 85 C, 1.62 V, against 1.5.
+     - minor
+     - The sink is 192 fingers of 12/2 on 180 ohm instead of 96 of 12/4 on 120 ohm, the cascode is L 0.5 instead of 0.15, and the tail leg is 30 uA with the unit current raised to 1.25 uA to keep the gain.
+     - noise row on the extracted core, at most 1.383 nV/rtHz (ff, 85 C, 1.62 V) against the aim of 1.45. The drawn gate resistance (0.874 ohm at ss) is not in that figure, and adds about 0.005 nV/rtHz in quadrature.
+
+Review of the repaired plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Driven only through the 1.5 Mohm into 600 pF (0.9 ms), ``xgate`` would start near vdd after the ramp and not settle by 210 us, leaving ``out`` 4.8% high.
+     - blocker as reported
+     - None needed. The servo pair's output is ``xgate`` itself, so its 5 uA tail slews the 600 pF directly, and the 1.5 Mohm only sets the proportional path. The plan's wording was unclear there.
+     - startup row, from 0 V with ``uic``. The bench now prints ``xgate``: 1.606 V at 10 us and 0.796 V at 210 us against 0.796 V at 1 ms at ss.
+   * - E2
+     - Over mismatch, binary steps can exceed 0.3 dB, because the nominal steps are 0.287 to 0.292 dB and a unit's gm varies by about 3.8%.
+     - serious
+     - Not fixed. The specification's step row is held at the corners and met. Decoding the pins into 15 single-unit switches, or units of four times the area, would cut the spread.
+     - ``signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`` on the extracted core, run once outside CI: the largest step of each sample lies between 0.297 and 0.339 dB (sigma 0.013 dB) and the span between 4.249 and 4.330 dB. This stays open.
+   * - E3
+     - From code 8 the gain can rise by only 1.96 dB at ff, because code 8 lies above the middle of the array (k = 1 at code 7.5).
+     - minor
+     - None. The span row reads the specification's +/-2 dB as a 4 dB span, which is met, and the trim search reaches 24 dB at every corner and mismatch sample.
+     - trim_span row, gain and gain_mismatch rows.
+   * - E4
+     - The rule that the fold sink stays under half the input's gm had no row, and the sink's raw gm is 1.25 times gm_in.
+     - minor
+     - The measure is the degenerated sink's transconductance, taken at 500 kHz as the ratio of the sink-gate and input paths to ``out``.
+     - sink_gm row, at most 0.5 at every corner (0.157 to 0.215, the largest at ff, 85 C, 1.62 V).

@@ -43,14 +43,20 @@ proc measure::require_increasing {values what} {
     }
 }
 
-# Read a wrdata table into columns
-proc measure::read_columns {path} {
+# Read a whole text file, naming it in the error when it is missing
+proc measure::read_text {path what} {
     if {![file isfile $path]} {
-        error "table file not found: $path"
+        error "$what not found: $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a wrdata table into columns
+proc measure::read_columns {path} {
+    set text [read_text $path "table file"]
     set rows {}
     set line_number 0
     set width 0
@@ -312,4 +318,73 @@ proc measure::nearest_code {gains target} {
         }
     }
     return $best
+}
+
+# Crossover and phase margin of a loop gain
+# The loop gain is taken as T = -v(return)/v(injected), so negative feedback gives a phase near 0 at the lowest frequency.
+# Where the gain crosses 1 more than once, the crossing with the smallest margin is kept.
+proc measure::loop_margin {frequencies real_parts imaginary_parts} {
+    require_same_length $frequencies $real_parts "frequencies and real parts"
+    require_same_length $frequencies $imaginary_parts "frequencies and imaginary parts"
+    if {[llength $frequencies] < 2} {
+        error "loop sweep needs at least 2 points, got [llength $frequencies]"
+    }
+    require_numbers $frequencies "frequencies"
+    require_numbers $real_parts "real parts"
+    require_numbers $imaginary_parts "imaginary parts"
+    if {[lindex $frequencies 0] <= 0} {
+        error "frequencies must be positive"
+    }
+    require_increasing $frequencies "frequencies"
+
+    # unwrap the phase from the lowest frequency
+    set degrees [expr {180.0 / acos(-1.0)}]
+    set magnitudes {}
+    set phases {}
+    foreach real $real_parts imaginary $imaginary_parts {
+        set phase [expr {atan2($imaginary, $real) * $degrees}]
+        if {[llength $phases] > 0} {
+            set previous [lindex $phases end]
+            while {$phase - $previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+        }
+        lappend magnitudes [expr {hypot($real, $imaginary)}]
+        lappend phases $phase
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "loop gain is [format %.3g [lindex $magnitudes 0]] at the lowest frequency, not above 1"
+    }
+    if {abs([lindex $phases 0]) > 90.0} {
+        error "loop gain phase is [format %.1f [lindex $phases 0]] degrees at the lowest frequency, which is not negative feedback"
+    }
+
+    # interpolate each unity crossing in log frequency and log gain
+    set worst ""
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set before [expr {$index - 1}]
+        set gain_before [expr {log([lindex $magnitudes $before])}]
+        set gain_after [expr {log([lindex $magnitudes $index])}]
+        if {($gain_before >= 0.0) == ($gain_after >= 0.0)} {
+            continue
+        }
+        set fraction [expr {$gain_before / ($gain_before - $gain_after)}]
+        set low [expr {log([lindex $frequencies $before])}]
+        set high [expr {log([lindex $frequencies $index])}]
+        set crossover [expr {exp($low + $fraction * ($high - $low))}]
+        set phase [expr {[lindex $phases $before]
+            + $fraction * ([lindex $phases $index] - [lindex $phases $before])}]
+        set margin [expr {180.0 + $phase}]
+        if {$worst eq "" || $margin < [dict get $worst phase_margin]} {
+            set worst [dict create crossover $crossover phase_margin $margin]
+        }
+    }
+    if {$worst eq ""} {
+        error "loop gain does not fall to 1 within the sweep, which ends at [lindex $frequencies end] Hz"
+    }
+    dict set worst low_gain_db [expr {20.0 * log10([lindex $magnitudes 0])}]
+    return $worst
 }

@@ -45,3 +45,23 @@ The noise at tt is 1.26 nV/rtHz on the schematic, above the 1.2 nV/rtHz aimed fo
 ## Servo tail out of saturation at ss
 
 With a 1/8 input pair, the servo's tail sat 0.07 V above vss at ss, 0 C, 1.62 V, under its 0.17 V saturation voltage, and carried half its 5 uA. The pair is now 8/8, and `make headroom` shows the tail 0.06 V above saturation there.
+
+## Current-source fingers near triode at ff
+
+At ff, 85 C the 17 current-source fingers of 12/4 needed a source-gate voltage of 0.73 V against 0.46 V on the load units, so they sat 0.08 V from triode. Their conductance at `mirror` rose when hot and cut the trim span to 4.07 dB. The fingers are now 34 of 12/4, which leaves 0.20 V of margin there, and the span at ff is 4.23 dB (`signoff run signoff/preamp.toml`, schematic).
+
+## Held gain drift from the tail
+
+With the tail at 12/0.5, the input current rose 12% from 0 C to 85 C at ss (1.18 to 1.32 mA), because `source` falls by 0.15 V as the input threshold falls and the short tail's current follows its source-drain voltage. The output current rose only 5%, so gm_in/g_out and the held gain rose by up to 0.48 dB over the temperature range. The tail, its diode and its replica are now L 1 at the same W/L, and the gain moves by at most 0.15 dB from 27 C to either end at tt, ss and ff.
+
+## Noise of 1.47 nV/rtHz at the low-supply hot crossing
+
+At ff, 85 C, 1.62 V the noise was 1.47 nV/rtHz. The fold sink and its 120 ohm gave 23% of the output noise power, and the 6/0.15 cascode added about 3 nV/rtHz of flicker noise at the output through the fold impedance. The sink is now 192 fingers of 12/2 on 180 ohm, with the same drop but a lower Vdsat, and the cascode is 20/0.5 fingers. The tail leg was also raised to 30 uA, with the unit current raised to 1.25 uA to keep the code-8 gain near 24 dB. The figure there is now 1.40 nV/rtHz on the schematic.
+
+## High-poly resistors extracted as plain poly in the core
+
+The first core layout failed LVS with every res_high_po read back as res_generic_po, although each block matched alone. The GDS of the core lacked the RPM marker (86/20) of its resistor subcells. Magic drops that marker when it writes the GDS of a cell that was drawn or written earlier in the same run, and metal5 in a parent has the same effect. `make layout` now saves the .mag files in one Magic run and writes each GDS from a fresh run, and the core uses no metal5.
+
+## Vias too narrow for a cut
+
+The trim bits and the trim-side channel wires were open in the first core LVS. Their via3 areas were inset inside 0.4 um tracks, which left too little room for Magic to place a cut. The via3 now covers the whole overlap of the two tracks.
