@@ -52,25 +52,25 @@ The gate resistance of the drawn input device is 0.80 ohm at tt, 0.87 ohm at ss 
 
 Every figure below comes from `signoff run signoff/preamp.toml`, in which the core is simulated from its extracted layout (capacitance only) and the bias, cascode bias and servo blocks from their schematics with estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, passives high) and ff (1.98 V, 85 C, passives low). The crossings are corners of the same run: ss at 85 C, ff at 0 C, ff at 85 C and 1.62 V, ss at 0 C and 1.62 V with low passives, and ff at 85 C and 1.62 V with high passives. The last column gives the worst of the five. The mismatch run has 20 fixed seeds at tt.
 
-| row | limit | tt | ss | ff | worst crossing |
-|---|---|---|---|---|---|
-| input noise at 500 kHz, 10 ohm (nV/rtHz) | at most 1.5 | 1.188 | 1.110 | 1.371 | 1.383 (ff, 85 C, 1.62 V) |
-| gain after trim, held at 0, 27, 85 C (dB) | 23.5 to 24.5 | 24.00 to 24.08 | 23.97 to 24.03 | 23.99 to 24.12 | 23.96 to 24.12 |
-| gain after trim over mismatch, 0 and 85 C (dB) | 23.5 to 24.5 | 23.75 to 24.06 | | | |
-| lower -3 dB edge (kHz) | at most 100 | 76.8 | 80.4 | 69.1 | 83.6 (ff, 0 C) |
-| upper -3 dB edge (MHz) | at least 10 | 40.7 | 38.3 | 38.4 | 32.8 (ss, 85 C) |
-| peaking above the 500 kHz gain (dB) | at most 1 | 0.081 | 0.088 | 0.064 | 0.100 (ff, 0 C) |
-| supply rejection at 1 MHz (dB) | at least 34 | 62.0 | 60.0 | 62.7 | 60.5 (ss, 0 C, low passives) |
-| supply current (mA) | at most 4 | 1.83 | | | |
-| start-up error at 200 us (%) | at most 1 | 0.011 | 0.011 | 0.009 | 0.035 (ss, 85 C) |
-| trim span (dB) | at least 4 | 4.304 | 4.314 | 4.221 | 4.223 (ff, 85 C, 1.62 V) |
-| largest trim step (dB) | at most 0.3 | 0.292 | 0.292 | 0.287 | 0.292 (ss, 0 C, low passives) |
-| untrimmed gain at code 8 (dB) | 22 to 26 | 24.08 | 24.28 | 23.71 | 23.40 (ff, 85 C, 1.62 V, high passives) |
-| tail replica source against the input source (mV) | at most 20 | 0.02 | 0.40 | 0.33 | 0.41 (ss, 85 C) |
-| tail replica drain against fold (mV) | at most 100 | 1.8 | 0.1 | 3.5 | 2.4 (ff, 0 C) |
-| servo phase margin (degrees) | at least 60 | 92.4 | 91.8 | 93.4 | 92.2 (ss, 85 C) |
-| replica loop phase margin (degrees) | at least 60 | 104.5 | 104.9 | 104.6 | 104.2 (ff, 0 C) |
-| fold sink Gm over gm_in | at most 0.5 | 0.177 | 0.157 | 0.210 | 0.215 (ff, 85 C, 1.62 V) |
+| row | limit | tt | ss | ff | worst crossing | core |
+|---|---|---|---|---|---|---|
+| input noise at 500 kHz, 10 ohm (nV/rtHz) | at most 1.5 | 1.188 | 1.110 | 1.371 | 1.383 (ff, 85 C, 1.62 V) | extracted |
+| gain after trim, held at 0, 27, 85 C (dB) | 23.5 to 24.5 | 24.00 to 24.08 | 23.97 to 24.03 | 23.99 to 24.12 | 23.96 to 24.12 | extracted |
+| gain after trim over mismatch, 0 and 85 C (dB) | 23.5 to 24.5 | 23.75 to 24.06 | | | | extracted |
+| lower -3 dB edge (kHz) | at most 100 | 76.8 | 80.4 | 69.1 | 83.6 (ff, 0 C) | extracted |
+| upper -3 dB edge (MHz) | at least 10 | 40.7 | 38.3 | 38.4 | 32.8 (ss, 85 C) | extracted |
+| peaking above the 500 kHz gain (dB) | at most 1 | 0.081 | 0.088 | 0.064 | 0.100 (ff, 0 C) | extracted |
+| supply rejection at 1 MHz (dB) | at least 34 | 62.0 | 60.0 | 62.7 | 60.5 (ss, 0 C, low passives) | extracted |
+| supply current (mA) | at most 4 | 1.83 | | | | extracted |
+| start-up error at 200 us (%) | at most 1 | 0.011 | 0.011 | 0.009 | 0.035 (ss, 85 C) | extracted |
+| trim span (dB) | at least 4 | 4.304 | 4.314 | 4.221 | 4.223 (ff, 85 C, 1.62 V) | extracted |
+| largest trim step (dB) | at most 0.3 | 0.292 | 0.292 | 0.287 | 0.292 (ss, 0 C, low passives) | extracted |
+| untrimmed gain at code 8 (dB) | 22 to 26 | 24.08 | 24.28 | 23.71 | 23.40 (ff, 85 C, 1.62 V, high passives) | extracted |
+| tail replica source against the input source (mV) | at most 20 | 0.02 | 0.40 | 0.33 | 0.41 (ss, 85 C) | extracted |
+| tail replica drain against fold (mV) | at most 100 | 1.8 | 0.1 | 3.5 | 2.4 (ff, 0 C) | extracted |
+| servo phase margin (degrees) | at least 60 | 92.4 | 91.8 | 93.4 | 92.2 (ss, 85 C) | extracted |
+| replica loop phase margin (degrees) | at least 60 | 104.5 | 104.9 | 104.6 | 104.2 (ff, 0 C) | extracted |
+| fold sink Gm over gm_in | at most 0.5 | 0.177 | 0.157 | 0.210 | 0.215 (ff, 85 C, 1.62 V) | extracted |
 
 The last five rows are the project's own, in `signoff/preamp.toml`. The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. The servo crosses over at 19 to 27 kHz and the replica loop at 0.67 to 0.92 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
 
@@ -80,7 +80,7 @@ The stretch rows give 1.188 nV/rtHz of noise at tt against 1.1 (missed) and 62.0
 
 Two records were run once outside CI on the extracted core. `make supply-ends` chooses the code at 27 C at both supply ends of each process corner and holds it at 0, 27 and 85 C. The held gain lay between 23.77 dB (tt and ss, 85 C, 1.98 V) and 24.12 dB (ff, 27 C, 1.62 V). `signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20` gave a largest step between 0.297 and 0.339 dB over the mismatch samples, so the 0.3 dB step is met at the corners but not over mismatch. That item stays open in `signoff/pending` (review finding E2).
 
-`make noise-sources` at tt on the schematic shows thermal noise from each of the eight poly resistors, so none of them is silent in `.noise`.
+`make noise-sources` at tt on the schematic shows thermal noise from each of the eight poly resistors, so none of them is silent in `.noise`. Of the 19.2 nV/rtHz at the output there, the input device gives 14.6 nV/rtHz, the sink 4.4 nV/rtHz and its 180 ohm 6.0 nV/rtHz.
 
 ## Using the testbenches
 
@@ -100,7 +100,7 @@ The trim search applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, measure
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits in `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice and Magic with the SKY130 PDK under `PDK_ROOT`, and tclsh with tcllib, which `.ci/run` installs. `make layout-image` also needs the klayout module of `$PYTHON_EXE`. A whole `signoff run signoff/preamp.toml` took 10 minutes of wall time on this 8-core machine, most of it in the trim search on the extracted core.
+The project needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits in `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice and Magic with the SKY130 PDK under `PDK_ROOT`, and tclsh with tcllib, which `.ci/run` installs. `make layout-image` also needs the klayout module of `$PYTHON_EXE`. A whole `.ci/run` on a clean clone took 11 minutes of wall time on this 8-core machine, most of it in the trim search on the extracted core.
 
 ## Documents
 
