@@ -119,7 +119,6 @@ proc draw_scrim_core {} {
     set trim_y [expr {$load_y + 7.0}]
     set trim [core::place scrim_trim $trim_x $trim_y]
     set right [expr {$trim_x + [lindex $boxes(scrim_trim) 2] + 2.0}]
-    set top [expr {$load_y + [lindex $boxes(scrim_load) 3]}]
 
     # fold net from input to fold
     paint_rect metal3 [core::edge $input fold x1] [core::edge $fold fold y1] \
