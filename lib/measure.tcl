@@ -43,6 +43,25 @@ proc measure::require_increasing {values what} {
     }
 }
 
+# Check a frequency sweep and the columns taken over it
+# columns maps each column's name to its values.
+proc measure::require_sweep {frequencies columns} {
+    dict for {name values} $columns {
+        require_same_length $frequencies $values "frequencies and $name"
+    }
+    if {[llength $frequencies] < 2} {
+        error "sweep needs at least 2 points, got [llength $frequencies]"
+    }
+    require_numbers $frequencies "frequencies"
+    dict for {name values} $columns {
+        require_numbers $values $name
+    }
+    if {[lindex $frequencies 0] <= 0} {
+        error "frequencies must be positive"
+    }
+    require_increasing $frequencies "frequencies"
+}
+
 # Read a whole text file, naming it in the error when it is missing
 proc measure::read_text {path what} {
     if {![file isfile $path]} {
@@ -241,17 +260,8 @@ proc measure::table_gain {path frequency} {
 
 # Band edges and peaking
 proc measure::band_edges {frequencies magnitudes_db reference_frequency} {
-    require_same_length $frequencies $magnitudes_db "frequencies and magnitudes"
-    if {[llength $frequencies] < 2} {
-        error "sweep needs at least 2 points, got [llength $frequencies]"
-    }
-    require_numbers $frequencies "frequencies"
-    require_numbers $magnitudes_db "magnitudes"
+    require_sweep $frequencies [dict create magnitudes $magnitudes_db]
     require_number $reference_frequency "reference frequency"
-    if {[lindex $frequencies 0] <= 0} {
-        error "frequencies must be positive"
-    }
-    require_increasing $frequencies "frequencies"
     if {$reference_frequency < [lindex $frequencies 0]
             || $reference_frequency > [lindex $frequencies end]} {
         error "reference frequency $reference_frequency outside the sweep\
@@ -324,18 +334,7 @@ proc measure::nearest_code {gains target} {
 # The loop gain is taken as T = -v(return)/v(injected), so negative feedback gives a phase near 0 at the lowest frequency.
 # Where the gain crosses 1 more than once, the crossing with the smallest margin is kept.
 proc measure::loop_margin {frequencies real_parts imaginary_parts} {
-    require_same_length $frequencies $real_parts "frequencies and real parts"
-    require_same_length $frequencies $imaginary_parts "frequencies and imaginary parts"
-    if {[llength $frequencies] < 2} {
-        error "loop sweep needs at least 2 points, got [llength $frequencies]"
-    }
-    require_numbers $frequencies "frequencies"
-    require_numbers $real_parts "real parts"
-    require_numbers $imaginary_parts "imaginary parts"
-    if {[lindex $frequencies 0] <= 0} {
-        error "frequencies must be positive"
-    }
-    require_increasing $frequencies "frequencies"
+    require_sweep $frequencies [dict create "real parts" $real_parts "imaginary parts" $imaginary_parts]
 
     # unwrap the phase from the lowest frequency
     set degrees [expr {180.0 / acos(-1.0)}]
