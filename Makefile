@@ -2,13 +2,13 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tone noise ac psrr supply startup trimsweep trim replica servo_loop replica_loop sink_ratio
+BENCHES := tone noise ac psrr supply startup trimsweep trim model replica servo_loop replica_loop sink_ratio
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR ?= build/layout
 BLOCKS ?= input fold load trim core
 
-.PHONY: all results test unit signoff layout layout-image headroom supply-ends noise-sources clean
+.PHONY: all results test unit signoff layout layout-image headroom supply-ends noise-sources plots calibration clean
 
 all: results
 
@@ -58,6 +58,24 @@ supply-ends:
 	for corner in tt ss ff; do \
 		$(SIGNOFF) sim signoff/preamp.toml trim --corner $$corner --samples 0 --at vdd=1.62,1.98 --at temp=0,27,85 --out build/supply_ends/$$corner || exit 1; \
 	done
+
+# datasheet plots from the signoff run's folders
+plots:
+	command -v gnuplot > /dev/null || apt-get install -y -qq gnuplot-nox
+	tclsh doc/plots.tcl build/signoff/preamp doc/plots
+
+# results and model tables of the signoff run, into the README and the datasheet
+.PHONY: results-tables
+results-tables:
+	tclsh doc/results.tcl build/signoff/preamp README.md doc/datasheet.md
+
+# calibration record on the model, 1000 virtual parts trimmed by the production procedure
+CALIBRATION := build/calibration
+calibration: layout
+	$(SIGNOFF) sim signoff/preamp.toml model --corner tt --samples 0 --at temp=0,27,85 --out $(CALIBRATION)/model
+	$(SIGNOFF) sim signoff/preamp.toml trimsweep --corner tt --samples 20 --out $(CALIBRATION)/mismatch
+	$(SIGNOFF) sim signoff/preamp.toml noise --corner tt --samples 0 --out $(CALIBRATION)/noise
+	tclsh trim/calibration.tcl $(CALIBRATION) 1000 doc/calibration.md $(CALIBRATION)/parts/parts.csv
 
 clean:
 	rm -rf build

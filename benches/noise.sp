@@ -18,5 +18,12 @@ echo "noise gain at 500 kHz: $&gain"
 
 * keep every device's share for make noise-sources
 print all > noise_sources.txt
+
+* density over frequency for the datasheet
+noise v(out) vsquid dec 10 1k 100meg
+* The sweep's spectrum is the second spectrum plot, after the 500 kHz point's.
+setplot noise2
+let en_sweep = inoise_spectrum*1e9
+wrdata noise_sweep.txt en_sweep
 .endc
 .end

@@ -21,5 +21,16 @@ meas ac supply_1m_db find supply_db at=1meg
 
 let psrr = ac1.gain_1m_db - ac2.supply_1m_db
 echo "psrr_1m_db = $&psrr"
+
+* rejection over frequency for the datasheet
+alter vdd acmag=0
+alter vsquid acmag=1
+ac dec 20 1k 1g
+let signal_sweep = v(out)
+alter vsquid acmag=0
+alter vdd acmag=1
+ac dec 20 1k 1g
+let psrr_sweep = db(ac3.signal_sweep) - db(v(out))
+wrdata psrr_sweep.txt psrr_sweep
 .endc
 .end

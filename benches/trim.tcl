@@ -1,42 +1,46 @@
-# Trim search at 27 C, then the held code at the corner's temperature
+# Trim by the production procedure at 27 C, then the held code at the corner's temperature
 
 set root [file join [file dirname [info script]] ..]
-source [file join $root lib measure.tcl]
 source [file join $root lib spice.tcl]
-source [file join $root lib trim.tcl]
+source [file join $root trim procedure.tcl]
 
-set target_db 24.0
-set nominal_step_db 0.28
 set folder $env(SIGNOFF_DIR)
 set deck [file join $folder trim.sp]
-spice::write_deck $deck "scrim-preamp trim search" {
+spice::write_deck $deck "scrim-preamp trim search" [format {
 vdd vdd 0 {vdd}
-vsquid squid 0 dc 0 sin(0 100u 500k)
-}
+vsquid squid 0 dc 0 sin(0 %g %g)
+} $procedure::tone_v $procedure::tone_hz]
 set session [spice::open_session $deck [file join $folder ngspice.log]]
+set temperature $procedure::temperature
 
-# Apply a code, run the tone and return its gain
+# Apply a code at the bench temperature
 # reset restores the deck's temperature, so the temperature is set again after it.
-# The first 14 us are skipped because they hold the bypass transient.
-proc tone_gain {session folder code temperature} {
-    set table [file join $folder tone_${code}_$temperature.txt]
-    file delete $table
-    spice::run $session "alterparam code=$code\nreset\noption temp=$temperature\ntran 20n 30u 14u 20n\nwrdata $table v(out) v(squid)"
-    return [dict get [measure::table_gain $table 500e3] gain_db]
+proc apply_code {session code} {
+    spice::run $session "alterparam code=$code\nreset\noption temp=$::temperature"
+    set ::applied $code
 }
 
-# search at 27 C
-proc gain_at_27 {session folder code} {
-    set gain [tone_gain $session $folder $code 27]
-    puts [format "27 C  code %2d  gain %.4f dB" $code $gain]
-    return $gain
+# Run the tone and fit the output amplitude over the window
+proc measure_amplitude {session folder settle window frequency} {
+    set table [file join $folder tone_${::applied}_$::temperature.txt]
+    file delete $table
+    set stop [expr {$settle + $window}]
+    spice::run $session "tran 20n $stop $settle 20n\nwrdata $table v(out)"
+    lassign [measure::read_columns $table] times values
+    return [measure::tone_amplitude $times $values $frequency]
 }
-set result [trim::search [list gain_at_27 $session $folder] $target_db $nominal_step_db]
+
+# trim at 27 C
+set result [procedure::trim [list apply_code $session] [list measure_amplitude $session $folder]]
 set chosen [dict get $result code]
-puts "chosen code $chosen"
+set untrimmed [lindex [dict get $result gains] [lsearch -exact [dict get $result codes] 8]]
 
 # held code at the corner's temperature
-set held [tone_gain $session $folder $chosen $env(SIGNOFF_TEMP)]
+set temperature $env(SIGNOFF_TEMP)
+set held [procedure::gain_of_code [list apply_code $session] [list measure_amplitude $session $folder] puts $chosen]
 spice::close_session $session
-puts [format "held code %d at %s C" $chosen $env(SIGNOFF_TEMP)]
+puts [format "held code %d at %s C" $chosen $temperature]
+puts [format "code = %d" $chosen]
+puts [format "tester_us = %.1f" [expr {[dict get $result tester_s] * 1e6}]]
+puts [format "untrimmed_db = %.4f" $untrimmed]
 puts [format "gain_db = %.4f" $held]

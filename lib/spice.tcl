@@ -69,3 +69,45 @@ proc spice::close_session {session} {
     catch {close $channel}
     close $log_channel
 }
+
+# Evaluate named expressions in the current plot and return them as a dict
+# Each expression must give one real number, so a complex value is asked for by real() and imag().
+proc spice::values {session expressions} {
+    set commands {}
+    foreach {name expression} $expressions {
+        append commands "let $name = $expression\nprint $name\n"
+    }
+    set lines [run $session $commands]
+    set result {}
+    foreach {name expression} $expressions {
+        set found [lsearch -inline -regexp $lines "^$name\\s*="]
+        if {![regexp "^$name\\s*=\\s*(\\S+)\\s*$" $found -> value] || ![measure::is_number $value]} {
+            error "ngspice gave no number for $name ($expression): \"$found\""
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Read a SPICE number with its scale suffix
+proc spice::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "not a SPICE number: \"$text\""
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $scale}]
+}
+
+# Value of a two-terminal element on a board file, such as "cbypass bypass bypass_esr 47n"
+proc spice::element_value {path element} {
+    set text [measure::read_text $path "board file"]
+    set found [regexp -inline -line -nocase "^$element\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*$" $text]
+    if {[llength $found] != 2} {
+        error "$path: no two-terminal element $element with a plain value"
+    }
+    return [number [lindex $found 1]]
+}

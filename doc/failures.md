@@ -65,3 +65,15 @@ The first core layout failed LVS with every res_high_po read back as res_generic
 ## Vias too narrow for a cut
 
 The trim bits and the trim-side channel wires were open in the first core LVS. Their via3 areas were inset inside 0.4 um tracks, which left too little room for Magic to place a cut. The via3 now covers the whole overlap of the two tracks.
+
+## Servo fitted as one pole
+
+The first model fitted the servo's transfer from `mirror` to `xgate` as one pole, exact at 500 kHz. At tt the block bench gave a lag of 91.5 degrees there, which no single pole can give, so the fit refused it. The servo is now an integrator with one pole (unity gain near 11 kHz, pole near 19 MHz at tt), fitted exactly at 500 kHz (`signoff sim signoff/preamp.toml model --corner tt`).
+
+## Model supply rejection 3.9 dB high
+
+With the supply path taken from the load, trim array, servo and bias blocks alone, with the reference current fixed and the tail's output held, the model gave 65.9 dB of supply rejection at tt against 62.0 dB on the transistors. The testbench's reference current follows vdd, and part of the tail's ripple current reaches the input device through the 47 nF. The supply bench now wires every block on the supply path as the macro does, with the testbench board's reference source, and the two figures agree within 0.2 dB at tt, ss and ff.
+
+## One-step delay in the model's servo loop
+
+The model first advanced the hold and servo states after `mirror`, from its previous value. At 32 samples a cycle that delay rotated the servo's admittance enough to move f_low by 5% and the 500 kHz gain by 0.04 dB, because the servo's loop gain at `mirror` is near 1 at f_low. The three states are now solved together in each step, and the gain at 500 kHz agrees within 0.001 dB at 32, 64 and 128 samples a cycle.
