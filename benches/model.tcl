@@ -99,38 +99,28 @@ vt0_%1$s %1$s_t0 0 dc %5$g
 } $copy {*}[lmap bit $bits {expr {$bit * $vdd}}]]
 }
 
+set fold_lines {}
+foreach {copy mirror_ac} {fold "" dc "" cas " ac 1"} {
+    append fold_lines [format {
+x%1$s_input %1$s_node 0 %1$s_source 0 scrim_input
+v%1$s_source %1$s_source 0 dc %2$g
+x%1$s %1$s_node %1$s_mirror %1$s_casc %1$s_sinkg 0 scrim_fold
+v%1$s_mirror %1$s_mirror 0 dc %3$g%4$s
+v%1$s_casc %1$s_casc 0 dc %5$g
+v%1$s_sinkg %1$s_sinkg 0 dc %6$g
+} $copy $v_bypass $v_mirror $mirror_ac $v_casc $v_sinkg]
+}
+
 set block_body [format {
 * input device at its bias, gate driven
-vdd_input input_vdd 0 dc %1$g
 xinput input_fold input_gate input_source 0 scrim_input
 vinput_gate input_gate 0 dc 0 ac 1
 vinput_source input_source 0 dc %2$g
 vinput_fold input_fold 0 dc %3$g
 
-* fold with the input device's drain, current injected at fold
-xfold_input fold_node 0 fold_source 0 scrim_input
-vfold_source fold_source 0 dc %2$g
-xfold fold_node fold_mirror fold_casc fold_sinkg 0 scrim_fold
-vfold_mirror fold_mirror 0 dc %4$g
-vfold_casc fold_casc 0 dc %5$g
-vfold_sinkg fold_sinkg 0 dc %6$g
+* fold copies with the input device's drain: current injected at fold, no AC source, and AC on mirror
+%15$s
 ifold 0 fold_node dc 0 ac 1
-
-* fold with no AC source, whose cascode current the load copies draw from their mirrors
-xdc_input dc_node 0 dc_source 0 scrim_input
-vdc_source dc_source 0 dc %2$g
-xdc dc_node dc_mirror dc_casc dc_sinkg 0 scrim_fold
-vdc_mirror dc_mirror 0 dc %4$g
-vdc_casc dc_casc 0 dc %5$g
-vdc_sinkg dc_sinkg 0 dc %6$g
-
-* cascode drain admittance at mirror
-xcas_input cas_node 0 cas_source 0 scrim_input
-vcas_source cas_source 0 dc %2$g
-xcas cas_node cas_mirror cas_casc cas_sinkg 0 scrim_fold
-vcas_mirror cas_mirror 0 dc %4$g ac 1
-vcas_casc cas_casc 0 dc %5$g
-vcas_sinkg cas_sinkg 0 dc %6$g
 
 * load and trim array, cascode current drawn from mirror
 %8$s
@@ -182,7 +172,7 @@ ciref_p p_iref 0 1p
 cnext_p lp_out 0 %10$g
 
 } $vdd $v_bypass $v_fold $v_mirror $v_casc $v_sinkg $v_xgate $load_lines $i_reference $c_next \
-    $r_source $c_bypass $esr_bypass $esl_bypass]
+    $r_source $c_bypass $esr_bypass $esl_bypass $fold_lines]
 
 set deck [file join $folder blocks.sp]
 write_block_deck $deck "scrim-preamp block benches for the model" $block_body

@@ -190,6 +190,13 @@ proc frequency_axis {low high} {
     ] \n]
 }
 
+# Plot terms of a limit: a short line through the limit point, and the point itself
+proc limit_terms {folder title} {
+    set table [quoted [file join $folder limit.dat]]
+    return "$table using 1:2 with lines linestyle 9 title '$title',\
+        $table every ::1::1 using 1:2 with points linestyle 9 pointtype 7 pointsize 1.2 notitle"
+}
+
 # Plot one data file per corner
 proc corner_curves {name style} {
     global corners scratch
@@ -296,10 +303,7 @@ proc main {} {
         "set ylabel 'Noise density (nV/rtHz)'" \
         "set key top right" \
         "plot [join [corner_curves noise_density lines] {, }],\
-            [quoted [file join $folder limit.dat]] using 1:2 with lines linestyle 9\
-            title 'limit, at most 1.5 nV/rtHz at 500 kHz',\
-            [quoted [file join $folder limit.dat]] every ::1::1 using 1:2 with points\
-            linestyle 9 pointtype 7 pointsize 1.2 notitle" \
+            [limit_terms $folder {limit, at most 1.5 nV/rtHz at 500 kHz}]" \
     ] \n]
 
     # Draw supply rejection against frequency
@@ -314,10 +318,7 @@ proc main {} {
         "set ylabel 'Supply rejection (dB)'" \
         "set key bottom center" \
         "plot [join [corner_curves psrr_frequency lines] {, }],\
-            [quoted [file join $folder limit.dat]] using 1:2 with lines linestyle 9\
-            title 'limit, at least 34 dB at 1 MHz',\
-            [quoted [file join $folder limit.dat]] every ::1::1 using 1:2 with points\
-            linestyle 9 pointtype 7 pointsize 1.2 notitle" \
+            [limit_terms $folder {limit, at least 34 dB at 1 MHz}]" \
     ] \n]
 
     # Draw gain against trim code

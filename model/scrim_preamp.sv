@@ -34,9 +34,9 @@ module scrim_preamp (
 
     // states, as signals about the operating point
     real i_bypass, v_cap, i_cascode, v_mirror, v_hold, servo_integral, v_xgate, q_out;
-    real last_in, last_vdd, last_time;
+    real last_in, last_time;
 
-    // k and m for the applied code
+    // units on each side at the applied code
     function automatic real enabled_feedback();
         return A + weight[3] * (1 - trim3) + weight[2] * (1 - trim2)
             + weight[1] * (1 - trim1) + weight[0] * (1 - trim0);
@@ -220,21 +220,16 @@ module scrim_preamp (
         end
         last_time = $realtime;
         last_in = in;
-        last_vdd = vdd;
 
         // pins
         if (iref > 0.5 * iref_level) begin
-            out = out_level + q_out + feed_share_now() * supply;
+            out = out_level + q_out + c_feed / (c_out + c_next) * supply;
             bypass = bypass_level + (in - vss) - i_bypass / gm_in;
         end else begin
             out = vss;
             bypass = vss;
         end
     endtask
-
-    function automatic real feed_share_now();
-        return c_feed / (c_out + c_next);
-    endfunction
 
     // start at the operating point
     initial begin
@@ -253,7 +248,6 @@ module scrim_preamp (
         out_drive = 0.0;
         last_time = 0.0;
         last_in = vss;
-        last_vdd = vdd_level;
         out = out_level;
         bypass = bypass_level;
     end
