@@ -93,7 +93,22 @@ Untrimmed, at code 8, the gain lies between 23.4 and 24.3 dB over the corners an
 
 ![gain before and after trim](plots/gain_trim.png)
 
-`make calibration` repeats the trim on 1000 virtual parts of the real-number model, with the part-to-part spread of the transistor mismatch run and the output noise of the noise testbench. Its record, failures included, is kept in [the calibration record](calibration.md).
+`make calibration` repeats the trim on 1000 virtual parts of the real-number model, with the part-to-part spread of the transistor mismatch run (a code 8 sigma of 0.23 dB and trim group weight errors of 1.1 to 2.9%) and the output noise of the noise testbench (19.0 nV/rtHz) added to every capture with its own seed. The run of 2026-12-23 08:39 UTC gave the figures below. Every part was trimmed and none was refused, and no part ended outside 24 +/- 0.5 dB. The whole record, with its inputs and the chosen codes, is in [the calibration record](calibration.md).
+
+| gain at 500 kHz, 1000 model parts | mean (dB) | sigma (dB) | min (dB) | max (dB) |
+|---|---|---|---|---|
+| before trim, code 8, 27 C | 24.118 | 0.231 | 23.398 | 24.918 |
+| after trim, held at 27 C | 23.996 | 0.089 | 23.750 | 24.222 |
+| after trim, held at 0 C | 23.969 | 0.089 | 23.734 | 24.189 |
+| after trim, held at 85 C | 23.930 | 0.089 | 23.685 | 24.164 |
+
+| figure | value |
+|---|---|
+| within 24 +/- 0.5 dB at 0, 27 and 85 C | 1000 of 1000 |
+| codes tried per part | 2.28 on average, 3 at most |
+| analog test time per part | 71 us on average, 93 us at most |
+
+Note that the model's gain at code 8 is 0.037 dB above the transistors' at tt, and that the record holds the part-to-part spread constant over temperature.
 
 ## Real-number model
 
