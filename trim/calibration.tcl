@@ -126,7 +126,6 @@ proc calibration::spread {values} {
 # Part-to-part terms from the mismatch run of the trim sweep
 # The nominal run is the reference, so each sample gives a gain offset at code 8 and four relative weight errors.
 proc calibration::mismatch_terms {nominal_log sample_logs} {
-    variable nominal_weights
     set nominal [sweep_gains $nominal_log]
     set nominal_fit [group_weights $nominal]
     set offsets {}
@@ -163,11 +162,21 @@ proc calibration::normal {} {
 
 # Parameters of one virtual part at one temperature
 proc calibration::part_parameters {base part} {
+    variable nominal_weights
     dict set base gain_factor [expr {pow(10.0, [dict get $part offset_db] / 20.0)}]
-    foreach bit {3 2 1 0} nominal {8 4 2 1} {
+    foreach bit {3 2 1 0} nominal $nominal_weights {
         dict set base weight$bit [expr {$nominal * (1.0 + [dict get $part error$bit])}]
     }
     return $base
+}
+
+# Measure command of the procedure on one parameter file, with a new noise seed for every capture
+proc calibration::tone_command {program path noise supply} {
+    return [list apply {{program path noise supply settle window frequency} {
+        incr ::calibration_draw
+        return [model::tone $program $path $::calibration_code in $frequency $procedure::tone_v \
+            $settle $window $supply $noise $::calibration_draw]
+    }} $program $path $noise $supply]
 }
 
 # Trim one part at 27 C and hold its code at the other temperatures
@@ -181,11 +190,7 @@ proc calibration::run_part {program folder index part bases temperatures noise s
     set ::calibration_code 8
     set ::calibration_draw [expr {$index * 100}]
     set apply {apply {{code} {set ::calibration_code $code}}}
-    set measure [list apply {{program path noise supply settle window frequency} {
-        incr ::calibration_draw
-        return [model::tone $program $path $::calibration_code in $frequency $procedure::tone_v \
-            $settle $window $supply $noise $::calibration_draw]
-    }} $program [dict get $files 27] $noise $supply]
+    set measure [tone_command $program [dict get $files 27] $noise $supply]
     set record [dict create index $index offset_db [dict get $part offset_db]]
     if {[catch {procedure::trim $apply $measure {apply {{line} {}}}} result]} {
         dict set record status "refused: $result"
@@ -198,7 +203,7 @@ proc calibration::run_part {program folder index part bases temperatures noise s
     dict set record tester_us [expr {[dict get $result tester_s] * 1e6}]
     dict set record before_db [lindex [dict get $result gains] [lsearch -exact [dict get $result codes] 8]]
     foreach temperature $temperatures {
-        set measure [lreplace $measure end-2 end-2 [dict get $files $temperature]]
+        set measure [tone_command $program [dict get $files $temperature] $noise $supply]
         set ::calibration_code $code
         set amplitude [{*}$measure $procedure::settle_s [procedure::window_s] $procedure::tone_hz]
         dict set record after_$temperature [measure::gain_db $amplitude $procedure::tone_v]
