@@ -2,18 +2,31 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tone noise ac psrr supply startup trimsweep trim model replica servo_loop replica_loop sink_ratio
+BENCHES := tone noise ac psrr supply startup trimsweep trim live model replica servo_loop replica_loop sink_ratio
+
+# Debian packages that the targets run (patch applies the planted faults)
+PACKAGES := tcl tcllib patch iverilog
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR ?= build/layout
 BLOCKS ?= input fold load trim core
 
-.PHONY: all results test unit signoff layout layout-image headroom supply-ends noise-sources plots calibration clean
+.PHONY: all tools results test unit signoff layout layout-image headroom supply-ends noise-sources plots calibration clean
 
 all: results
 
+# install the packages that are missing
+tools:
+	@for tool in ngspice magic $(SIGNOFF); do \
+		command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@dpkg -s $(PACKAGES) > /dev/null 2>&1 || { \
+		echo "installing $(PACKAGES)"; \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(PACKAGES) > /dev/null; \
+	}
+
 # typical-corner benches and their results table
-results:
+results: tools layout
 	$(SIGNOFF) sim signoff/preamp.toml $(BENCHES) --corner tt --samples 0 --out build/results
 	@cat build/results/spec/table.md
 
@@ -29,9 +42,9 @@ layout-image: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/scrim_core.gds doc/scrim_core.png
 
 # everything CI runs
-test: signoff unit
+test: tools signoff unit
 
-signoff: layout
+signoff: tools layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -39,7 +52,7 @@ signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-unit:
+unit: tools
 	tclsh tests/run.tcl
 
 # headroom and current split at ss, 0 C, 1.62 V for codes 0 and 15
@@ -69,13 +82,24 @@ plots:
 results-tables:
 	tclsh doc/results.tcl build/signoff/preamp README.md doc/datasheet.md
 
-# calibration record on the model, 1000 virtual parts trimmed by the production procedure
+# calibration record on the model, parts trimmed by the production procedure at every corner
+# Corners that differ only in temperature share a run (ss_hot is ss, ff_cold is ff). The part count keeps the
+# whole target near 40 minutes on 3 cores, of which the signoff runs take about 14.
 CALIBRATION := build/calibration
-calibration: layout
-	$(SIGNOFF) sim signoff/preamp.toml model --corner tt --samples 0 --at temp=0,27,85 --out $(CALIBRATION)/model
-	$(SIGNOFF) sim signoff/preamp.toml trimsweep --corner tt --samples 20 --out $(CALIBRATION)/mismatch
-	$(SIGNOFF) sim signoff/preamp.toml noise --corner tt --samples 0 --out $(CALIBRATION)/noise
-	tclsh trim/calibration.tcl $(CALIBRATION) 1000 doc/calibration.md $(CALIBRATION)/parts/parts.csv
+CALIBRATION_RUNS := tt ss ff ff_hot_low_supply ss_cold_low_passives ff_hot_low_supply_high_passives
+CALIBRATION_PARTS := 400
+CALIBRATION_JOBS := 3
+calibration:
+	@test -f $(LAYOUT_DIR)/scrim_core.gds || { echo "no drawn core under $(LAYOUT_DIR): run make layout first" >&2; exit 1; }
+	for run in $(CALIBRATION_RUNS); do \
+		$(SIGNOFF) sim signoff/preamp.toml model --corner $$run --samples 0 --at temp=0,27,85 \
+			-j $(CALIBRATION_JOBS) --out $(CALIBRATION)/model_$$run || exit 1; \
+		$(SIGNOFF) sim signoff/preamp.toml noise --corner $$run --samples 0 --at temp=27 \
+			--out $(CALIBRATION)/noise_$$run || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/preamp.toml trimsweep --corner tt --samples 20 --at temp=0,27,85 \
+		-j $(CALIBRATION_JOBS) --out $(CALIBRATION)/mismatch
+	tclsh trim/calibration.tcl $(CALIBRATION) $(CALIBRATION_PARTS) doc/calibration.md $(CALIBRATION)/parts/parts.csv
 
 clean:
 	rm -rf build

@@ -10,14 +10,24 @@ namespace eval procedure {
     variable source_ohm 10.0
     variable temperature 27
     variable target_db 24.0
-    variable nominal_step_db 0.28
-
-    # The bypass needs 14 us after the tone and the code are applied (f_low near 80 kHz, with the hold and servo settled).
-    variable settle_s 14e-6
+    variable nominal_step_db 0.29
     variable cycles 8
+
+    # Wait from vdd and iref in range, with the tone running, to the first capture.
+    # The start-up row settles the output within 1% 200 us after the supply ramp, and the live testbench reads code 8 there within 0.004 dB of its settled gain.
+    variable powerup_s 200e-6
+
+    # Wait after a code change
+    # The live testbench reads every code within 0.004 dB of its settled gain 2 us after a change, because every finger carries its current at every code.
+    variable code_settle_s 2e-6
 
     # pin write and relay time charged to every code on a tester
     variable apply_s 1e-6
+
+    # codes measured on the part in hand, and the analog test time so far
+    variable codes {}
+    variable gains {}
+    variable elapsed_s 0.0
 }
 
 # Measurement window
@@ -29,41 +39,61 @@ proc procedure::window_s {} {
 
 # Apply a code and return its gain in dB
 # apply takes a code and measure takes the settling time, window and frequency and returns the output amplitude in volts.
+# The first capture of a part waits out the power-up, every later one only the code change.
 proc procedure::gain_of_code {apply measure log code} {
-    variable settle_s
+    variable powerup_s
+    variable code_settle_s
+    variable apply_s
     variable tone_hz
     variable tone_v
+    variable codes
+    variable gains
+    variable elapsed_s
+    set settle [expr {[llength $codes] == 0 ? $powerup_s : $code_settle_s}]
     {*}$apply $code
-    set amplitude [{*}$measure $settle_s [window_s] $tone_hz]
+    set amplitude [{*}$measure $settle [window_s] $tone_hz]
     measure::require_number $amplitude "output amplitude at code $code"
     set gain [measure::gain_db $amplitude $tone_v]
+    set elapsed_s [expr {$elapsed_s + $apply_s + $settle + [window_s]}]
+    lappend codes $code
+    lappend gains $gain
     {*}$log [format "code %2d  amplitude %.5g V  gain %.4f dB" $code $amplitude $gain]
     return $gain
 }
 
-# Trim one part and return its code, the codes tried and the tester time
-# A part is refused when its gain does not rise with the code, or when the target lies more than half a step beyond an end code.
+# Trim one part and program its code
+# Returns the status (trimmed or refused), the refusal's reason, the chosen code and its gain, the codes and gains measured and the analog test time.
+# A measurement that gives no valid amplitude raises an error, because it says nothing of the part.
 proc procedure::trim {apply measure {log puts}} {
     variable target_db
     variable nominal_step_db
-    variable settle_s
     variable apply_s
-    set result [trim::search [list procedure::gain_of_code $apply $measure $log] $target_db $nominal_step_db]
-    set code [dict get $result code]
-    set codes [dict get $result codes]
-    set gains [dict get $result gains]
-    set gain [lindex $gains [lsearch -exact $codes $code]]
-    set tester_s [expr {[llength $codes] * ($apply_s + $settle_s + [window_s])}]
-    dict set result gain_db $gain
-    dict set result tester_s $tester_s
-
-    # refuse a part out of reach
-    set reach [expr {$nominal_step_db / 2.0}]
-    if {($code == 15 && $gain < $target_db - $reach) || ($code == 0 && $gain > $target_db + $reach)} {
-        error [format "part cannot reach %.1f dB: %.3f dB at code %d (codes tried: %s)" \
-            $target_db $gain $code $codes]
+    variable codes {}
+    variable gains {}
+    variable elapsed_s 0.0
+    set result [dict create status trimmed reason "" code "" gain_db ""]
+    if {[catch {trim::search [list procedure::gain_of_code $apply $measure $log] $target_db $nominal_step_db} found options]} {
+        if {[dict get $options -errorcode] ne {TRIM REFUSED}} {
+            return -options $options $found
+        }
+        dict set result status refused
+        dict set result reason $found
+    } else {
+        set code [dict get $found code]
+        {*}$apply $code
+        set elapsed_s [expr {$elapsed_s + $apply_s}]
+        dict set result code $code
+        dict set result gain_db [lindex $gains [lsearch -exact $codes $code]]
     }
-    {*}$log [format "chosen code %d  gain %.4f dB  codes tried %s  tester time %.0f us" \
-        $code $gain $codes [expr {$tester_s * 1e6}]]
+    dict set result codes $codes
+    dict set result gains $gains
+    dict set result tester_s $elapsed_s
+    if {[dict get $result status] eq "trimmed"} {
+        {*}$log [format "chosen code %d  gain %.4f dB  codes tried %s  tester time %.0f us" \
+            [dict get $result code] [dict get $result gain_db] $codes [expr {$elapsed_s * 1e6}]]
+    } else {
+        {*}$log [format "refused: %s  codes tried %s  tester time %.0f us" \
+            [dict get $result reason] $codes [expr {$elapsed_s * 1e6}]]
+    }
     return $result
 }
