@@ -186,3 +186,43 @@ Review of the repaired plan
      - minor
      - The measure is the degenerated sink's transconductance, taken at 500 kHz as the ratio of the sink-gate and input paths to ``out``.
      - sink_gm row, at most 0.5 at every corner (0.157 to 0.215, the largest at ff, 85 C, 1.62 V).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The trim procedure and the model were run as a tester and a system designer would run them, on the extracted core at the corners. Figures in the last column come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The procedure waited 14 us after power-up. On a live part code 8 read 35.57 dB there, and the part was refused. No testbench saw it, because the trim testbench starts every code from the operating point.
+     - serious
+     - The procedure waits 200 us from vdd and iref in range, the start-up row's time, and counts it in the test time. A code change waits 2 us.
+     - live_code, live_gain and live_settle rows: the live testbench trims the macro from 0 V on one transient and picks the trim testbench's code at every corner, at 24.028 to 24.123 dB, with every live gain within 0.004 dB of the same code from the operating point. The planted fault ``no_powerup_wait`` fails live_code.
+   * - P2
+     - A part with trim3 and trim0 crossed was accepted at code 14 with 23.78 dB, a part with trim3 stuck high walked nine codes, a refused part reported no test time, and the document's tie rule was not the code's.
+     - serious
+     - Every gain change is checked against the nominal step of 0.29 dB as soon as it is measured (refused beyond half of it, in sign or size), and the chosen code against its four one-bit neighbours. A refused part returns its reason, codes and test time. A tie goes to the lower code in the code and the document.
+     - ``tests/procedure.test``: the crossed part, a stuck bit and a falling part are refused on the model within three codes, and on gain lines every crossed, stuck or inverted part is refused for gains at code 8 from 21.8 to 26.9 dB.
+   * - P3
+     - The model lumped every supply path into one admittance fitted at 1 MHz, where the rejection row judged it. At tt it was 15.1 dB too high at 100 kHz and 8.8 dB too low at 10 MHz.
+     - serious
+     - The supply currents into the input's source node (tail and input device), into ``mirror`` (fold, servo and ``xgate`` ripple) and into ``out`` (load alone) are measured on their own blocks. The bias blocks' ripple matters because the reference current of the testbench follows vdd.
+     - model_psrr, model_psrr_100k and model_psrr_10m rows, within 0.14, 0.70 and 0.64 dB at every corner.
+   * - P4
+     - The block testbenches were biased at the whole macro's levels, the unit counts were typed in three places, negative weights were accepted, and the blocks lacked the core's wiring, so f_high was 4 to 10% high.
+     - moderate
+     - The blocks are biased from the bias blocks run alone with 20 uA into iref, and each level is printed beside the macro's (within 0.01 mV). The unit counts are read from the load cell in one place, negative or fractional counts are refused, the block decks are plain decks with ``.param`` lines, and the core's wiring, the mirror to out coupling and the lag of the trim switches are in the model.
+     - model_f_high row, tightened from 15% to 5% and met within 2.1% at every corner. ``tests/units.test`` and ``tests/model.test``.
+   * - N1
+     - ``make`` on a fresh clone stopped with no drawn core for every row.
+     - serious
+     - The results target builds the layout and installs the packages that it runs, as ``make test`` does.
+     - ``make`` run on a clean clone.

@@ -9,7 +9,7 @@ namespace eval results {
     variable decimals {dB 2 nV/rtHz 3 kHz 1 MHz 1 % 3 mV 2 degrees 1 mA 2 {} 3}
 
     # Print these dB rows to 3 decimals, because their values are small fractions of a dB.
-    variable row_decimals {stability 3 trim_span 3 trim_step 3 model 3}
+    variable row_decimals {stability 3 trim_span 3 trim_step 3 model 3 live_code 0 live_settle 4}
 
     # row, parameter, condition, typical value, source
     variable rows {
@@ -49,6 +49,12 @@ namespace eval results {
             "extracted core with schematic bias blocks"
         sink_gm "Fold sink Gm over input gm" "500 kHz" tt
             "extracted core with schematic bias blocks"
+        live_code "Live trim code agrees" "from power-up, against the trim testbench" tt
+            "extracted core with schematic bias blocks"
+        live_gain "Gain at the live code" "27 C, from power-up" tt
+            "extracted core with schematic bias blocks"
+        live_settle "Live capture error" "after the procedure's waits, against the operating point" tt
+            "extracted core with schematic bias blocks"
     }
 
     # row, parameter, condition
@@ -62,7 +68,9 @@ namespace eval results {
         model_gain_db 2 transistor_gain_db 2 gain_error_db 3
         model_f_low_khz 1 transistor_f_low_khz 1
         model_f_high_mhz 1 transistor_f_high_mhz 1
+        model_psrr_100k_db 2 transistor_psrr_100k_db 2
         model_psrr_db 2 transistor_psrr_db 2
+        model_psrr_10m_db 2 transistor_psrr_10m_db 2
     }
 }
 
@@ -557,10 +565,10 @@ proc results::read_model_log {path} {
     set line_number 0
     foreach line [split [read_text $path "model log"] \n] {
         incr line_number
-        if {![regexp {^\s*([a-z_]+)\s*=} $line -> key] || ![dict exists $model_keys $key]} {
+        if {![regexp {^\s*([a-z0-9_]+)\s*=} $line -> key] || ![dict exists $model_keys $key]} {
             continue
         }
-        if {![regexp {^\s*[a-z_]+\s*=\s*(\S+)\s*$} $line -> value] || ![is_number $value]} {
+        if {![regexp {^\s*[a-z0-9_]+\s*=\s*(\S+)\s*$} $line -> value] || ![is_number $value]} {
             fail $path $line_number "unreadable value: \"$line\""
         }
         if {[dict exists $figures $key]} {
@@ -606,8 +614,9 @@ proc results::model_block {run_folder} {
     set lines [list [run_line $run_folder] ""]
     lappend lines [table_row {corner "model gain" "transistor gain" "error (dB)" \
         "model f_low" "transistor f_low (kHz)" "model f_high" "transistor f_high (MHz)" \
-        "model PSRR" "transistor PSRR (dB)"}]
-    lappend lines [table_row [lrepeat 10 ---]]
+        "model PSRR 100 kHz" "transistor PSRR 100 kHz (dB)" "model PSRR 1 MHz" "transistor PSRR 1 MHz (dB)" \
+        "model PSRR 10 MHz" "transistor PSRR 10 MHz (dB)"}]
+    lappend lines [table_row [lrepeat 14 ---]]
     foreach corner [model_corners $run_folder] {
         set figures [read_model_log [file join $run_folder spec model $corner command.log]]
         set cells [list $corner]

@@ -147,6 +147,30 @@ case procedure_refuses_stuck_bits {
     check_true {[llength [dict get $low codes]] <= 3} "refused within three codes"
 }
 
+proc inverted {code} {
+    return [expr {15 - $code}]
+}
+
+case procedure_refuses_every_defect_over_the_offsets {
+    set wirings [list crossed inverted]
+    foreach bit {3 2 1 0} {
+        lappend wirings [list stuck_high $bit] [list stuck_low $bit]
+    }
+    foreach wiring $wirings {
+        set longest 0
+        for {set tenth 0} {$tenth <= 51} {incr tenth} {
+            set offset [expr {19.5 + 0.1 * $tenth}]
+            new_part $wiring
+            set result [procedure::trim part_apply [list part_measure $offset 0.29] quiet]
+            if {[dict get $result status] ne "refused"} {
+                error "$wiring part with [format %.1f $offset] dB at code 0 trimmed to code [dict get $result code]"
+            }
+            set longest [expr {max($longest, [llength [dict get $result codes]])}]
+        }
+        check_true {$longest <= 6} "$wiring refused within six codes (longest $longest)"
+    }
+}
+
 case procedure_bad_amplitude {
     set amplitudes [lrepeat 16 1.6e-3]
     new_part
@@ -188,10 +212,6 @@ proc model_part {name changes {gain_db 24.1}} {
     set gain [model::gain_db [model_program] $path 8 in 500e3 1.8]
     dict set parameters gain_factor [expr {pow(10.0, ($gain_db - $gain) / 20.0)}]
     return [parameter_file $name.txt $parameters]
-}
-
-proc inverted {code} {
-    return [expr {15 - $code}]
 }
 
 case procedure_on_the_model {

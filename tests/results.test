@@ -156,12 +156,12 @@ case results_tables {
     } {
         check_true {$expected in $lines} "line \"$expected\""
     }
-    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 17 "rows met"
+    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 20 "rows met"
 
     # model table, tt, ss and ff first
     set corners [lmap line [lsearch -all -inline -regexp $lines {^\| [a-z_]+ \| [0-9]}] {lindex $line 1}]
     check_equal $corners {tt ff ff_cold ss_hot} "model corner order"
-    check_true {"| ss_hot | 24.40 | 24.00 | 0.040 | 84.0 | 80.0 | 44.0 | 40.0 | 64.00 | 60.00 |" in $lines} "model line"
+    check_true {"| ss_hot | 24.40 | 24.00 | 0.040 | 84.0 | 80.0 | 44.0 | 40.0 | 49.90 | 49.40 | 64.00 | 60.00 | 52.40 | 51.90 |" in $lines} "model line"
     check_true {[string match "*\nNo newline at the end." $text]} "last line kept without its newline"
 
     # second run
@@ -204,7 +204,7 @@ case results_documents_unchanged_on_error {
 case results_model_logs_refused {
     set log [results_read [file join $::case_folder results_run spec model tt command.log]]
     foreach {text pattern} [list \
-        "${log}gain_error_db = 0.02\n" "*command.log line 15: gain_error_db given twice (first on line 5)*" \
+        "${log}gain_error_db = 0.02\n" "*command.log line 21: gain_error_db given twice (first on line 5)*" \
         [string map {"model_psrr_db = 61.0\n" ""} $log] "*command.log: no model_psrr_db line*" \
         [string map {"model_psrr_db = 61.0" "model_psrr_db = 61.0 dB"} $log] "*command.log line 12: unreadable value*" \
         [string map {"model_psrr_db = 61.0" "model_psrr_db = nan"} $log] "*command.log line 12: unreadable value*"] {

@@ -118,3 +118,21 @@ unit = "degrees"
 [[spec]]
 name = "sink_gm"
 max = 0.5 # ratio, no unit
+
+[[spec]]
+name = "live_code"
+figure = "live.codes_agree"
+min = 1
+
+[[spec]]
+name = "live_gain"
+figure = "live.gain_db"
+min = 23.5
+max = 24.5
+unit = "dB"
+
+[[spec]]
+name = "live_settle"
+figure = "live.settle_error_db"
+max = 0.05
+unit = "dB"

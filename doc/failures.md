@@ -77,3 +77,19 @@ With the supply path taken from the load, trim array, servo and bias blocks alon
 ## One-step delay in the model's servo loop
 
 The model first advanced the hold and servo states after `mirror`, from its previous value. At 32 samples a cycle that delay rotated the servo's admittance enough to move f_low by 5% and the 500 kHz gain by 0.04 dB, because the servo's loop gain at `mirror` is near 1 at f_low. The three states are now solved together in each step, and the gain at 500 kHz agrees within 0.001 dB at 32, 64 and 128 samples a cycle.
+
+## Trim procedure refused every live part
+
+Written as it first stood, the procedure waited 14 us after power-up and after each code, the time that the trim testbench discards when it restarts a code from its operating point. On a live part the bias and servo still settle then, so code 8 read 35.57 dB and the next code 39.48 dB at tt, and the part was refused (live testbench with the planted fault `no_powerup_wait`, which restores the 14 us wait). The procedure now waits 200 us from vdd and iref in range, the start-up row's time, and only 2 us after a code change. The live testbench trims the macro from 0 V on one transient and picks the trim testbench's code at every corner.
+
+## Faulty trim pins passed the procedure
+
+The first procedure checked only that the gain rose with the code, and only after its walk. With trim3 and trim0 crossed it accepted a part at code 14 with 23.78 dB although code 1 gave 24.10 dB, and a part with trim3 stuck high walked nine codes before it was refused. Every gain change is now checked against the nominal step as soon as it is measured, and the chosen code against its four one-bit neighbours, so these parts are refused within three codes in the procedure's tests on the model.
+
+## Model rejection judged where it was fitted
+
+The model lumped every supply path into one admittance at `out`, fitted at 1 MHz, where the rejection row judged it. At tt it read 15.1 dB too high at 100 kHz and 8.8 dB too low at 10 MHz. A tail term and a direct output term alone still left 4.7 dB at 100 kHz and 6.9 dB at 10 MHz, because the testbench's reference current follows vdd, so the bias blocks also put ripple on the cascode gate, the sink gate and `xgate`. The model now takes the supply current into the input's source node, into `mirror` and into `out`, each measured on its own blocks, and agrees within 0.7 dB at 100 kHz, 1 MHz and 10 MHz at every corner (`signoff sim signoff/preamp.toml model` at each corner, extracted leaf blocks).
+
+## Model upper edge 10% high at ss
+
+With the leaf blocks alone the model's f_high was 4 to 10% above the transistors'. Besides the 35 fF of core wiring on `mirror` and 10 fF on `out`, the switched groups' gates sit behind the trim switches, a pole of 78 MHz at ss and 216 MHz at tt. The model now carries the wiring read from the core's extraction, the mirror to out coupling and that lag, and f_high agrees within 2.1% at every corner.
