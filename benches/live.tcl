@@ -84,12 +84,7 @@ spice::close_session $session
 
 # the trim testbench's part, every code from its operating point
 puts "trim testbench part: every code from the operating point"
-set deck [file join $folder fresh.sp]
-spice::write_deck $deck "scrim-preamp trim from the operating point" [format {
-vdd vdd 0 {vdd}
-vsquid squid 0 dc 0 sin(0 %g %g)
-} $procedure::tone_v $procedure::tone_hz]
-set session [spice::open_session $deck [file join $folder fresh.log]]
+set session [fresh_part::start $folder fresh]
 set fresh_part::temperature $procedure::temperature
 set fresh_apply [list fresh_part::apply $session]
 set fresh_measure [list fresh_part::measure $session $folder]

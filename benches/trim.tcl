@@ -6,12 +6,7 @@ source [file join $root trim procedure.tcl]
 source [file join $root lib fresh_part.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set deck [file join $folder trim.sp]
-spice::write_deck $deck "scrim-preamp trim search" [format {
-vdd vdd 0 {vdd}
-vsquid squid 0 dc 0 sin(0 %g %g)
-} $procedure::tone_v $procedure::tone_hz]
-set session [spice::open_session $deck [file join $folder ngspice.log]]
+set session [fresh_part::start $folder trim]
 set apply [list fresh_part::apply $session]
 set measure [list fresh_part::measure $session $folder]
 

@@ -6,6 +6,16 @@ namespace eval fresh_part {
     variable temperature 27
 }
 
+# Start ngspice on the macro with the procedure's tone, its supply steady
+proc fresh_part::start {folder name} {
+    set deck [file join $folder $name.sp]
+    spice::write_deck $deck "scrim-preamp trim from the operating point" [format {
+vdd vdd 0 {vdd}
+vsquid squid 0 dc 0 sin(0 %g %g)
+} $procedure::tone_v $procedure::tone_hz]
+    return [spice::open_session $deck [file join $folder $name.log]]
+}
+
 # Apply a code at the bench temperature
 # reset restores the deck's temperature, so the temperature is set again after it.
 proc fresh_part::apply {session code} {

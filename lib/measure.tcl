@@ -123,11 +123,12 @@ proc measure::trapezoid_weights {times} {
     return $weights
 }
 
-# Solve three normal equations
-proc measure::solve3 {rows} {
-    for {set pivot 0} {$pivot < 3} {incr pivot} {
+# Solve a square linear system given as rows {a1 .. an b}, by Gaussian elimination with pivoting
+proc measure::solve_linear {rows} {
+    set count [llength $rows]
+    for {set pivot 0} {$pivot < $count} {incr pivot} {
         set best $pivot
-        for {set row $pivot} {$row < 3} {incr row} {
+        for {set row $pivot} {$row < $count} {incr row} {
             if {abs([lindex $rows $row $pivot]) > abs([lindex $rows $best $pivot])} {
                 set best $row
             }
@@ -137,22 +138,21 @@ proc measure::solve3 {rows} {
         lset rows $best $swap
         set head [lindex $rows $pivot $pivot]
         if {abs($head) < 1e-300} {
-            error "tone fit is singular"
+            error "linear system is singular"
         }
-        for {set row 0} {$row < 3} {incr row} {
+        for {set row 0} {$row < $count} {incr row} {
             if {$row == $pivot} {
                 continue
             }
-            set factor [expr {[lindex $rows $row $pivot] / $head}]
-            for {set column 0} {$column < 4} {incr column} {
-                lset rows $row $column [expr {[lindex $rows $row $column]
-                    - $factor * [lindex $rows $pivot $column]}]
+            set factor [expr {double([lindex $rows $row $pivot]) / $head}]
+            for {set column $pivot} {$column <= $count} {incr column} {
+                lset rows $row $column [expr {[lindex $rows $row $column] - $factor * [lindex $rows $pivot $column]}]
             }
         }
     }
     set solution {}
-    for {set row 0} {$row < 3} {incr row} {
-        lappend solution [expr {[lindex $rows $row 3] / [lindex $rows $row $row]}]
+    for {set row 0} {$row < $count} {incr row} {
+        lappend solution [expr {double([lindex $rows $row $count]) / [lindex $rows $row $row]}]
     }
     return $solution
 }
@@ -195,7 +195,7 @@ proc measure::tone_amplitude {times values frequency} {
         set yc [expr {$yc + $weight * $y * $c}]
         set y1 [expr {$y1 + $weight * $y}]
     }
-    lassign [solve3 [list [list $ss $sc $s1 $ys] [list $sc $cc $c1 $yc] \
+    lassign [solve_linear [list [list $ss $sc $s1 $ys] [list $sc $cc $c1 $yc] \
         [list $s1 $c1 $w1 $y1]]] a b
     return [expr {hypot($a, $b)}]
 }

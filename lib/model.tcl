@@ -363,40 +363,6 @@ proc model::capacitance_at {capacitors node {other ""}} {
     return $total
 }
 
-# Solve a square linear system given as rows {a1 .. an b}, by Gaussian elimination with pivoting
-proc model::solve_linear {rows} {
-    set count [llength $rows]
-    for {set pivot 0} {$pivot < $count} {incr pivot} {
-        set best $pivot
-        for {set row $pivot} {$row < $count} {incr row} {
-            if {abs([lindex $rows $row $pivot]) > abs([lindex $rows $best $pivot])} {
-                set best $row
-            }
-        }
-        set swap [lindex $rows $pivot]
-        lset rows $pivot [lindex $rows $best]
-        lset rows $best $swap
-        set head [lindex $rows $pivot $pivot]
-        if {abs($head) < 1e-300} {
-            error "linear system is singular"
-        }
-        for {set row 0} {$row < $count} {incr row} {
-            if {$row == $pivot} {
-                continue
-            }
-            set factor [expr {double([lindex $rows $row $pivot]) / $head}]
-            for {set column $pivot} {$column <= $count} {incr column} {
-                lset rows $row $column [expr {[lindex $rows $row $column] - $factor * [lindex $rows $pivot $column]}]
-            }
-        }
-    }
-    set solution {}
-    for {set row 0} {$row < $count} {incr row} {
-        lappend solution [expr {double([lindex $rows $row $count]) / [lindex $rows $row $row]}]
-    }
-    return $solution
-}
-
 # Value of a fit g + j 2 pi f c + slow / (1 + j f/slow_hz) + fast / (1 + j f/fast_hz) at one frequency
 proc model::admittance_and_lags {fit frequency} {
     set value [list [dict get $fit conductance] [expr {2.0 * acos(-1.0) * $frequency * [dict get $fit capacitance]}]]
@@ -474,7 +440,7 @@ proc model::fit_admittance_and_lags {frequencies values {lowest 1e3} {highest 3e
                 lappend equation $product($first,target)
                 lappend rows $equation
             }
-            if {[catch {solve_linear $rows} solution]} {
+            if {[catch {measure::solve_linear $rows} solution]} {
                 continue
             }
             set residual $norm

@@ -332,8 +332,8 @@ case model_supply_fits {
     check_error {model::fit_admittance_and_lags [lrange $frequencies 0 2] [lrange $values 0 2]} "*at least 4*" "three values"
     check_error {model::fit_admittance_and_lags $frequencies [lrange $values 1 end]} "*unequal lengths*" "one value short"
     check_error {model::fit_admittance_and_lags $frequencies [lreplace $values 3 3 {nan 0}]} "*not a finite*" "nan value"
-    check_equal [model::solve_linear {{2 1 5} {1 3 10}}] {1.0 3.0} "two equations"
-    check_error {model::solve_linear {{1 2 3} {2 4 6}}} "*singular*" "dependent equations"
+    check_equal [measure::solve_linear {{2 1 5} {1 3 10}}] {1.0 3.0} "two equations"
+    check_error {measure::solve_linear {{1 2 3} {2 4 6}}} "*singular*" "dependent equations"
 }
 
 case model_code_units {
