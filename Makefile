@@ -89,8 +89,7 @@ CALIBRATION := build/calibration
 CALIBRATION_RUNS := tt ss ff ff_hot_low_supply ss_cold_low_passives ff_hot_low_supply_high_passives
 CALIBRATION_PARTS := 400
 CALIBRATION_JOBS := 3
-calibration:
-	@test -f $(LAYOUT_DIR)/scrim_core.gds || { echo "no drawn core under $(LAYOUT_DIR): run make layout first" >&2; exit 1; }
+calibration: tools layout
 	for run in $(CALIBRATION_RUNS); do \
 		$(SIGNOFF) sim signoff/preamp.toml model --corner $$run --samples 0 --at temp=0,27,85 \
 			-j $(CALIBRATION_JOBS) --out $(CALIBRATION)/model_$$run || exit 1; \

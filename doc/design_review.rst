@@ -221,6 +221,11 @@ The trim procedure and the model were run as a tester and a system designer woul
      - moderate
      - The blocks are biased from the bias blocks run alone with 20 uA into iref, and each level is printed beside the macro's (within 0.01 mV). The unit counts are read from the load cell in one place, negative or fractional counts are refused, the block decks are plain decks with ``.param`` lines, and the core's wiring, the mirror to out coupling and the lag of the trim switches are in the model.
      - model_f_high row, tightened from 15% to 5% and met within 2.1% at every corner. ``tests/units.test`` and ``tests/model.test``.
+   * - P5
+     - The calibration record covered tt only, held the part offset constant over temperature, and added white noise up to the capture's Nyquist rate, although the procedure allowed 4 samples a cycle with no filter, which reads about 0.2 dB of sigma.
+     - moderate
+     - Parts are drawn at every corner and crossing with the mismatch terms of the trim sweep at 0, 27 and 85 C, drawn together over temperature. The digitizer is stated (100 MS/s, no anti-alias filter, 60 uV rms of its own noise, 0.2 nV/rtHz of tone source noise), and the part's noise is shaped by the output pole and aliased at that rate.
+     - ``make calibration`` of 2026-12-23 15:50 UTC on the model: every trimmed part within 24 +/- 0.5 dB at every corner, a reading sigma of 0.032 to 0.035 dB, yields of 98.25 to 99.75% with their 95% intervals. The 1 to 7 good parts in 400 refused on a step check stay open in ``signoff/pending``.
    * - N1
      - ``make`` on a fresh clone stopped with no drawn core for every row.
      - serious

@@ -1,21 +1,45 @@
 # Calibration record on the model
 
-set root [file join [file dirname [file normalize [info script]]] ..]
-source [file join $root lib model.tcl]
-source [file join $root trim procedure.tcl]
+set calibration_root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $calibration_root lib model.tcl]
+source [file join $calibration_root lib units.tcl]
+source [file join $calibration_root trim procedure.tcl]
+source [file join $calibration_root doc results.tcl]
 
 namespace eval calibration {
-    variable codes_per_sweep 16
-    variable nominal_weights {8 4 2 1}
+    variable root $::calibration_root
+    variable script [file join $::calibration_root trim calibration.tcl]
+    variable temperatures {27 0 85}
+    variable workers 3
+    variable seed 1
+    variable trim_command procedure::trim
+
+    # digitizer of the trim procedure document, and the tester's noise budget
+    variable digitizer_rate_hz 100e6
+    variable digitizer_bandwidth_hz 100e6
+    variable digitizer_noise_v 60e-6
+    variable source_noise 0.2e-9
+
+    # two-sided 95% intervals
+    variable z95 1.959963985
+
+    # state of the part being trimmed
+    variable code_applied 8
+    variable capture_seed 1
+}
+
+# Unit counts of the load cell
+proc calibration::unit_counts {} {
+    variable root
+    return [units::counts [file join $root cells scrim_load.spice]]
 }
 
 # Gains of the 16 codes from a trim sweep log
 proc calibration::sweep_gains {path} {
-    variable codes_per_sweep
     set text [measure::read_text $path "trim sweep log"]
-    set gains [lrepeat $codes_per_sweep {}]
+    set gains [lrepeat 16 {}]
     foreach {line code gain} [regexp -all -inline -line {^code\s+(\d+)\s+gain\s+(\S+) dB$} $text] {
-        if {$code >= $codes_per_sweep || [lindex $gains $code] ne ""} {
+        if {$code >= 16 || [lindex $gains $code] ne ""} {
             error "$path: code $code out of range or given twice"
         }
         measure::require_number $gain "$path code $code gain"
@@ -27,24 +51,38 @@ proc calibration::sweep_gains {path} {
     return $gains
 }
 
+# ln k of a code and its slopes against the four group weights (groups 3 to 0)
+# k is the ratio of enabled output units to enabled fed-back units.
+proc calibration::log_k_and_slopes {counts weights code} {
+    set output [expr {double([dict get $counts output])}]
+    set feedback [expr {double([dict get $counts feedback])}]
+    foreach weight $weights bit $units::groups {
+        if {($code >> $bit) & 1} {
+            set output [expr {$output + $weight}]
+        } else {
+            set feedback [expr {$feedback + $weight}]
+        }
+    }
+    set slopes [lmap bit $units::groups {expr {(($code >> $bit) & 1) ? 1.0 / $output : -1.0 / $feedback}}]
+    return [list [expr {log($output / $feedback)}] $slopes]
+}
+
 # Weights of the four trim groups, in units, from the 16 gains of a sweep
-# k = (52 + sum of the output groups) / (52 + sum of the fed-back groups) is fitted to the gain change
-# from code 8 by Gauss-Newton steps on ln k, starting from the nominal 8, 4, 2 and 1.
-proc calibration::group_weights {gains} {
-    variable nominal_weights
+# ln k is fitted to the gain change from code 8 by Gauss-Newton steps, starting from the drawn counts.
+proc calibration::group_weights {counts gains} {
     measure::require_numbers $gains "sweep gains"
     if {[llength $gains] != 16} {
         error "a sweep needs 16 gains, not [llength $gains]"
     }
-    set weights $nominal_weights
+    set weights [dict get $counts weights]
     for {set iteration 0} {$iteration < 8} {incr iteration} {
         set rows {}
-        lassign [log_k_and_slopes $weights 8] reference reference_slopes
+        lassign [log_k_and_slopes $counts $weights 8] reference reference_slopes
         for {set code 0} {$code < 16} {incr code} {
             if {$code == 8} {
                 continue
             }
-            lassign [log_k_and_slopes $weights $code] value slopes
+            lassign [log_k_and_slopes $counts $weights $code] value slopes
             set measured [expr {([lindex $gains $code] - [lindex $gains 8]) * log(10.0) / 20.0}]
             set row [lmap slope $slopes reference_slope $reference_slopes {expr {$slope - $reference_slope}}]
             lappend row [expr {$measured - ($value - $reference)}]
@@ -57,22 +95,7 @@ proc calibration::group_weights {gains} {
     return $weights
 }
 
-# ln k of a code and its slopes against the four weights (groups 3 to 0)
-proc calibration::log_k_and_slopes {weights code} {
-    set output 52.0
-    set feedback 52.0
-    foreach weight $weights bit {3 2 1 0} {
-        if {($code >> $bit) & 1} {
-            set output [expr {$output + $weight}]
-        } else {
-            set feedback [expr {$feedback + $weight}]
-        }
-    }
-    set slopes [lmap bit {3 2 1 0} {expr {(($code >> $bit) & 1) ? 1.0 / $output : -1.0 / $feedback}}]
-    return [list [expr {log($output / $feedback)}] $slopes]
-}
-
-# Solve the normal equations of rows {x1 .. xn y} by Gaussian elimination
+# Solve the normal equations of rows {x1 .. xn y}
 proc calibration::least_squares {rows count} {
     set matrix {}
     for {set i 0} {$i < $count} {incr i} {
@@ -86,26 +109,132 @@ proc calibration::least_squares {rows count} {
         }
         lappend matrix $line
     }
-    for {set pivot 0} {$pivot < $count} {incr pivot} {
-        set value [lindex $matrix $pivot $pivot]
-        if {abs($value) < 1e-12} {
-            error "least squares: singular system"
-        }
-        for {set i 0} {$i < $count} {incr i} {
-            if {$i == $pivot} {
+    return [measure::solve_linear $matrix]
+}
+
+# Part-to-part terms of one sample against the nominal sweep at the same temperature
+# offset_db is the code 8 gain change. gain_db is the part of it that the fitted group weights leave unexplained,
+# because the model applies the weight errors itself. error3 to error0 are the relative group weight errors.
+proc calibration::sample_terms {counts nominal_gains sample_gains} {
+    set nominal_weights [group_weights $counts $nominal_gains]
+    set sample_weights [group_weights $counts $sample_gains]
+    set offset [expr {[lindex $sample_gains 8] - [lindex $nominal_gains 8]}]
+    set weights_db [expr {20.0 / log(10.0) * ([lindex [log_k_and_slopes $counts $sample_weights 8] 0]
+        - [lindex [log_k_and_slopes $counts $nominal_weights 8] 0])}]
+    set terms [dict create offset_db $offset gain_db [expr {$offset - $weights_db}]]
+    foreach bit $units::groups sample $sample_weights nominal $nominal_weights {
+        dict set terms error$bit [expr {$sample / $nominal - 1.0}]
+    }
+    return $terms
+}
+
+# Names of the drawn terms, in the order of a sample vector
+proc calibration::term_names {} {
+    return [concat gain_db [lmap bit $units::groups {string cat error $bit}]]
+}
+
+# Mismatch samples of the trim sweep at every temperature
+# Returns the sample numbers, each sample's vector of terms (temperatures in order, then term_names) and the code 8 offsets.
+proc calibration::read_mismatch {counts folder temperatures} {
+    set numbers {}
+    foreach temperature $temperatures {
+        set found {}
+        foreach path [glob -nocomplain -directory $folder -type d tt_temp_${temperature}*_sample_*] {
+            if {![regexp "^tt_temp_${temperature}(\\.0)?_sample_(\\d+)\$" [file tail $path] -> - number]} {
                 continue
             }
-            set factor [expr {[lindex $matrix $i $pivot] / $value}]
-            for {set j $pivot} {$j <= $count} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $pivot $j]}]
-            }
+            lappend found $number
+        }
+        set found [lsort -integer $found]
+        if {$numbers eq ""} {
+            set numbers $found
+        } elseif {$found ne $numbers} {
+            error "$folder: the mismatch samples at $temperature C ($found) differ from those at [lindex $temperatures 0] C ($numbers)"
         }
     }
-    set solution {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend solution [expr {[lindex $matrix $i $count] / [lindex $matrix $i $i]}]
+    if {[llength $numbers] < 10} {
+        error "$folder: [llength $numbers] mismatch samples, at least 10 needed"
     }
-    return $solution
+    set vectors [lrepeat [llength $numbers] {}]
+    set offsets {}
+    foreach temperature $temperatures {
+        set nominal [sweep_gains [file join [run_folder $folder tt $temperature] command.log]]
+        set values {}
+        foreach number $numbers index [lsearch -all $numbers *] {
+            set terms [sample_terms $counts $nominal \
+                [sweep_gains [file join [run_folder $folder tt $temperature $number] command.log]]]
+            lappend values [dict get $terms offset_db]
+            lset vectors $index [concat [lindex $vectors $index] [lmap name [term_names] {dict get $terms $name}]]
+        }
+        dict set offsets $temperature $values
+    }
+    return [dict create numbers $numbers vectors $vectors offsets $offsets]
+}
+
+# Spread of one term over the samples, by temperature
+proc calibration::term_values {mismatch temperatures temperature name} {
+    set column [expr {[lsearch -exact $temperatures $temperature] * [llength [term_names]]
+        + [lsearch -exact [term_names] $name]}]
+    return [lmap vector [dict get $mismatch vectors] {lindex $vector $column}]
+}
+
+# One draw with the samples' means and covariance
+# Each sample's deviation from the mean gets an independent normal weight, so every term keeps its spread and its
+# correlation with the others, over temperature too, without a decomposition of the covariance.
+proc calibration::draw {vectors} {
+    set count [llength $vectors]
+    if {$count < 2} {
+        error "a draw needs at least two samples"
+    }
+    set width [llength [lindex $vectors 0]]
+    foreach vector $vectors {
+        if {[llength $vector] != $width} {
+            error "samples of unequal length: [llength $vector] and $width"
+        }
+        measure::require_numbers $vector "sample"
+    }
+    set means {}
+    for {set column 0} {$column < $width} {incr column} {
+        lappend means [expr {[tcl::mathop::+ {*}[lmap vector $vectors {lindex $vector $column}]] / double($count)}]
+    }
+    set result $means
+    set scale [expr {1.0 / sqrt($count - 1.0)}]
+    foreach vector $vectors {
+        set weight [expr {$scale * [normal]}]
+        set result [lmap value $result sample $vector mean $means {expr {$value + $weight * ($sample - $mean)}}]
+    }
+    return $result
+}
+
+# Terms of one part by temperature, from a drawn vector
+proc calibration::part_terms {vector temperatures} {
+    set names [term_names]
+    if {[llength $vector] != [llength $temperatures] * [llength $names]} {
+        error "a part needs [expr {[llength $temperatures] * [llength $names]}] terms, not [llength $vector]"
+    }
+    set terms {}
+    foreach temperature $temperatures {
+        foreach name $names {
+            set vector [lassign $vector value]
+            dict set terms $temperature $name $value
+        }
+    }
+    return $terms
+}
+
+# Model parameters of one part at one temperature
+# Every parameter of the model run passes through, and only the gain factor and the group weights change.
+proc calibration::part_parameters {counts base terms} {
+    dict set base gain_factor [expr {[dict get $base gain_factor] * pow(10.0, [dict get $terms gain_db] / 20.0)}]
+    foreach bit $units::groups count [dict get $counts weights] {
+        dict set base weight$bit [expr {$count * (1.0 + [dict get $terms error$bit])}]
+    }
+    return $base
+}
+
+# Seeded normal draw
+proc calibration::normal {} {
+    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
 }
 
 # Mean and standard deviation
@@ -123,109 +252,339 @@ proc calibration::spread {values} {
     return [list $mean [expr {sqrt($sum / ($count - 1))}]]
 }
 
-# Part-to-part terms from the mismatch run of the trim sweep
-# The nominal run is the reference, so each sample gives a gain offset at code 8 and four relative weight errors.
-proc calibration::mismatch_terms {nominal_log sample_logs} {
-    set nominal [sweep_gains $nominal_log]
-    set nominal_fit [group_weights $nominal]
-    set offsets {}
-    set errors {{} {} {} {}}
-    foreach path $sample_logs {
-        set gains [sweep_gains $path]
-        lappend offsets [expr {[lindex $gains 8] - [lindex $nominal 8]}]
-        foreach weight [group_weights $gains] reference $nominal_fit index {0 1 2 3} {
-            lset errors $index [concat [lindex $errors $index] [expr {$weight / $reference - 1.0}]]
-        }
+# Quantile of the chi-square distribution at a normal deviate, by the Wilson-Hilferty cube
+proc calibration::chi_square_quantile {freedom deviate} {
+    if {![string is integer -strict $freedom] || $freedom < 1} {
+        error "degrees of freedom must be a positive whole number: \"$freedom\""
     }
-    set terms [dict create offset [spread $offsets]]
-    foreach index {0 1 2 3} bit {3 2 1 0} {
-        dict set terms weight$bit [spread [lindex $errors $index]]
-    }
-    return $terms
+    set ratio [expr {2.0 / (9.0 * $freedom)}]
+    return [expr {$freedom * (1.0 - $ratio + $deviate * sqrt($ratio)) ** 3}]
 }
 
-# Output noise density at 500 kHz from the noise bench log, in V/rtHz
-proc calibration::output_noise {path} {
+# 95% interval of a standard deviation taken from count values
+proc calibration::sigma_interval {sigma count} {
+    variable z95
+    measure::require_number $sigma "sigma"
+    if {![string is integer -strict $count] || $count < 2} {
+        error "a sigma interval needs at least two values, not \"$count\""
+    }
+    set freedom [expr {$count - 1}]
+    return [list [expr {$sigma * sqrt($freedom / [chi_square_quantile $freedom $z95])}] \
+        [expr {$sigma * sqrt($freedom / [chi_square_quantile $freedom [expr {-$z95}]])}]]
+}
+
+# 95% Wilson interval of a yield
+proc calibration::yield_interval {passed count} {
+    variable z95
+    if {![string is integer -strict $count] || $count < 1
+            || ![string is integer -strict $passed] || $passed < 0 || $passed > $count} {
+        error "a yield needs 0 to $count passed parts of a positive count, not \"$passed\" of \"$count\""
+    }
+    set share [expr {double($passed) / $count}]
+    set square [expr {$z95 * $z95 / $count}]
+    set centre [expr {($share + $square / 2.0) / (1.0 + $square)}]
+    set half [expr {$z95 * sqrt($share * (1.0 - $share) / $count + $square / (4.0 * $count)) / (1.0 + $square)}]
+    return [list [expr {max(0.0, $centre - $half)}] [expr {min(1.0, $centre + $half)}]]
+}
+
+# Lowest or highest of named values, the first one on a tie
+proc calibration::extreme {pairs which} {
+    if {$which ni {lowest highest}} {
+        error "extreme must be lowest or highest, not \"$which\""
+    }
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "extreme needs name and value pairs"
+    }
+    set best {}
+    foreach {name value} $pairs {
+        measure::require_number $value "value of $name"
+        if {$best eq "" || ($which eq "lowest" ? $value < [lindex $best 1] : $value > [lindex $best 1])} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
+# Amplitude sigma of one capture, in volts
+# The fit of a sine and a cosine over count samples has a variance of 2/count times the samples' noise power near
+# the tone. Output noise through one pole, sampled at rate, has the power (1 - r^2) / (1 - 2 r cos(theta) + r^2)
+# there, with r = exp(-2 pi pole / rate) and theta the tone's phase step. Without a pole it is white to Nyquist.
+proc calibration::capture_sigma {density pole rate frequency window tester} {
+    measure::require_numbers [list $density $pole $rate $frequency $window $tester] "capture noise settings"
+    if {$rate <= 0 || $frequency <= 0 || $window <= 0 || $density < 0 || $pole < 0 || $tester < 0} {
+        error "capture noise needs a positive rate, frequency and window, and no negative noise or pole"
+    }
+    set count [expr {round($window * $rate)}]
+    if {$pole > 0} {
+        set power [expr {$density ** 2 * acos(-1.0) / 2.0 * $pole}]
+        set decay [expr {exp(-2.0 * acos(-1.0) * $pole / $rate)}]
+        set theta [expr {2.0 * acos(-1.0) * $frequency / $rate}]
+        set power [expr {$power * (1.0 - $decay ** 2) / (1.0 - 2.0 * $decay * cos($theta) + $decay ** 2)}]
+    } else {
+        set power [expr {$density ** 2 * $rate / 2.0}]
+    }
+    return [expr {sqrt(2.0 / $count * ($power + $tester ** 2))}]
+}
+
+# Gain sigma in dB of an amplitude sigma, small against the amplitude
+proc calibration::sigma_db {sigma amplitude} {
+    return [expr {20.0 / log(10.0) * $sigma / $amplitude}]
+}
+
+# Noise bench figures at 500 kHz: input density and noise gain
+proc calibration::noise_figures {path} {
     set text [measure::read_text $path "noise bench log"]
     if {![regexp -line {^en_500k = (\S+)$} $text -> input] || ![regexp -line {^noise gain at 500 kHz: (\S+)$} $text -> gain]} {
         error "$path: no en_500k or noise gain line"
     }
     measure::require_number $input "input noise"
     measure::require_number $gain "noise gain"
-    return [expr {$input * 1e-9 * $gain}]
-}
-
-# Seeded normal draw
-proc calibration::normal {} {
-    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
-}
-
-# Parameters of one virtual part at one temperature
-proc calibration::part_parameters {base part} {
-    variable nominal_weights
-    dict set base gain_factor [expr {pow(10.0, [dict get $part offset_db] / 20.0)}]
-    foreach bit {3 2 1 0} nominal $nominal_weights {
-        dict set base weight$bit [expr {$nominal * (1.0 + [dict get $part error$bit])}]
+    if {$input <= 0 || $gain <= 0} {
+        error "$path: noise density and gain must be positive"
     }
-    return $base
+    return [dict create input [expr {$input * 1e-9}] gain $gain output [expr {$input * 1e-9 * $gain}]]
 }
 
-# Measure command of the procedure on one parameter file, with a new noise seed for every capture
-proc calibration::tone_command {program path noise supply} {
-    return [list apply {{program path noise supply settle window frequency} {
-        incr ::calibration_draw
-        return [model::tone $program $path $::calibration_code in $frequency $procedure::tone_v \
-            $settle $window $supply $noise $::calibration_draw]
-    }} $program $path $noise $supply]
+# One printed figure of a model bench log
+proc calibration::log_figure {path name} {
+    set text [measure::read_text $path "model bench log"]
+    set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $found] != 2} {
+        error "$path: no single $name line"
+    }
+    measure::require_number [lindex $found 1] "$path $name"
+    return [lindex $found 1]
 }
 
-# Trim one part at 27 C and hold its code at the other temperatures
-proc calibration::run_part {program folder index part bases temperatures noise supply} {
-    set files {}
-    foreach temperature $temperatures {
-        set path [file join $folder part_${temperature}.txt]
-        model::write_parameters $path [part_parameters [dict get $bases $temperature] $part]
-        dict set files $temperature $path
-    }
-    set ::calibration_code 8
-    set ::calibration_draw [expr {$index * 100}]
-    set apply {apply {{code} {set ::calibration_code $code}}}
-    set measure [tone_command $program [dict get $files 27] $noise $supply]
-    set record [dict create index $index offset_db [dict get $part offset_db]]
-    if {[catch {procedure::trim $apply $measure {apply {{line} {}}}} result]} {
-        dict set record status "refused: $result"
-        return $record
-    }
-    set code [dict get $result code]
-    dict set record status trimmed
-    dict set record code $code
-    dict set record codes [dict get $result codes]
-    dict set record tester_us [expr {[dict get $result tester_s] * 1e6}]
-    dict set record before_db [lindex [dict get $result gains] [lsearch -exact [dict get $result codes] 8]]
-    foreach temperature $temperatures {
-        set measure [tone_command $program [dict get $files $temperature] $noise $supply]
-        set ::calibration_code $code
-        set amplitude [{*}$measure $procedure::settle_s [procedure::window_s] $procedure::tone_hz]
-        dict set record after_$temperature [measure::gain_db $amplitude $procedure::tone_v]
-    }
-    return $record
-}
-
-# Folder of one run of a bench at a temperature, as signoff sim names it
-proc calibration::run_folder {folder bench temperature} {
+# Folder of one run, as signoff sim names it
+proc calibration::run_folder {folder corner temperature {sample ""}} {
     set found {}
-    foreach name [list tt_temp_$temperature tt_temp_$temperature.0] {
-        if {[file isdirectory [file join $folder spec $bench $name]]} {
-            lappend found [file join $folder spec $bench $name]
+    foreach name [list ${corner}_temp_$temperature ${corner}_temp_$temperature.0] {
+        if {$sample ne ""} {
+            append name _sample_$sample
+        }
+        if {[file isdirectory [file join $folder $name]]} {
+            lappend found [file join $folder $name]
         }
     }
     if {[llength $found] != 1} {
-        error "no single run of $bench at tt, $temperature C under $folder"
+        error "no single run of $corner at $temperature C[expr {$sample eq "" ? "" : ", sample $sample"}] under $folder"
     }
     return [lindex $found 0]
 }
 
-# Share of values inside a band
+# Cells of a run by the netlist they came from
+proc calibration::netlist_sources {folder} {
+    set text [measure::read_text [file join $folder cells.spice] "cell netlist"]
+    set sources [dict create extracted {} schematic {}]
+    foreach {line cell extracted} [regexp -all -inline -line {^\* (scrim_\w+)(, extracted by Magic)?$} $text] {
+        dict lappend sources [expr {$extracted ne "" ? "extracted" : "schematic"}] $cell
+    }
+    if {[dict get $sources extracted] eq "" && [dict get $sources schematic] eq ""} {
+        error "$folder/cells.spice names no cell"
+    }
+    return $sources
+}
+
+# Corners of the signoff files, in order
+proc calibration::read_corners {paths} {
+    set corners {}
+    foreach path $paths {
+        set inside 0
+        set line_number 0
+        foreach line [split [measure::read_text $path "signoff file"] \n] {
+            incr line_number
+            if {[regexp {^\s*(#.*)?$} $line]} {
+                continue
+            }
+            if {[regexp {^\s*\[} $line]} {
+                if {$inside} {
+                    lappend corners [check_corner $corner $path]
+                }
+                set inside [regexp {^\s*\[\[\s*corner\s*\]\]\s*(#.*)?$} $line]
+                set corner {}
+                continue
+            }
+            if {!$inside} {
+                continue
+            }
+            if {![regexp {^\s*(\w+)\s*=\s*("([^"]*)"|([-+0-9.eE]+))\s*(#.*)?$} $line -> key - text number]} {
+                error "$path line $line_number: unreadable corner line: \"$line\""
+            }
+            if {$key ni {name process vdd temp res cap} || [dict exists $corner $key]} {
+                error "$path line $line_number: unknown or repeated corner key $key"
+            }
+            dict set corner $key [expr {$number ne "" ? $number : $text}]
+        }
+        if {$inside} {
+            lappend corners [check_corner $corner $path]
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "no \[\[corner\]\] in [join $paths {, }]"
+    }
+    return $corners
+}
+
+proc calibration::check_corner {corner path} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "$path: a corner has no $key"
+        }
+    }
+    measure::require_numbers [list [dict get $corner vdd] [dict get $corner temp]] "$path corner [dict get $corner name]"
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} {
+            dict set corner $key typical
+        }
+    }
+    return $corner
+}
+
+# Corners that differ only in temperature, as one run named after the first
+proc calibration::corner_runs {corners} {
+    set runs {}
+    foreach corner $corners {
+        set key [list [dict get $corner process] [expr {double([dict get $corner vdd])}] [dict get $corner res] [dict get $corner cap]]
+        set run [expr {[dict exists $runs $key] ? [dict get $runs $key] : $corner}]
+        dict lappend run covers [dict get $corner name]
+        dict set runs $key $run
+    }
+    return [dict values $runs]
+}
+
+# Trim command of the procedure on the model
+proc calibration::apply_code {code} {
+    variable code_applied
+    set code_applied $code
+}
+
+# Capture the model's output at the applied code
+# The model starts from its operating point with the tone at time zero, so a capture settles for at least the
+# model's own tone settling even where the procedure waits only for a code change.
+proc calibration::capture {program path supply noise settle window frequency} {
+    variable code_applied
+    variable capture_seed
+    variable digitizer_rate_hz
+    incr capture_seed
+    set settle [expr {max($settle, [model::settle_time $frequency])}]
+    set samples [expr {round($digitizer_rate_hz / $frequency)}]
+    if {abs($samples * $frequency - $digitizer_rate_hz) > 1e-6 * $digitizer_rate_hz} {
+        error "the digitizer rate is not a whole number of samples a cycle at $frequency Hz"
+    }
+    return [model::tone $program $path $code_applied in $frequency $procedure::tone_v $settle $window $supply \
+        [dict get $noise density] $capture_seed [dict get $noise pole] [dict get $noise tester] $samples]
+}
+
+# Gain of the applied code on the model alone, at the model's own step and without noise
+proc calibration::model_gain {program path supply} {
+    variable code_applied
+    set amplitude [model::tone $program $path $code_applied in $procedure::tone_hz $procedure::tone_v \
+        [model::settle_time $procedure::tone_hz] [procedure::window_s] $supply]
+    return [measure::gain_db $amplitude $procedure::tone_v]
+}
+
+# Trim one part at 27 C, then hold its code at every temperature
+proc calibration::run_part {program folder part run temperatures} {
+    variable trim_command
+    variable capture_seed
+    set counts [dict get $run counts]
+    set supply [dict get $run supply]
+    set files {}
+    foreach temperature $temperatures {
+        set path [file join $folder part_$temperature.txt]
+        model::write_parameters $path [part_parameters $counts [dict get $run bases $temperature] \
+            [dict get $part terms $temperature]]
+        dict set files $temperature $path
+    }
+    set trim_file [dict get $files $procedure::temperature]
+
+    # procedure with tester noise
+    set capture_seed [dict get $part seed]
+    set result [{*}$trim_command calibration::apply_code \
+        [list calibration::capture $program $trim_file $supply [dict get $run noise]] {apply {{line} {}}}]
+    set record [dict create run [dict get $run name] index [dict get $part index] status [dict get $result status] \
+        reason [dict get $result reason] code [dict get $result code] codes [dict get $result codes] \
+        tester_us [expr {[dict get $result tester_s] * 1e6}]]
+    set first [lsearch -exact [dict get $result codes] 8]
+    if {$first < 0} {
+        error "the procedure did not measure code 8 on part [dict get $part index]"
+    }
+
+    # the model's own gains, before and after trim
+    apply_code 8
+    dict set record before_db [model_gain $program $trim_file $supply]
+    dict set record reading_db [expr {[lindex [dict get $result gains] $first] - [dict get $record before_db]}]
+    foreach temperature $temperatures {
+        if {[dict get $result status] eq "trimmed"} {
+            apply_code [dict get $result code]
+            dict set record after_$temperature [model_gain $program [dict get $files $temperature] $supply]
+        } else {
+            dict set record after_$temperature ""
+        }
+    }
+    return $record
+}
+
+# Worker: trim the parts of a job file and write one record a line
+proc calibration::worker {job_path result_path} {
+    set channel [open $job_path r]
+    set job [read $channel]
+    close $channel
+    set folder [dict get $job folder]
+    file mkdir $folder
+    set output [open $result_path w]
+    set done 0
+    set total [llength [dict get $job parts]]
+    foreach part [dict get $job parts] {
+        set run [dict get $job runs [dict get $part run]]
+        puts $output [list {*}[run_part [dict get $job program] $folder $part $run [dict get $job temperatures]]]
+        flush $output
+        incr done
+        if {$done % 50 == 0 || $done == $total} {
+            puts "  [file tail $folder]: $done of $total parts"
+            flush stdout
+        }
+    }
+    close $output
+}
+
+# Run the workers and relay their lines, failing when any fails
+proc calibration::run_workers {commands} {
+    variable pending 0
+    variable failures {}
+    foreach command $commands {
+        set channel [open |[concat $command [list 2>@1]] r]
+        fconfigure $channel -blocking 0 -buffering line
+        fileevent $channel readable [list calibration::relay $channel]
+        incr pending
+    }
+    while {$pending > 0} {
+        vwait ::calibration::pending
+    }
+    if {[llength $failures] > 0} {
+        error "calibration worker failed: [join $failures {; }]"
+    }
+}
+
+proc calibration::relay {channel} {
+    variable pending
+    variable failures
+    if {[gets $channel line] >= 0} {
+        puts $line
+        flush stdout
+        return
+    }
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend failures $message
+        }
+        incr pending -1
+    }
+}
+
+# Count of values inside a band
 proc calibration::inside {values low high} {
     set count 0
     foreach value $values {
@@ -236,166 +595,433 @@ proc calibration::inside {values low high} {
     return $count
 }
 
-# Summary line of a list of gains
-proc calibration::summary {values} {
-    lassign [spread $values] mean sigma
-    return [format "%.3f | %.3f | %.3f | %.3f" $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
-}
-
-# Trim every part and write the record
-proc calibration::main {runs count record_path table_path} {
-    set temperatures {27 0 85}
-
-    # model parameters at the three temperatures
-    set bases {}
-    foreach temperature $temperatures {
-        dict set bases $temperature [model::read_parameters \
-            [file join [run_folder [file join $runs model] model $temperature] model_parameters.txt]]
-    }
-    set supply [dict get $bases 27 vdd_level]
-
-    # part-to-part spread and noise
-    set sweeps [file join $runs mismatch spec trimsweep]
-    set sample_logs [lsort -dictionary [glob -nocomplain [file join $sweeps tt_sample_* command.log]]]
-    if {[llength $sample_logs] < 10} {
-        error "the mismatch run under $sweeps has [llength $sample_logs] samples, at least 10 needed"
-    }
-    set terms [mismatch_terms [file join $sweeps tt command.log] $sample_logs]
-    set noise [output_noise [file join $runs noise spec noise tt run.log]]
-    lassign [dict get $terms offset] offset_mean offset_sigma
-    puts [format "mismatch run: %d samples, code 8 offset %.3f dB, sigma %.3f dB" \
-        [llength $sample_logs] $offset_mean $offset_sigma]
-    foreach bit {3 2 1 0} {
-        puts [format "  group %d weight sigma %.2f%%" $bit [expr {100.0 * [lindex [dict get $terms weight$bit] 1]}]]
-    }
-    puts [format "output noise density at 500 kHz: %.3g V/rtHz" $noise]
-
-    # virtual parts
-    set folder [file dirname $table_path]
-    file mkdir $folder
-    set program [model::build $folder]
-    expr {srand(1)}
-    set records {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set part [dict create offset_db [expr {$offset_mean + $offset_sigma * [normal]}]]
-        foreach bit {3 2 1 0} {
-            dict set part error$bit [expr {[lindex [dict get $terms weight$bit] 1] * [normal]}]
-        }
-        lappend records [run_part $program $folder $index $part $bases $temperatures $noise $supply]
-        if {$index % 100 == 0} {
-            puts "  $index parts trimmed"
-            flush stdout
-        }
-    }
-
-    # part table
-    set channel [open $table_path w]
-    puts $channel "part,offset_db,status,code,codes,tester_us,before_db,after_27_db,after_0_db,after_85_db"
-    foreach record $records {
-        if {[dict get $record status] eq "trimmed"} {
-            puts $channel [format "%d,%.4f,trimmed,%d,%s,%.1f,%.4f,%.4f,%.4f,%.4f" [dict get $record index] \
-                [dict get $record offset_db] [dict get $record code] [join [dict get $record codes] " "] \
-                [dict get $record tester_us] [dict get $record before_db] [dict get $record after_27] \
-                [dict get $record after_0] [dict get $record after_85]]
-        } else {
-            puts $channel [format "%d,%.4f,\"%s\",,,,,,," [dict get $record index] [dict get $record offset_db] \
-                [string map {\" '} [dict get $record status]]]
-        }
-    }
-    close $channel
-
-    # summary
-    set trimmed {}
-    set refused {}
-    foreach record $records {
-        if {[dict get $record status] eq "trimmed"} {
-            lappend trimmed $record
-        } else {
-            lappend refused $record
-        }
-    }
-    if {[llength $trimmed] < 2} {
-        error "fewer than two parts were trimmed"
-    }
-    set before [lmap record $trimmed {dict get $record before_db}]
-    set tester [lmap record $trimmed {dict get $record tester_us}]
-    set all_inside 0
+# Figures of one corner run
+proc calibration::run_summary {records temperatures low high} {
+    set trimmed [lmap record $records {expr {[dict get $record status] eq "trimmed" ? $record : [continue]}}]
+    set count [llength $records]
+    set passed 0
     foreach record $trimmed {
         set good 1
         foreach temperature $temperatures {
             set gain [dict get $record after_$temperature]
-            if {$gain < 23.5 || $gain > 24.5} {
+            if {$gain < $low || $gain > $high} {
                 set good 0
             }
         }
-        incr all_inside $good
+        incr passed $good
     }
-    set codes {}
+    set summary [dict create count $count trimmed [llength $trimmed] passed $passed \
+        yield [expr {double($passed) / $count}] yield_interval [yield_interval $passed $count] \
+        before [spread [lmap record $records {dict get $record before_db}]] \
+        reading [spread [lmap record $records {dict get $record reading_db}]] \
+        codes [lmap record $records {llength [dict get $record codes]}] \
+        tester [lmap record $records {dict get $record tester_us}] \
+        refused [lmap record $records {expr {[dict get $record status] eq "trimmed" ? [continue] : $record}}]]
+    set chosen {}
     foreach record $trimmed {
-        dict incr codes [dict get $record code]
+        dict incr chosen [dict get $record code]
+    }
+    dict set summary chosen $chosen
+    foreach temperature $temperatures {
+        set gains [lmap record $trimmed {dict get $record after_$temperature}]
+        if {[llength $gains] < 2} {
+            error "fewer than two parts were trimmed"
+        }
+        lassign [spread $gains] mean sigma
+        dict set summary passed_at $temperature [inside $gains $low $high]
+        dict set summary after $temperature [dict create mean $mean sigma $sigma \
+            interval [sigma_interval $sigma [llength $gains]] \
+            min [tcl::mathfunc::min {*}$gains] max [tcl::mathfunc::max {*}$gains]]
+    }
+    return $summary
+}
+
+# Netlists of a run as words
+proc calibration::netlist_text {sources} {
+    set words {}
+    if {[dict get $sources extracted] ne ""} {
+        lappend words "extracted layout of [join [dict get $sources extracted] {, }]"
+    }
+    if {[dict get $sources schematic] ne ""} {
+        lappend words "schematic of [join [dict get $sources schematic] {, }]"
+    }
+    return [join $words "; "]
+}
+
+# Trim every part and write the record
+proc calibration::main {runs_folder count record_path table_path} {
+    variable root
+    variable script
+    variable temperatures
+    variable workers
+    variable seed
+    variable digitizer_noise_v
+    variable source_noise
+    if {![string is integer -strict $count] || $count < 10} {
+        error "parts per corner must be a whole number of at least 10, not \"$count\""
+    }
+    if {[lindex $temperatures 0] != $procedure::temperature} {
+        error "the trim temperature $procedure::temperature C must come first in $temperatures"
     }
 
-    set channel [open $record_path w]
-    puts $channel "<!-- generated by make calibration (trim/calibration.tcl); do not edit -->"
-    puts $channel "# Calibration record"
-    puts $channel ""
-    puts $channel [format "This record was made by \`make calibration\` on %s UTC. It trims %d virtual parts on the real-number model with the production procedure at 27 C, then holds each code at 0 C and 85 C." \
-        [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1] $count]
-    puts $channel ""
-    puts $channel "## Inputs"
-    puts $channel ""
-    puts $channel "| input | source | value |"
-    puts $channel "|---|---|---|"
-    puts $channel "| model parameters at 0, 27 and 85 C | \`signoff sim signoff/preamp.toml model --corner tt --at temp=0,27,85\`, block benches on the extracted leaf blocks | gm_in [format %.2f [expr {[dict get $bases 27 gm_in] * 1e3}]] mS, g_out [format %.3f [expr {[dict get $bases 27 g_out] * 1e3}]] mS at 27 C |"
-    puts $channel [format "| code 8 gain offset, part to part | \`signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20\` on the extracted core, %d samples | mean %.3f dB, sigma %.3f dB |" \
-        [llength $sample_logs] $offset_mean $offset_sigma]
-    puts $channel [format "| trim group weight error | the same run, fitted from the 16 codes of each sample | sigma %s %% (groups 3 to 0) |" \
-        [join [lmap bit {3 2 1 0} {format %.2f [expr {100.0 * [lindex [dict get $terms weight$bit] 1]}]}] ", "]]
-    puts $channel [format "| output noise at 500 kHz, added to the tone with a seed for each measurement | \`signoff sim signoff/preamp.toml noise --corner tt\`, extracted core | %.1f nV/rtHz |" [expr {$noise * 1e9}]]
-    puts $channel ""
-    puts $channel "Each part draws its gain offset and its four group weight errors from normal distributions with these sigmas, with a fixed seed. The offset and the weight errors are taken as independent of temperature, and the temperature behaviour is that of the model's parameters at tt."
-    puts $channel ""
-    puts $channel "## Results"
-    puts $channel ""
-    puts $channel "| gain at 500 kHz (dB) | mean | sigma | min | max |"
-    puts $channel "|---|---|---|---|---|"
-    puts $channel "| before trim, code 8, 27 C | [summary $before] |"
-    foreach temperature $temperatures {
-        puts $channel "| after trim, held at $temperature C | [summary [lmap record $trimmed {dict get $record after_$temperature}]] |"
+    # corners, limits and unit counts
+    set corners [read_corners [list [file join $root signoff preamp.limits.toml] [file join $root signoff preamp.toml]]]
+    set runs [corner_runs $corners]
+    set specs [results::read_specs [list [file join $root signoff preamp.limits.toml]]]
+    set low [dict get $specs gain min]
+    set high [dict get $specs gain max]
+    set counts [unit_counts]
+    puts "corners: [join [lmap run $runs {string cat [dict get $run name] " ([join [dict get $run covers] {, }])"}] {; }]"
+    puts "unit counts: [dict get $counts feedback] fed-back, [dict get $counts output] output, groups [dict get $counts weights]"
+
+    # mismatch
+    set sweeps [file join $runs_folder mismatch spec trimsweep]
+    set mismatch [read_mismatch $counts $sweeps $temperatures]
+    set mismatch_sources [netlist_sources [run_folder $sweeps tt $procedure::temperature]]
+    puts "mismatch run: [llength [dict get $mismatch numbers]] samples at [join $temperatures {, }] C"
+
+    # model parameters, noise and upper edge of each run
+    set run_data {}
+    foreach run $runs {
+        set name [dict get $run name]
+        set model_folder [file join $runs_folder model_$name spec model]
+        set bases {}
+        set errors {}
+        foreach temperature $temperatures {
+            set folder [run_folder $model_folder $name $temperature]
+            dict set bases $temperature [model::read_parameters [file join $folder model_parameters.txt]]
+            lappend errors [log_figure [file join $folder command.log] gain_error_db]
+        }
+        set folder [run_folder $model_folder $name $procedure::temperature]
+        set pole [expr {[log_figure [file join $folder command.log] transistor_f_high_mhz] * 1e6}]
+        set noise_folder [run_folder [file join $runs_folder noise_$name spec noise] $name $procedure::temperature]
+        set figures [noise_figures [file join $noise_folder run.log]]
+        set density [expr {hypot([dict get $figures output], $source_noise * [dict get $figures gain])}]
+        dict set run_data $name [dict merge $run [dict create counts $counts bases $bases \
+            supply [dict get $bases $procedure::temperature vdd_level] model_errors $errors \
+            noise [dict create density $density pole $pole tester $digitizer_noise_v] figures $figures \
+            model_sources [netlist_sources $folder] noise_sources [netlist_sources $noise_folder]]]
+        puts [format "%s: output noise %.1f nV/rtHz at 500 kHz, upper edge %.1f MHz, supply %.2f V" $name \
+            [expr {$density * 1e9}] [expr {$pole / 1e6}] [dict get $run_data $name supply]]
     }
-    puts $channel ""
-    puts $channel "| figure | value |"
-    puts $channel "|---|---|"
-    puts $channel [format "| parts trimmed | %d of %d |" [llength $trimmed] $count]
-    foreach temperature $temperatures {
-        set inside [inside [lmap record $trimmed {dict get $record after_$temperature}] 23.5 24.5]
-        puts $channel [format "| within 24 +/- 0.5 dB at %d C | %d (%.1f%%) |" $temperature $inside [expr {100.0 * $inside / $count}]]
-    }
-    puts $channel [format "| within 24 +/- 0.5 dB at 0, 27 and 85 C | %d (%.1f%%) |" $all_inside [expr {100.0 * $all_inside / $count}]]
-    puts $channel [format "| codes tried per part | %.2f on average, %d at most |" \
-        [expr {[tcl::mathop::+ {*}[lmap record $trimmed {llength [dict get $record codes]}]] / double([llength $trimmed])}] \
-        [tcl::mathfunc::max {*}[lmap record $trimmed {llength [dict get $record codes]}]]]
-    puts $channel [format "| tester time per part | %.0f us on average, %.0f us at most |" \
-        [lindex [spread $tester] 0] [tcl::mathfunc::max {*}$tester]]
-    puts $channel "| chosen codes | [join [lmap code [lsort -integer [dict keys $codes]] {format "%d: %d" $code [dict get $codes $code]}] ", "] |"
-    puts $channel ""
-    if {[llength $refused] == 0} {
-        puts $channel "No part was refused by the procedure."
-    } else {
-        puts $channel "Parts refused by the procedure:"
-        puts $channel ""
-        foreach record $refused {
-            puts $channel [format "- part %d (offset %.3f dB): %s" [dict get $record index] [dict get $record offset_db] [dict get $record status]]
+
+    # parts, drawn in a fixed order so that the workers do not change them
+    expr {srand($seed)}
+    set parts {}
+    set run_index 0
+    foreach name [dict keys $run_data] {
+        incr run_index
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend parts [dict create run $name index $index seed [expr {$run_index * 10000000 + $index * 100}] \
+                terms [part_terms [draw [dict get $mismatch vectors]] $temperatures]]
         }
     }
-    set outside [expr {$count - $all_inside}]
-    puts $channel ""
-    puts $channel [format "%d parts end outside 24 +/- 0.5 dB at one of the three temperatures or were refused. The part table is written to \`%s\` and is not kept in the repository." $outside $table_path]
+
+    # workers
+    set parts_folder [file dirname $table_path]
+    file mkdir $parts_folder
+    set program [model::build $parts_folder]
+    set commands {}
+    set result_paths {}
+    for {set worker 0} {$worker < $workers} {incr worker} {
+        set share [lmap part $parts {expr {[dict get $part index] % $workers == $worker ? $part : [continue]}}]
+        set job_path [file join $parts_folder job_$worker.tcl]
+        set result_path [file join $parts_folder result_$worker.txt]
+        set channel [open $job_path w]
+        puts $channel [dict create program $program folder [file join $parts_folder worker_$worker] \
+            temperatures $temperatures runs $run_data parts $share]
+        close $channel
+        lappend commands [list [info nameofexecutable] $script worker $job_path $result_path]
+        lappend result_paths $result_path
+    }
+    puts "trimming $count parts at each of [dict size $run_data] corners in $workers workers"
+    flush stdout
+    set started [clock seconds]
+    run_workers $commands
+    set minutes [expr {([clock seconds] - $started) / 60.0}]
+    set records {}
+    foreach path $result_paths {
+        set channel [open $path r]
+        foreach line [split [string trim [read $channel]] \n] {
+            lappend records $line
+        }
+        close $channel
+    }
+    if {[llength $records] != [llength $parts]} {
+        error "the workers returned [llength $records] of [llength $parts] parts"
+    }
+    set run_names [dict keys $run_data]
+    set records [concat {*}[lmap name $run_names {
+        lsort -command calibration::index_order [lmap record $records {
+            expr {[dict get $record run] eq $name ? $record : [continue]}}]
+    }]]
+
+    # part table
+    set channel [open $table_path w]
+    puts $channel "corner,part,status,code,codes,tester_us,before_db,reading_error_db,[join [lmap temperature $temperatures {string cat after_ $temperature _db}] ,],reason"
+    foreach record $records {
+        set afters [lmap temperature $temperatures {
+            set value [dict get $record after_$temperature]
+            expr {$value eq "" ? "" : [format %.4f $value]}
+        }]
+        puts $channel [format "%s,%d,%s,%s,%s,%.1f,%.4f,%.4f,%s,\"%s\"" [dict get $record run] [dict get $record index] \
+            [dict get $record status] [dict get $record code] [join [dict get $record codes] " "] \
+            [dict get $record tester_us] [dict get $record before_db] [dict get $record reading_db] \
+            [join $afters ,] [string map {\" '} [dict get $record reason]]]
+    }
     close $channel
+
+    # figures
+    set summaries {}
+    foreach name $run_names {
+        dict set summaries $name [run_summary [lmap record $records {
+            expr {[dict get $record run] eq $name ? $record : [continue]}}] $temperatures $low $high]
+    }
+    write_record $record_path $table_path $runs_folder $count $run_data $summaries $mismatch $mismatch_sources \
+        $counts $low $high $minutes
     puts "record written to $record_path"
 }
 
+proc calibration::index_order {first second} {
+    return [expr {[dict get $first index] - [dict get $second index]}]
+}
+
+# Items as words, the last two joined by "and"
+proc calibration::and_list {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# Write the calibration record
+proc calibration::write_record {path table_path runs_folder count run_data summaries mismatch mismatch_sources
+        counts low high minutes} {
+    variable temperatures
+    variable digitizer_rate_hz
+    variable digitizer_bandwidth_hz
+    variable digitizer_noise_v
+    variable source_noise
+    variable workers
+    variable seed
+    set run_names [dict keys $run_data]
+    set samples [llength [dict get $mismatch numbers]]
+    set window [procedure::window_s]
+    set capture_count [expr {round($window * $digitizer_rate_hz) + 1}]
+    set held [and_list [lsort -integer $temperatures]]
+    set first_run [dict get $run_data [lindex $run_names 0]]
+    set lines {}
+
+    lappend lines "<!-- generated by make calibration (trim/calibration.tcl); do not edit -->"
+    lappend lines "# Calibration record"
+    lappend lines ""
+    lappend lines [format "This record was made by \`make calibration\` on %s UTC. It trims %d virtual parts at each of %d corner runs on the real-number model with the production procedure at %d C, then holds each code at %s C and compares the gain with the %s to %s dB of the gain row. The part terms are drawn with the fixed seed %d, and the parts took %.1f minutes in %d parallel workers." \
+        [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1] $count [llength $run_names] \
+        $procedure::temperature $held $low $high $seed $minutes $workers]
+    lappend lines ""
+
+    # corners
+    lappend lines "## Corners"
+    lappend lines ""
+    lappend lines "The code is chosen at $procedure::temperature C at a corner's process, supply and passives and held at $held C, so corners that differ only in temperature give the same parts. Each such set is one run here, named after its first corner, and its figures hold for every corner it covers."
+    lappend lines ""
+    lappend lines "| run | process | vdd (V) | resistors | capacitors | corners covered |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach name $run_names {
+        set run [dict get $run_data $name]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s |" $name [dict get $run process] [dict get $run vdd] \
+            [dict get $run res] [dict get $run cap] [join [dict get $run covers] ", "]]
+    }
+    lappend lines ""
+
+    # inputs
+    lappend lines "## Inputs"
+    lappend lines ""
+    lappend lines "| input | run | netlists |"
+    lappend lines "|---|---|---|"
+    lappend lines [format "| model parameters at %s C | \`signoff sim signoff/preamp.toml model --corner RUN --samples 0 --at temp=%s\` for each run, in \`%s/model_RUN\` | %s |" \
+        $held [join [lsort -integer $temperatures] ,] $runs_folder [netlist_text [dict get $first_run model_sources]]]
+    lappend lines [format "| part-to-part terms | \`signoff sim signoff/preamp.toml trimsweep --corner tt --samples %d --at temp=%s\`, in \`%s/mismatch\` | %s |" \
+        $samples [join [lsort -integer $temperatures] ,] $runs_folder [netlist_text $mismatch_sources]]
+    lappend lines [format "| output noise at 500 kHz | \`signoff sim signoff/preamp.toml noise --corner RUN --samples 0 --at temp=%d\` for each run, in \`%s/noise_RUN\` | %s |" \
+        $procedure::temperature $runs_folder [netlist_text [dict get $first_run noise_sources]]]
+    lappend lines [format "| unit counts | the load cell's schematic | %d fixed fed-back and %d fixed output units, groups of %s |" \
+        [dict get $counts feedback] [dict get $counts output] [join [dict get $counts weights] ", "]]
+    lappend lines ""
+    lappend lines "Each part takes the model parameters of its run at each temperature whole, and changes only the gain factor and the four group weights. The model's gain at code 8 differs from that of the transistors in the same runs by [format %.3f [tcl::mathfunc::min {*}[concat {*}[lmap name $run_names {dict get $run_data $name model_errors}]]]] to [format %.3f [tcl::mathfunc::max {*}[concat {*}[lmap name $run_names {dict get $run_data $name model_errors}]]]] dB (gain_error_db of the model runs)."
+    lappend lines ""
+
+    # mismatch
+    lappend lines "## Part-to-part terms"
+    lappend lines ""
+    lappend lines "Each mismatch sample's sweep of the 16 codes is compared with the nominal sweep at the same temperature. The four group weights are fitted to the gain steps, and the code 8 offset that the weights leave unexplained becomes the gain factor. A part's terms at all three temperatures are drawn together as the samples' mean plus the sum of their deviations from it, each with an independent normal weight over the square root of [expr {$samples - 1}]. The draws so keep the spread of every term and its correlation with the others and over temperature. The samples exist at tt only, and the same terms are applied at every run. The intervals below are the 95% intervals of each sigma from $samples samples."
+    lappend lines ""
+    lappend lines "| sigma over $samples samples | [join [lmap temperature $temperatures {string cat $temperature " C"}] { | }] |"
+    lappend lines "|---|[join [lrepeat [llength $temperatures] ---] |]|"
+    set row "| code 8 gain offset (dB) |"
+    foreach temperature $temperatures {
+        set sigma [lindex [spread [dict get $mismatch offsets $temperature]] 1]
+        lassign [sigma_interval $sigma $samples] lower upper
+        append row [format " %.3f (%.3f to %.3f) |" $sigma $lower $upper]
+    }
+    lappend lines $row
+    foreach name [term_names] label [concat [list "gain factor (dB)"] [lmap bit $units::groups {string cat "group $bit weight (%)"}]] {
+        set row "| $label |"
+        set scale [expr {$name eq "gain_db" ? 1.0 : 100.0}]
+        foreach temperature $temperatures {
+            set sigma [expr {$scale * [lindex [spread [term_values $mismatch $temperatures $temperature $name]] 1]}]
+            lassign [sigma_interval $sigma $samples] lower upper
+            append row [format " %.3f (%.3f to %.3f) |" $sigma $lower $upper]
+        }
+        lappend lines $row
+    }
+    lappend lines ""
+
+    # digitizer and noise
+    lappend lines "## Digitizer and noise"
+    lappend lines ""
+    lappend lines [format "Every capture is sampled as the trim procedure document's Digitizer section sets it: %.0f MS/s, %d samples a cycle, %d samples over the %.0f us window. The digitizer's bandwidth of at least %.0f MHz has no anti-alias filter, so the output noise is shaped only by the macro's upper edge, taken as one pole at the transistors' f_high of the run's model bench at %d C, and aliases from there into the capture. Its density at 500 kHz is that of the noise bench, with the tone source's budget of %.1f nV/rtHz at \`in\` added through the noise gain. The digitizer's own noise is added as %.0f uV rms a sample, white. Each capture draws its noise with its own seed." \
+        [expr {$digitizer_rate_hz / 1e6}] [expr {round($digitizer_rate_hz / $procedure::tone_hz)}] $capture_count \
+        [expr {$window * 1e6}] [expr {$digitizer_bandwidth_hz / 1e6}] $procedure::temperature \
+        [expr {$source_noise * 1e9}] [expr {$digitizer_noise_v * 1e6}]]
+    lappend lines ""
+    lappend lines "The predicted sigma of one reading follows from the noise power near 500 kHz and the fit over the window. The simulated one is the spread of the procedure's code 8 reading against the model's noise-free gain of the same part. The last column predicts the sigma for the same noise captured without a filter at 4 samples a cycle."
+    lappend lines ""
+    lappend lines "| run | noise at out (nV/rtHz) | pole (MHz) | part alone (dB) | tester alone (dB) | predicted reading sigma (dB) | simulated reading sigma (dB) | reading mean (dB) | predicted at 4 samples a cycle (dB) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    foreach name $run_names {
+        set noise [dict get $run_data $name noise]
+        set summary [dict get $summaries $name]
+        set amplitude [expr {$procedure::tone_v * pow(10.0, [lindex [dict get $summary before] 0] / 20.0)}]
+        set preamp [capture_sigma [dict get $noise density] [dict get $noise pole] $digitizer_rate_hz $procedure::tone_hz $window 0]
+        set tester [capture_sigma 0 0 $digitizer_rate_hz $procedure::tone_hz $window [dict get $noise tester]]
+        set total [capture_sigma [dict get $noise density] [dict get $noise pole] $digitizer_rate_hz $procedure::tone_hz $window [dict get $noise tester]]
+        set slow [capture_sigma [dict get $noise density] [dict get $noise pole] [expr {4.0 * $procedure::tone_hz}] $procedure::tone_hz $window [dict get $noise tester]]
+        lassign [dict get $summary reading] reading_mean reading_sigma
+        lappend lines [format "| %s | %.1f | %.1f | %.4f | %.4f | %.4f | %.4f | %+.4f | %.3f |" $name \
+            [expr {[dict get $noise density] * 1e9}] [expr {[dict get $noise pole] / 1e6}] \
+            [sigma_db $preamp $amplitude] [sigma_db $tester $amplitude] [sigma_db $total $amplitude] \
+            $reading_sigma $reading_mean [sigma_db $slow $amplitude]]
+    }
+    lappend lines ""
+    lappend lines [format "The model has no power-up and no code-change transient. Every capture starts from the model's operating point with the tone at time zero, and settles for at least %.0f us, the model's settling time for a 500 kHz tone, even where the procedure waits only %.0f us after a code change. The first capture of a part settles for the procedure's power-up wait of %.0f us. The settling runs at the model's step of %d points a cycle and the window at the digitizer's rate. The gains before and after trim are the model's own, without noise, at %d points a cycle." \
+        [expr {[model::settle_time $procedure::tone_hz] * 1e6}] [expr {$procedure::code_settle_s * 1e6}] \
+        [expr {$procedure::powerup_s * 1e6}] $model::samples_per_cycle $model::samples_per_cycle]
+    lappend lines ""
+
+    # yield
+    lappend lines "## Yield"
+    lappend lines ""
+    lappend lines "A part passes when the procedure trims it and its gain lies within $low to $high dB at each of $held C. A corner's figures are those of its run. The interval is the 95% Wilson interval from the part count."
+    lappend lines ""
+    lappend lines "| corner | run | parts | refused | [join [lmap temperature $temperatures {string cat "inside at " $temperature " C"}] { | }] | passed | yield | 95% interval |"
+    lappend lines "|---|---|---|---|[join [lrepeat [llength $temperatures] ---] |]|---|---|---|"
+    set yields {}
+    foreach name $run_names {
+        set summary [dict get $summaries $name]
+        lassign [dict get $summary yield_interval] lower upper
+        foreach corner [dict get $run_data $name covers] {
+            lappend lines [format "| %s | %s | %d | %d | %s | %d | %.2f%% | %.2f%% to %.2f%% |" $corner $name \
+                [dict get $summary count] [llength [dict get $summary refused]] \
+                [join [lmap temperature $temperatures {dict get $summary passed_at $temperature}] " | "] \
+                [dict get $summary passed] [expr {100.0 * [dict get $summary yield]}] \
+                [expr {100.0 * $lower}] [expr {100.0 * $upper}]]
+        }
+        lappend yields $name [dict get $summary yield]
+    }
+    lappend lines ""
+
+    # gain
+    lappend lines "## Gain"
+    lappend lines ""
+    lappend lines "Gains are at 500 kHz on the model, over the trimmed parts. The sigma's interval is its 95% interval from the part count."
+    lappend lines ""
+    lappend lines "| run | gain (dB) | mean | sigma | sigma 95% interval | min | max |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    set lows {}
+    set highs {}
+    foreach name $run_names {
+        set summary [dict get $summaries $name]
+        lassign [dict get $summary before] mean sigma
+        lassign [sigma_interval $sigma [dict get $summary count]] lower upper
+        lappend lines [format "| %s | before trim, code 8, %d C | %.3f | %.3f | %.3f to %.3f | | |" $name \
+            $procedure::temperature $mean $sigma $lower $upper]
+        foreach temperature $temperatures {
+            set after [dict get $summary after $temperature]
+            lassign [dict get $after interval] lower upper
+            lappend lines [format "| %s | after trim, held at %d C | %.3f | %.3f | %.3f to %.3f | %.3f | %.3f |" $name \
+                $temperature [dict get $after mean] [dict get $after sigma] $lower $upper \
+                [dict get $after min] [dict get $after max]]
+            lappend lows "$name at $temperature C" [dict get $after min]
+            lappend highs "$name at $temperature C" [dict get $after max]
+        }
+    }
+    lappend lines ""
+    lassign [extreme $yields lowest] worst_name worst_yield
+    lassign [extreme $lows lowest] low_name low_value
+    lassign [extreme $highs highest] high_name high_value
+    lappend lines [format "The lowest yield is %.2f%% (%s). Over every run and temperature the trimmed gain lies between %.3f dB (%s) and %.3f dB (%s)." \
+        [expr {100.0 * $worst_yield}] $worst_name $low_value $low_name $high_value $high_name]
+    lappend lines ""
+
+    # test
+    lappend lines "## Test time and codes"
+    lappend lines ""
+    lappend lines "Test time is the procedure's analog time, the power-up wait included, over every part."
+    lappend lines ""
+    lappend lines "| run | codes measured, mean | most | test time, mean (us) | most (us) | chosen codes |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach name $run_names {
+        set summary [dict get $summaries $name]
+        set chosen [dict get $summary chosen]
+        lappend lines [format "| %s | %.2f | %d | %.0f | %.0f | %s |" $name \
+            [lindex [spread [dict get $summary codes]] 0] [tcl::mathfunc::max {*}[dict get $summary codes]] \
+            [lindex [spread [dict get $summary tester]] 0] [tcl::mathfunc::max {*}[dict get $summary tester]] \
+            [join [lmap code [lsort -integer [dict keys $chosen]] {format "%d: %d" $code [dict get $chosen $code]}] ", "]]
+    }
+    lappend lines ""
+    set refused [concat {*}[lmap name $run_names {dict get $summaries $name refused}]]
+    if {[llength $refused] == 0} {
+        lappend lines "The procedure refused no part."
+    } else {
+        set reasons {}
+        foreach record $refused {
+            regsub -all {[-+]?[0-9]+\.[0-9]+} [dict get $record reason] X reason
+            regsub -all {code [0-9]+} $reason {code N} reason
+            dict incr reasons $reason
+        }
+        lappend lines "The procedure refused [llength $refused] parts. Their reasons, with numbers replaced by X and N, were:"
+        lappend lines ""
+        lappend lines "| reason | parts |"
+        lappend lines "|---|---|"
+        dict for {reason number} $reasons {
+            lappend lines "| $reason | $number |"
+        }
+    }
+    lappend lines ""
+
+    # left out
+    lappend lines "## Not covered"
+    lappend lines ""
+    lappend lines "- Mismatch at ss, ff and the crossings, which has no samples. The terms of tt are applied there."
+    lappend lines "- The uncertainty of the mismatch sigmas from $samples samples. The yield is for the sigmas as measured."
+    lappend lines "- Power-up and code-change transients, which the model does not have."
+    lappend lines "- The digitizer's own bandwidth and any noise shape beyond one pole at f_high, and noise below 500 kHz other than white."
+    lappend lines "- The model's gain error against the transistors, which is the same for every part of a run."
+    lappend lines ""
+    lappend lines "The part table is written to \`$table_path\` and is not kept in the repository."
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv runs count record_path table_path
-    calibration::main $runs $count $record_path $table_path
+    if {[lindex $argv 0] eq "worker"} {
+        lassign $argv - job_path result_path
+        calibration::worker $job_path $result_path
+    } else {
+        lassign $argv runs_folder count record_path table_path
+        calibration::main $runs_folder $count $record_path $table_path
+    }
 }

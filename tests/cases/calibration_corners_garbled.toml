@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8 V
+temp = 27

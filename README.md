@@ -106,13 +106,13 @@ The planted fault `trim_bits_crossed` crosses trim3 and trim0 where the core mee
 
 ## Gain trim
 
-The production procedure is `trim/procedure.tcl`, described for a test engineer in `doc/trim_procedure.md`. It applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, waits 200 us from power-up, fits the output amplitude over 8 cycles and walks from code 8 until two codes bracket 24 dB, keeping the nearer one (the lower on a tie). It then measures the four one-bit neighbours of the chosen code and programs it. Every gain change is compared with the nominal step of 0.29 dB as soon as it is measured, so a part with a stuck, crossed or inverted trim pin is refused at once. A part that cannot reach 24 dB within half a step is refused too. The procedure reports the codes tried and the analog test time, 313 us for most parts, refused ones included. It reaches the part through two commands, apply a code and measure an amplitude, so the live testbench, the trim testbench and the calibration run on the model call the same code.
+The production procedure is `trim/procedure.tcl`, described for a test engineer in `doc/trim_procedure.md`. It applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, waits 200 us from power-up, fits the output amplitude over 8 cycles and walks from code 8 until two codes bracket 24 dB, keeping the nearer one (the lower on a tie). It then measures the four one-bit neighbours of the chosen code and programs it. Every gain change is compared with the nominal step of 0.29 dB as soon as it is measured, so a part with a stuck, crossed or inverted trim pin is refused at once. A part that cannot reach 24 dB within half a step is refused too. The procedure reports the codes tried and the analog test time, 304 to 315 us a part on average in the calibration record, refused parts included. It reaches the part through two commands, apply a code and measure an amplitude, so the live testbench, the trim testbench and the calibration run on the model call the same code.
 
 The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V, with the tone running and the trim pins changed where the transient stops, and compares its code with the trim testbench's, which restarts every code from the operating point. The trim testbench (`benches/trim.tcl`) then holds the code and measures the gain at the corner's temperature in the same ngspice session, so one mismatch draw serves the whole search.
 
 The planted fault `no_powerup_wait` shortens the procedure's first wait to 14 us. The live part then reads 35.6 dB at code 8 and is refused, and the live_code row fails.
 
-`make calibration` trims virtual parts on the model at every corner and holds each code at 0 C and 85 C. Its record is `doc/calibration.md`.
+`make calibration` trims 400 virtual parts on the model at each corner and holds each code at 0, 27 and 85 C. Its record is `doc/calibration.md`. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB at every corner and temperature. The procedure refused 1 to 7 good parts in 400 at each corner, all on a step check, most on the step between codes 7 and 8, where every group switches and the noise of two readings (about 0.048 dB) adds to the step's own mismatch. That false refusal rate stays open in `signoff/pending`.
 
 ## Using the testbenches
 
@@ -126,7 +126,7 @@ The testbenches are plain ngspice decks in `benches/`, except the trim search, t
 | `make layout-image` | draws the core and renders `doc/scrim_core.png` |
 | `make plots` | draws the datasheet's plots in `doc/plots` from the run folders of the last `signoff run signoff/preamp.toml` |
 | `make results-tables` | writes the results and model tables of this file and of the datasheet from the same run |
-| `make calibration` | runs the model testbench at tt and 0, 27 and 85 C, the trim sweep over 20 mismatch samples and the noise testbench, then trims 1000 virtual parts on the model and writes `doc/calibration.md` |
+| `make calibration` | runs the model testbench at every corner at 0, 27 and 85 C, the trim sweep over 20 mismatch samples at 0, 27 and 85 C and the noise testbench, then trims 400 virtual parts a corner on the model and writes `doc/calibration.md` (about 40 minutes on 3 cores) |
 | `make headroom` | prints node levels, saturation margins and the current split s at ss, 0 C, 1.62 V for codes 0 and 15, on the schematic |
 | `make supply-ends` | runs the trim search at both supply ends of tt, ss and ff and holds the code at 0, 27 and 85 C |
 | `make noise-sources` | lists the output noise of every poly resistor and of the largest transistor contributors at tt, on the schematic |

@@ -96,22 +96,20 @@ Untrimmed, at code 8, the gain lies between 23.4 and 24.3 dB over the corners an
 
 ![gain before and after trim](plots/gain_trim.png)
 
-`make calibration` repeats the trim on 1000 virtual parts of the real-number model, with the part-to-part spread of the transistor mismatch run (a code 8 sigma of 0.23 dB and trim group weight errors of 1.1 to 2.9%) and the output noise of the noise testbench (19.0 nV/rtHz) added to every capture with its own seed. The run of 2026-12-23 08:39 UTC gave the figures below. Every part was trimmed and none was refused, and no part ended outside 24 +/- 0.5 dB. The whole record, with its inputs and the chosen codes, is in [the calibration record](calibration.md).
+The trim procedure waits 200 us after power-up and measures the codes of its search and the four one-bit neighbours of the chosen code, 5.5 to 6.0 codes and 304 to 315 us of analog test time a part on average in the calibration record. The live testbench runs it on the macro from 0 V and chose the trim testbench's code at every corner (live rows above).
 
-| gain at 500 kHz, 1000 model parts | mean (dB) | sigma (dB) | min (dB) | max (dB) |
-|---|---|---|---|---|
-| before trim, code 8, 27 C | 24.118 | 0.231 | 23.398 | 24.918 |
-| after trim, held at 27 C | 23.996 | 0.089 | 23.750 | 24.222 |
-| after trim, held at 0 C | 23.969 | 0.089 | 23.734 | 24.189 |
-| after trim, held at 85 C | 23.930 | 0.089 | 23.685 | 24.164 |
+`make calibration` repeats the trim on 400 virtual parts of the real-number model at every corner, with the part-to-part spread of the transistor mismatch run at 0, 27 and 85 C (a code 8 sigma of 0.21 to 0.24 dB and trim group weight errors of 1.0 to 3.1%), and with the output noise of the noise testbench and the tester's own noise added to every capture as a 100 MS/s digitizer with no anti-alias filter would see it. The run of 2026-12-23 15:50 UTC gave the figures below. Every trimmed part ended within 24 +/- 0.5 dB at 0, 27 and 85 C. The procedure refused 1 to 7 good parts in 400 at each corner on its step check, mostly on the step between codes 7 and 8, which stays open. The whole record, with its inputs, the uncertainty of each figure and the chosen codes, is in [the calibration record](calibration.md).
 
-| figure | value |
-|---|---|
-| within 24 +/- 0.5 dB at 0, 27 and 85 C | 1000 of 1000 |
-| codes tried per part | 2.28 on average, 3 at most |
-| analog test time per part | 71 us on average, 93 us at most |
+| corner (400 model parts) | before trim, sigma (dB) | after trim, sigma (dB) | after trim, min to max over 0, 27, 85 C (dB) | refused | yield |
+|---|---|---|---|---|---|
+| tt | 0.229 | 0.084 to 0.090 | 23.739 to 24.200 | 5 | 98.75% |
+| ss, ss_hot | 0.224 | 0.087 to 0.092 | 23.767 to 24.214 | 4 | 99.00% |
+| ff, ff_cold | 0.245 | 0.089 to 0.094 | 23.687 to 24.199 | 2 | 99.50% |
+| ff_hot_low_supply | 0.242 | 0.088 to 0.092 | 23.742 to 24.223 | 3 | 99.25% |
+| ss_cold_low_passives | 0.229 | 0.087 to 0.091 | 23.783 to 24.194 | 7 | 98.25% |
+| ff_hot_low_supply_high_passives | 0.220 | 0.083 to 0.086 | 23.710 to 24.175 | 1 | 99.75% |
 
-Note that the model's gain at code 8 is 0.037 dB above the transistors' at tt, and that the record holds the part-to-part spread constant over temperature.
+Note that the model's gain at code 8 is 0.034 to 0.093 dB above the transistors' in the calibration's model runs, and that the mismatch terms come from tt and are applied at every corner.
 
 ## Real-number model
 

@@ -93,3 +93,7 @@ The model lumped every supply path into one admittance at `out`, fitted at 1 MHz
 ## Model upper edge 10% high at ss
 
 With the leaf blocks alone the model's f_high was 4 to 10% above the transistors'. Besides the 35 fF of core wiring on `mirror` and 10 fF on `out`, the switched groups' gates sit behind the trim switches, a pole of 78 MHz at ss and 216 MHz at tt. The model now carries the wiring read from the core's extraction, the mirror to out coupling and that lag, and f_high agrees within 2.1% at every corner.
+
+## Good parts refused on the 7 to 8 step
+
+With the half-step check, `make calibration` refused 1 to 7 good model parts in 400 at each corner, each on a step check and most on the step between codes 7 and 8, where all four groups switch. One reading has a sigma of about 0.034 dB at 100 MS/s, so a step between two readings carries about 0.048 dB of noise, and the carry step's own mismatch adds to it against a margin of 0.145 dB. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB. This is not fixed yet. A longer window on a marginal step, or a second reading of both codes before a part is refused, would cut the noise share, and it stays open in `signoff/pending`.

@@ -18,40 +18,62 @@ The part must be at 27 C and at its own supply, because the code is chosen for t
 
 ## Sequence
 
-1. Power the part, apply the tone and write code 8.
-2. Wait 14 us after each code is written. This covers the settling of the bypass capacitor after the tone starts, and the transistor testbench discards the same 14 us.
-3. Capture the output over 8 cycles (16 us) at no fewer than 4 samples a cycle. The amplitude is taken from a least-squares fit of a sine, a cosine and an offset at exactly 500 kHz, so the output's DC level and the noise outside the fit's bandwidth drop out.
-4. The gain is the output amplitude over the 100 uV tone.
-5. The second code is chosen from the first gain with the nominal step of 0.28 dB. From there the search moves one code at a time until two measured codes lie on either side of 24 dB, and keeps the one nearer to 24 dB (the lower code on a tie).
-6. Program the returned code.
+1. Power the part with the tone already applied, or apply it together with vdd and iref. The clock of the procedure starts when vdd and iref are in range.
+2. Write code 8 and wait 200 us. This is the start-up time of the specification's start-up row, and it also covers the settling of the bypass capacitor after the tone starts (about 8 us). The live testbench reads code 8 there within 0.004 dB of its settled gain at every corner.
+3. Capture the output over 8 cycles (16 us). The amplitude is taken from a least-squares fit of a sine, a cosine and an offset at exactly 500 kHz, so the output's DC level and the noise outside the fit's bandwidth drop out. The gain is the output amplitude over the 100 uV tone.
+4. Choose the second code from the first gain with the nominal step of 0.29 dB. From there the search moves one code at a time until two measured codes lie on either side of 24 dB, and keeps the one nearer to 24 dB (the lower code on a tie). Wait 2 us after every code change before the capture. A code change settles at once, because every finger carries its current at every code, and the live testbench reads every code within 0.004 dB of its settled gain after those 2 us.
+5. Measure the four codes that differ from the chosen code in one bit, where they have not been measured yet, the widest group first.
+6. Program the chosen code.
 
-Most parts need two codes and some need three, so the analog test time is 62 us or 93 us a part (1 us to write a code, 14 us to settle and 16 us to capture, for each code). Handler and power-up time are not included.
+Every gain is compared with the gain measured just before it, and every one-bit neighbour with the chosen code. The expected change is the code difference times 0.29 dB, and a change that departs from it by more than half of it, in sign or size, refuses the part at once. A good part has single steps between 0.287 and 0.292 dB at the corners and up to 0.339 dB over mismatch, inside the band of 0.145 to 0.435 dB.
+
+A part needs six codes when the search brackets 24 dB with code 8 and one neighbour, and one more for each further code walked. The analog test time is 217 us to the first gain (1 us to write the code, 200 us to wait and 16 us to capture), 19 us for each further code (1 us, 2 us and 16 us) and 1 us to program the result, so 313 us for six codes. Handler time is not included.
 
 ## Refused parts
 
-The procedure stops with an error, and returns no code, in three cases:
+A refused part gets no code, and the procedure returns its status `refused`, the reason, the codes and gains measured and the test time spent. It refuses a part in two cases:
 
 | message | meaning |
 |---|---|
-| `trim gain does not rise with the code at code N` | a measured gain is not above the gain of a lower code, so a trim pin, the trim array or the measurement is faulty |
-| `part cannot reach 24.0 dB: G dB at code N (codes tried: ...)` | the target lies more than half a step (0.14 dB) beyond code 0 or code 15 |
-| `output amplitude at code N: ...` or `amplitudes must be positive` | the measure command returned no valid amplitude |
+| `trim step from code A to code B is X dB, expected Y dB` | a gain change departs from the nominal one by more than half of it, in sign or size, so a trim pin is stuck or crossed, a group is faulty or the gain falls with the code |
+| `part cannot reach 24.0 dB: G dB at code N` | the target lies more than half a step (0.145 dB) beyond code 0 or code 15 |
 
-A part that ends at code 0 or 15 within half a step of 24 dB is trimmed normally.
+A part that ends at code 0 or 15 within half a step of 24 dB is trimmed normally. A measure command that returns no valid amplitude (`output amplitude at code N: ...` or `amplitudes must be positive`) stops the procedure with an error, because it says nothing of the part.
+
+The procedure's tests refuse each of these defective parts on the model within three codes: trim3 and trim0 crossed (the planted layout fault `trim_bits_crossed`), trim3 stuck high on a part 0.5 dB high, and every pin inverted, so the gain falls with the code. On straight gain lines with the gain at code 8 anywhere from 21.8 to 26.9 dB, the tests refuse every part with a crossed, stuck or inverted pin, the longest case after six codes.
 
 ## Log
 
-Each measured code prints one line, and the result one more:
+Each measured code prints one line, and the result one more. This is the live testbench at tt:
 
 ```
-code  8  amplitude 0.0015998 V  gain 24.0811 dB
-code  7  amplitude 0.001548 V  gain 23.7957 dB
-chosen code 8  gain 24.0811 dB  codes tried 8 7  tester time 62 us
+code  8  amplitude 0.0016002 V  gain 24.0833 dB
+code  7  amplitude 0.0015483 V  gain 23.7973 dB
+code  0  amplitude 0.0012281 V  gain 21.7844 dB
+code 12  amplitude 0.0018239 V  gain 25.2199 dB
+code 10  amplitude 0.0017083 V  gain 24.6512 dB
+code  9  amplitude 0.0016531 V  gain 24.3660 dB
+chosen code 8  gain 24.0833 dB  codes tried 8 7 0 12 10 9  tester time 313 us
 ```
+
+A refused part ends in a line such as `refused: trim step from code 8 to code 0 is +3.909 dB, expected -2.320 dB  codes tried 8 0  tester time 50 us`.
+
+## Digitizer
+
+Use a digitizer that meets the table below. The calibration record is made for this digitizer, with both noise budgets added to every capture.
+
+| property | requirement |
+|---|---|
+| sample rate | 100 MS/s, locked to the tone (200 samples a cycle, 1600 over the 16 us window) |
+| analog bandwidth | at least 100 MHz, with no anti-alias filter |
+| own noise at `out`, quantization included | at most 60 uV rms a sample |
+| noise of the tone source at `in` | at most 0.2 nV/rtHz at 500 kHz, besides the thermal noise of the 10 ohm source |
+
+Without an anti-alias filter, the part's output noise folds into the samples from as high as the macro's upper -3 dB edge, so the noise of a reading falls as the sample rate rises. At 100 MS/s one gain reading has a sigma of about 0.03 dB on the model, where the same noise at 4 samples a cycle would give about 0.2 dB (Calibration record, section Digitizer and noise). Keep the reading noise low, because the procedure compares every gain step with the nominal step and refuses a part whose step is off by more than half of it. The tester's two budgets together add about 6% to the sigma of a reading.
 
 ## Connecting a tester
 
-`procedure::trim APPLY MEASURE ?LOG?` takes two command prefixes and returns a dictionary with the chosen `code`, the `codes` and `gains` measured, the chosen code's `gain_db` and the analog test time `tester_s`.
+`procedure::trim APPLY MEASURE ?LOG?` takes two command prefixes, programs the chosen code and returns a dictionary with the `status` (trimmed or refused), the refusal's `reason`, the chosen `code` and its `gain_db` (both empty for a refused part), the `codes` and `gains` measured in their order and the analog test time `tester_s`.
 
 | command | called as | must |
 |---|---|---|
@@ -59,8 +81,12 @@ chosen code 8  gain 24.0811 dB  codes tried 8 7  tester time 62 us
 | MEASURE | `MEASURE settle window frequency` | wait `settle` seconds, capture `window` seconds of out and return its amplitude at `frequency` in volts |
 | LOG | `LOG line` | print or store a line (default `puts`) |
 
-The transistor testbench (`benches/trim.tcl`) implements APPLY as a change of the code parameter in the ngspice session and MEASURE as a transient whose output is fitted with the same sine fit. The calibration run (`trim/calibration.tcl`) implements them on the model, with the output noise of the noise testbench added to every capture. A tester implements them with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
+The first MEASURE of a part is asked to wait 200 us, counted from vdd and iref in range, and every later one 2 us.
+
+The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V: the supply ramps in 10 us, the tone starts at the end of the ramp, APPLY changes the trim pin drivers where the transient has stopped, and MEASURE runs the transient on by the wait and the window. The trim testbench (`benches/trim.tcl`) restarts the macro from its operating point for each code and discards its own 14 us of tone start in place of the waits. The calibration run (`trim/calibration.tcl`) runs the procedure on the model. A tester implements the commands with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
+
+The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 24.028 and 24.123 dB and every live gain within 0.004 dB of the same code from the operating point (`signoff sim signoff/preamp.toml live --samples 0`, extracted core with schematic bias blocks).
 
 ## Calibration record
 
-`make calibration` trims 1000 virtual parts on the model with this procedure and holds each code at 0 C and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`.
+`make calibration` trims 400 virtual parts of the model with this procedure at every corner, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. Every trimmed part stayed within 24 +/- 0.5 dB, and 1 to 7 good parts in 400 at each corner were refused on a step check, mostly on the step between codes 7 and 8.
