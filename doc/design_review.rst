@@ -229,5 +229,5 @@ The trim procedure and the model were run as a tester and a system designer woul
    * - N1
      - ``make`` on a fresh clone stopped with no drawn core for every row.
      - serious
-     - The results target builds the layout and installs the packages that it runs, as ``make test`` does.
-     - ``make`` run on a clean clone.
+     - The results target builds the layout and installs the packages that it runs, as ``make test`` does. At tt alone the replica drain offset (1.76 mV against 100 mV) was then taken by the sign-off command for a figure without its unit prefix, so the replica bench lists it as printed in mV, as it already did the source offset.
+     - ``make`` run on a clean clone with an empty HOME, which prints the table at tt in about 3 minutes.

@@ -133,7 +133,7 @@ The testbenches are plain ngspice decks in `benches/`, except the trim search, t
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits in `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice and Magic with the SKY130 PDK under `PDK_ROOT`, tclsh with tcllib, patch for the planted faults and Icarus Verilog for the model, which `make` and `make test` install where they are missing (`.ci/run` installs make and calls `make test`). `make layout-image` also needs the klayout module of `$PYTHON_EXE`, and `make plots` needs gnuplot (Debian package gnuplot-nox), which it installs when it is missing. A whole `.ci/run` on a clean clone took 8 minutes of wall time on this 8-core machine, most of it in the trim search and the model testbench on the extracted core.
+The project needs `signoff`, the sign-off command of this machine, which judges every row against the specification's limits in `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice and Magic with the SKY130 PDK under `PDK_ROOT`, tclsh with tcllib, patch for the planted faults and Icarus Verilog for the model, which `make` and `make test` install where they are missing (`.ci/run` installs make and calls `make test`). `make layout-image` also needs the klayout module of `$PYTHON_EXE`, and `make plots` needs gnuplot (Debian package gnuplot-nox), which it installs when it is missing. A whole `.ci/run` on a clean clone took 28 minutes of wall time on this 8-core machine, most of it in the trim search at every corner and over mismatch, the live trim and the model testbench on the extracted core.
 
 ## Documents
 

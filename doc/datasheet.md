@@ -165,4 +165,4 @@ The core is drawn by `layout/scrim_core.tcl` from the kit's device generators an
 
 ## Open items
 
-Two figures remain open, and both are listed in `signoff/pending`. The noise stretch target of 1.1 nV/rtHz at tt is missed (1.188 nV/rtHz). Over the mismatch run the largest trim step is 0.297 to 0.339 dB against 0.3 dB, although the nominal steps at every corner are at most 0.292 dB (`signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`, extracted core).
+Three figures remain open, and all are listed in `signoff/pending`. The trim procedure refuses 1 to 7 good model parts in 400 at each corner on its step check (calibration record). The noise stretch target of 1.1 nV/rtHz at tt is missed (1.188 nV/rtHz). Over the mismatch run the largest trim step is 0.297 to 0.339 dB against 0.3 dB, although the nominal steps at every corner are at most 0.292 dB (`signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`, extracted core).
