@@ -230,4 +230,4 @@ The trim procedure and the model were run as a tester and a system designer woul
      - ``make`` on a fresh clone stopped with no drawn core for every row.
      - serious
      - The results target builds the layout and installs the packages that it runs, as ``make test`` does. At tt alone the replica drain offset (1.76 mV against 100 mV) was then taken by the sign-off command for a figure without its unit prefix, so the replica bench lists it as printed in mV, as it already did the source offset.
-     - ``make`` run on a clean clone with an empty HOME, which prints the table at tt in about 3 minutes.
+     - ``make`` run on a clean clone with an empty HOME, which printed the table at tt after 2 minutes 16 seconds.
