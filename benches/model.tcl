@@ -47,7 +47,7 @@ proc ac_values {session frequency vectors} {
 
 # Input-referred rejection in dB from the signal and supply gains
 proc rejection_db {signal supply} {
-    return [expr {20.0 * log10([complex::magnitude $signal] / [complex::magnitude $supply])}]
+    return [expr {20.0 * log10([math::complexnumbers::mod $signal] / [math::complexnumbers::mod $supply])}]
 }
 
 # macro on transistors
@@ -158,10 +158,10 @@ spice::close_session $session
 # Mirror admittance and output-unit transconductance of a load copy with out shorted
 # The copies draw 1 A from mirror, so Y = -1/v(mirror), and the units drive -G v(mirror) into the short at out.
 proc mirror_admittance {values mirror} {
-    return [complex::divide {-1 0} [pair $values $mirror]]
+    return [math::complexnumbers::/ {-1 0} [pair $values $mirror]]
 }
 proc output_transconductance {values mirror short} {
-    return [complex::scale [complex::divide [pair $values $short] [pair $values $mirror]] -1.0]
+    return [math::complexnumbers::- [math::complexnumbers::/ [pair $values $short] [pair $values $mirror]]]
 }
 
 # input device, fold share and fold pole
@@ -178,23 +178,23 @@ set share_fold [dict get $fold_fit dc]
 set pole_fold_hz [dict get $fold_fit pole_hz]
 
 # hold filter, from its transfer at 50 kHz
-set tau_hold [model::fit_lag_time [complex::divide [pair $low hold] [pair $low mc]] $f_low]
+set tau_hold [model::fit_lag_time [math::complexnumbers::/ [pair $low hold] [pair $low mc]] $f_low]
 set hold_mid [model::lag_response $tau_hold $f_mid]
-set not_held [complex::subtract {1 0} $hold_mid]
+set not_held [math::complexnumbers::- {1 0} $hold_mid]
 
 # units of the load, from the change between codes 0 and 15
 set y0 [mirror_admittance $mid m0]
 set yc [mirror_admittance $mid mc]
 set y15 [mirror_admittance $mid m15]
-set gm_unit_fb [lindex [complex::divide [complex::subtract $y0 $y15] [complex::scale $not_held $switched]] 0]
+set gm_unit_fb [lindex [math::complexnumbers::/ [math::complexnumbers::- $y0 $y15] [math::complexnumbers::* $not_held [list $switched 0]]] 0]
 set g0 [output_transconductance $mid m0 s0]
 set g15 [output_transconductance $mid m15 s15]
-set gm_unit_out [lindex [complex::divide [complex::subtract $g15 $g0] [complex::scale $not_held $switched]] 0]
+set gm_unit_out [lindex [math::complexnumbers::/ [math::complexnumbers::- $g15 $g0] [math::complexnumbers::* $not_held [list $switched 0]]] 0]
 
 # switched groups' gates behind the trim switches, a lag from the change between codes 0 and 15 at 20 MHz
 set hold_high [model::lag_response $tau_hold $f_high]
-set switch_high [complex::add [complex::scale [complex::subtract [output_transconductance $high m15 s15] \
-    [output_transconductance $high m0 s0]] [expr {1.0 / ($switched * $gm_unit_out)}]] $hold_high]
+set switch_high [math::complexnumbers::+ [math::complexnumbers::* [math::complexnumbers::- [output_transconductance $high m15 s15] \
+    [output_transconductance $high m0 s0]] [list [expr {1.0 / ($switched * $gm_unit_out)}] 0]] $hold_high]
 set switch_hz [model::lag_pole_hz $switch_high $f_high]
 
 # servo, fitted as an integrator with one pole, exact at 500 kHz
@@ -205,9 +205,9 @@ set servo_pole_hz [dict get $servo_fit pole_hz]
 set gm_source [expr {-[lindex [pair $mid source] 0]}]
 
 # out, with mirror shorted, and the capacitance between mirror and out
-set y_port_mid [complex::divide {1 0} [pair $mid port]]
-set y_port_high [complex::divide {1 0} [pair $high port]]
-set c_mirror_out [expr {[lindex [complex::multiply [pair $high coupled] $y_port_high] 1] / $omega_high}]
+set y_port_mid [math::complexnumbers::/ {1 0} [pair $mid port]]
+set y_port_high [math::complexnumbers::/ {1 0} [pair $high port]]
+set c_mirror_out [expr {[lindex [math::complexnumbers::* [pair $high coupled] $y_port_high] 1] / $omega_high}]
 set g_out [lindex $y_port_mid 0]
 set c_out [expr {[lindex $y_port_high 1] / $omega_high - $c_mirror_out}]
 
@@ -222,21 +222,21 @@ proc units_admittance {frequency} {
     set fixed [list [expr {[dict get $counts feedback] * $gm_unit_fb}] 0]
     set switched_on [expr {[dict get $units_at_code enabled_feedback] - [dict get $counts feedback]}]
     set hold [model::lag_response $tau_hold $frequency]
-    set switched [complex::scale [switch_response $frequency] [expr {$switched_on * $gm_unit_fb}]]
-    set held [complex::scale $hold [expr {[dict get $units_at_code held_feedback] * $gm_unit_fb}]]
-    return [complex::add $fixed [complex::add $switched $held]]
+    set switched [math::complexnumbers::* [switch_response $frequency] [list [expr {$switched_on * $gm_unit_fb}] 0]]
+    set held [math::complexnumbers::* $hold [list [expr {[dict get $units_at_code held_feedback] * $gm_unit_fb}] 0]]
+    return [math::complexnumbers::+ $fixed [math::complexnumbers::+ $switched $held]]
 }
-set gate_charging [complex::multiply [list 0 $omega_high] [switch_response $f_high]]
+set gate_charging [math::complexnumbers::* [list 0 $omega_high] [switch_response $f_high]]
 set c_switch [expr {([lindex [mirror_admittance $high mc] 0] - [lindex $yc 0]
-    - [lindex [complex::subtract [units_admittance $f_high] [units_admittance $f_mid]] 0]) / [lindex $gate_charging 0]}]
+    - [lindex [math::complexnumbers::- [units_admittance $f_high] [units_admittance $f_mid]] 0]) / [lindex $gate_charging 0]}]
 
 # mirror conductance and capacitance besides the fed-back units and the switched gates
 set enabled [dict get $units_at_code enabled_feedback]
 set y_units [units_admittance $f_mid]
-set y_rest [complex::subtract $yc $y_units]
+set y_rest [math::complexnumbers::- $yc $y_units]
 set g_mirror [expr {[lindex $y_rest 0] + [lindex [pair $mid cascode] 0] + [lindex [pair $mid sense] 0]}]
-set y_rest_high [complex::subtract [mirror_admittance $high mc] \
-    [complex::add [units_admittance $f_high] [complex::scale $gate_charging $c_switch]]]
+set y_rest_high [math::complexnumbers::- [mirror_admittance $high mc] \
+    [math::complexnumbers::+ [units_admittance $f_high] [math::complexnumbers::* $gate_charging [list $c_switch 0]]]]
 set c_mirror [expr {([lindex $y_rest_high 1] + [lindex [pair $high cascode] 1] + [lindex [pair $high sense] 1]) / $omega_high
     - $c_mirror_out}]
 
@@ -273,8 +273,8 @@ set input_fit [model::fit_conductance_and_lag [pair $low bias_source] $f_low [pa
 # current drawn from mirror as the bias blocks ripple and mirror rides on vdd, fitted over the sweep up to 20 MHz
 # The current-source fingers add gm_source times the ripple of xgate against vdd.
 proc drawn_current {mirror xgate} {
-    set ripple [complex::subtract {1 0} $xgate]
-    return [complex::scale [complex::add $mirror [complex::scale $ripple $::gm_source]] -1.0]
+    set ripple [math::complexnumbers::- {1 0} $xgate]
+    return [math::complexnumbers::- [math::complexnumbers::+ $mirror [math::complexnumbers::* $ripple [list $::gm_source 0]]]]
 }
 proc drawn_from_mirror {values} {
     return [drawn_current [pair $values bias_mirror] [pair $values bias_xgate]]
@@ -311,9 +311,9 @@ foreach {label frequency} $rejection_points {
 }
 
 # share of the cascode current that reaches the enabled fed-back units at 500 kHz
-set y_total [complex::add $y_rest [complex::add [pair $mid cascode] [pair $mid sense]]]
-set y_total [complex::add $y_total [complex::add $y_units [complex::scale $servo_mid $gm_source]]]
-set share_mirror [expr {$enabled * $gm_unit_fb / [complex::magnitude $y_total]}]
+set y_total [math::complexnumbers::+ $y_rest [math::complexnumbers::+ [pair $mid cascode] [pair $mid sense]]]
+set y_total [math::complexnumbers::+ $y_total [math::complexnumbers::+ $y_units [math::complexnumbers::* $servo_mid [list $gm_source 0]]]]
+set share_mirror [expr {$enabled * $gm_unit_fb / [math::complexnumbers::mod $y_total]}]
 
 # parameter file
 set parameters [dict create \

@@ -2,6 +2,8 @@
 
 # Every proc raises an error on a missing or garbled input and never returns a default in place of a figure.
 
+package require math::linearalgebra
+
 namespace eval measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -123,36 +125,20 @@ proc measure::trapezoid_weights {times} {
     return $weights
 }
 
-# Solve a square linear system given as rows {a1 .. an b}, by Gaussian elimination with pivoting
-proc measure::solve_linear {rows} {
-    set count [llength $rows]
-    for {set pivot 0} {$pivot < $count} {incr pivot} {
-        set best $pivot
-        for {set row $pivot} {$row < $count} {incr row} {
-            if {abs([lindex $rows $row $pivot]) > abs([lindex $rows $best $pivot])} {
-                set best $row
-            }
+# Solve a symmetric positive definite system with solveGauss
+# solveGauss neither pivots nor checks its pivots. A zero pivot ends in Inf or in an arithmetic error, and both
+# are raised here as a singular system.
+proc measure::solve_gauss {matrix vector} {
+    if {[catch {math::linearalgebra::solveGauss $matrix $vector} solution options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "ARITH"} {
+            return -options $options $solution
         }
-        set swap [lindex $rows $pivot]
-        lset rows $pivot [lindex $rows $best]
-        lset rows $best $swap
-        set head [lindex $rows $pivot $pivot]
-        if {abs($head) < 1e-300} {
+        error "linear system is singular"
+    }
+    foreach value $solution {
+        if {![is_number $value]} {
             error "linear system is singular"
         }
-        for {set row 0} {$row < $count} {incr row} {
-            if {$row == $pivot} {
-                continue
-            }
-            set factor [expr {double([lindex $rows $row $pivot]) / $head}]
-            for {set column $pivot} {$column <= $count} {incr column} {
-                lset rows $row $column [expr {[lindex $rows $row $column] - $factor * [lindex $rows $pivot $column]}]
-            }
-        }
-    }
-    set solution {}
-    for {set row 0} {$row < $count} {incr row} {
-        lappend solution [expr {double([lindex $rows $row $count]) / [lindex $rows $row $row]}]
     }
     return $solution
 }
@@ -195,8 +181,7 @@ proc measure::tone_amplitude {times values frequency} {
         set yc [expr {$yc + $weight * $y * $c}]
         set y1 [expr {$y1 + $weight * $y}]
     }
-    lassign [solve_linear [list [list $ss $sc $s1 $ys] [list $sc $cc $c1 $yc] \
-        [list $s1 $c1 $w1 $y1]]] a b
+    lassign [solve_gauss [list [list $ss $sc $s1] [list $sc $cc $c1] [list $s1 $c1 $w1]] [list $ys $yc $y1]] a b
     return [expr {hypot($a, $b)}]
 }
 

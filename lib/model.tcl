@@ -1,5 +1,7 @@
 # Real-number model runs
 
+package require math::complexnumbers
+
 set model_root [file join [file dirname [file normalize [info script]]] ..]
 source [file join $model_root lib measure.tcl]
 
@@ -182,55 +184,21 @@ proc model::edge_frequencies {} {
     return $frequencies
 }
 
-# Complex numbers as {real imaginary} pairs
-namespace eval complex {}
-
-proc complex::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc complex::subtract {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc complex::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc complex::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0} {
-        error "division by a zero complex value"
+# Check a math::complexnumbers value, a {real imaginary} pair
+proc model::require_complex {value what} {
+    if {[llength $value] != 2} {
+        error "$what is not a complex pair: \"$value\""
     }
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
-}
-
-proc complex::scale {a factor} {
-    return [list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]]
-}
-
-proc complex::magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
-proc complex::require {a what} {
-    if {[llength $a] != 2} {
-        error "$what is not a complex pair: \"$a\""
-    }
-    measure::require_numbers $a $what
+    measure::require_numbers $value $what
 }
 
 # Fit H = dc / (1 + j f / pole) from its value at a low and a high frequency
 # The low point gives dc from Re(1/H), the high point the pole from the phase.
 proc model::fit_pole {low f_low high f_high} {
-    complex::require $low "low-frequency value"
-    complex::require $high "high-frequency value"
-    set inverse_low [complex::divide {1 0} $low]
-    set inverse_high [complex::divide {1 0} $high]
+    require_complex $low "low-frequency value"
+    require_complex $high "high-frequency value"
+    set inverse_low [math::complexnumbers::/ {1 0} $low]
+    set inverse_high [math::complexnumbers::/ {1 0} $high]
     if {[lindex $inverse_low 0] <= 0 || [lindex $inverse_high 1] <= 0} {
         error "not a single lagging pole: $low at $f_low Hz, $high at $f_high Hz"
     }
@@ -240,8 +208,8 @@ proc model::fit_pole {low f_low high f_high} {
 
 # Time constant of a unity lag 1 / (1 + j w tau) from its value at one frequency
 proc model::fit_lag_time {value frequency} {
-    complex::require $value "lag value"
-    set inverse [complex::divide {1 0} $value]
+    require_complex $value "lag value"
+    set inverse [math::complexnumbers::/ {1 0} $value]
     if {[lindex $inverse 1] <= 0} {
         error "not a lag: $value at $frequency Hz"
     }
@@ -250,14 +218,14 @@ proc model::fit_lag_time {value frequency} {
 
 # Response of a unity lag at one frequency
 proc model::lag_response {tau frequency} {
-    return [complex::divide {1 0} [list 1.0 [expr {2.0 * acos(-1.0) * $frequency * $tau}]]]
+    return [math::complexnumbers::/ {1 0} [list 1.0 [expr {2.0 * acos(-1.0) * $frequency * $tau}]]]
 }
 
 # Fit H = 1 / (j f/unity (1 + j f/pole)), exact at one frequency
 # 1/H = j f/unity - f^2/(unity pole), so H must lag by between 90 and 180 degrees.
 proc model::fit_integrator {value frequency} {
-    complex::require $value "integrator value"
-    set inverse [complex::divide {1 0} $value]
+    require_complex $value "integrator value"
+    set inverse [math::complexnumbers::/ {1 0} $value]
     if {[lindex $inverse 0] >= 0 || [lindex $inverse 1] <= 0} {
         error "not an integrator with a pole: $value at $frequency Hz lags by less than 90 or more than 180 degrees"
     }
@@ -268,26 +236,26 @@ proc model::fit_integrator {value frequency} {
 # Fit Y = g + gate / (1 + j f / gate_hz) from its value at a low and a high frequency
 # The high point gives g from its real part, the low point the lag that remains, and the two are refined in turn.
 proc model::fit_conductance_and_lag {low f_low high f_high} {
-    complex::require $low "low-frequency value"
-    complex::require $high "high-frequency value"
+    require_complex $low "low-frequency value"
+    require_complex $high "high-frequency value"
     set lag_high {0 0}
     for {set pass 0} {$pass < 8} {incr pass} {
         set conductance [expr {[lindex $high 0] - [lindex $lag_high 0]}]
-        set inverse [complex::divide {1 0} [complex::subtract $low [list $conductance 0]]]
+        set inverse [math::complexnumbers::/ {1 0} [math::complexnumbers::- $low [list $conductance 0]]]
         if {[lindex $inverse 0] == 0 || [lindex $inverse 1] / [lindex $inverse 0] <= 0} {
             error "no lag above a conductance: $low at $f_low Hz, $high at $f_high Hz"
         }
         set gate [expr {1.0 / [lindex $inverse 0]}]
         set gate_hz [expr {$f_low * [lindex $inverse 0] / [lindex $inverse 1]}]
-        set lag_high [complex::divide [list $gate 0] [list 1.0 [expr {$f_high / $gate_hz}]]]
+        set lag_high [math::complexnumbers::/ [list $gate 0] [list 1.0 [expr {$f_high / $gate_hz}]]]
     }
     return [dict create conductance $conductance gate $gate gate_hz $gate_hz]
 }
 
 # Value of that fit at one frequency
 proc model::conductance_and_lag {fit frequency} {
-    set lag [complex::divide [list [dict get $fit gate] 0] [list 1.0 [expr {$frequency / [dict get $fit gate_hz]}]]]
-    return [complex::add [list [dict get $fit conductance] 0] $lag]
+    set lag [math::complexnumbers::/ [list [dict get $fit gate] 0] [list 1.0 [expr {$frequency / [dict get $fit gate_hz]}]]]
+    return [math::complexnumbers::+ [list [dict get $fit conductance] 0] $lag]
 }
 
 # Units of the load at a code: enabled and held on the fed-back side, enabled and held on the output side
@@ -367,8 +335,8 @@ proc model::capacitance_at {capacitors node {other ""}} {
 proc model::admittance_and_lags {fit frequency} {
     set value [list [dict get $fit conductance] [expr {2.0 * acos(-1.0) * $frequency * [dict get $fit capacitance]}]]
     foreach name {slow fast} {
-        set lag [complex::divide [list [dict get $fit $name] 0] [list 1.0 [expr {$frequency / [dict get $fit ${name}_hz]}]]]
-        set value [complex::add $value $lag]
+        set lag [math::complexnumbers::/ [list [dict get $fit $name] 0] [list 1.0 [expr {$frequency / [dict get $fit ${name}_hz]}]]]
+        set value [math::complexnumbers::+ $value $lag]
     }
     return $value
 }
@@ -383,7 +351,7 @@ proc model::fit_admittance_and_lags {frequencies values {lowest 1e3} {highest 3e
     }
     measure::require_numbers $frequencies "frequencies"
     foreach value $values {
-        complex::require $value "value"
+        require_complex $value "value"
     }
     set pi [expr {acos(-1.0)}]
     set poles {}
@@ -395,13 +363,13 @@ proc model::fit_admittance_and_lags {frequencies values {lowest 1e3} {highest 3e
     set columns {}
     set target {}
     foreach frequency $frequencies value $values {
-        set weight [expr {1.0 / [complex::magnitude $value]}]
+        set weight [expr {1.0 / [math::complexnumbers::mod $value]}]
         set row [list [list $weight 0] [list 0 [expr {2.0 * $pi * $frequency * $weight}]]]
         foreach pole $poles {
-            lappend row [complex::scale [complex::divide {1 0} [list 1.0 [expr {$frequency / $pole}]]] $weight]
+            lappend row [math::complexnumbers::* [math::complexnumbers::/ {1 0} [list 1.0 [expr {$frequency / $pole}]]] [list $weight 0]]
         }
         lappend columns $row
-        lappend target [complex::scale $value $weight]
+        lappend target [math::complexnumbers::* $value [list $weight 0]]
     }
 
     # inner products of every pair of columns, and of each column with the values
@@ -431,16 +399,17 @@ proc model::fit_admittance_and_lags {frequencies values {lowest 1e3} {highest 3e
     for {set slow 0} {$slow < $steps} {incr slow} {
         for {set fast [expr {$slow + 1}]} {$fast < $steps} {incr fast} {
             set chosen [list 0 1 [expr {$slow + 2}] [expr {$fast + 2}]]
-            set rows {}
+            set matrix {}
+            set vector {}
             foreach first $chosen {
                 set equation {}
                 foreach second $chosen {
                     lappend equation $product([expr {min($first, $second)}],[expr {max($first, $second)}])
                 }
-                lappend equation $product($first,target)
-                lappend rows $equation
+                lappend matrix $equation
+                lappend vector $product($first,target)
             }
-            if {[catch {measure::solve_linear $rows} solution]} {
+            if {[catch {measure::solve_gauss $matrix $vector} solution]} {
                 continue
             }
             set residual $norm
@@ -467,8 +436,8 @@ proc model::fit_admittance_and_lags {frequencies values {lowest 1e3} {highest 3e
 
 # Pole of a unity lag 1 / (1 + j f / pole) from its value at one frequency, its gain left free
 proc model::lag_pole_hz {value frequency} {
-    complex::require $value "lag value"
-    set inverse [complex::divide {1 0} $value]
+    require_complex $value "lag value"
+    set inverse [math::complexnumbers::/ {1 0} $value]
     if {[lindex $inverse 0] <= 0 || [lindex $inverse 1] <= 0} {
         error "not a lag: $value at $frequency Hz"
     }

@@ -40,7 +40,7 @@ proc calibration_standin {codes chosen status apply measure {log puts}} {
     set settle 200e-6
     foreach code $codes {
         {*}$apply $code
-        lappend gains [measure::gain_db [{*}$measure $settle 16e-6 500e3] 100e-6]
+        lappend gains [measure::gain_db [{*}$measure $settle 16e-6 500e3] $procedure::tone_v]
         set settle 2e-6
     }
     set result [dict create status $status reason "" code "" gain_db "" codes $codes gains $gains tester_s 250e-6]
@@ -86,6 +86,18 @@ case calibration_group_weights {
     check_equal [dict get $::calibration_counts weights] {8 4 2 1} "groups of the load cell"
     check_error {calibration::group_weights $::calibration_counts [lrange [calibration_sweep {8 4 2 1} 21.0] 0 14]} "*16 gains*" "15 gains"
     check_error {calibration::group_weights $::calibration_counts [lreplace [calibration_sweep {8 4 2 1} 21.0] 3 3 nan]} "*not a finite*" "nan gain"
+}
+
+case calibration_least_squares {
+    # x1 = 1, x2 = 2 and x1 + x2 = 4 give 4/3 and 7/3
+    lassign [calibration::least_squares {{1 0 1} {0 1 2} {1 1 4}}] first second
+    check_near $first [expr {4.0 / 3.0}] 1e-12 "first term of three equations"
+    check_near $second [expr {7.0 / 3.0}] 1e-12 "second term of three equations"
+    lassign [calibration::least_squares {{2 1 5} {1 3 10}}] first second
+    check_near $first 1.0 1e-12 "first term of two exact equations"
+    check_near $second 3.0 1e-12 "second term of two exact equations"
+    check_error {calibration::least_squares {{1 2 3} {2 4 6} {3 6 9}}} "*singular*" "dependent columns"
+    check_error {calibration::least_squares {{1 0 1} {2 0 2} {3 0 4}}} "*singular*" "a zero column"
 }
 
 case calibration_sweep_log {
@@ -174,6 +186,18 @@ case calibration_draw {
     check_error {calibration::draw {{1 2} {3 nan}}} "*not a finite*" "nan term"
 }
 
+case calibration_normal_deviates {
+    # random-normal must follow srand, and 4000 deviates must have a mean near 0 and a sigma near 1
+    expr {srand(11)}
+    set deviates [math::statistics::random-normal 0.0 1.0 4000]
+    expr {srand(11)}
+    check_equal [math::statistics::random-normal 0.0 1.0 4000] $deviates "same seed, same deviates"
+    check_true {[math::statistics::random-normal 0.0 1.0 4000] ne $deviates} "next deviates differ"
+    lassign [calibration::spread $deviates] mean sigma
+    check_near $mean 0.0 0.05 "mean of the deviates"
+    check_relative $sigma 1.0 0.05 "sigma of the deviates"
+}
+
 case calibration_part_parameters {
     set terms [calibration::part_terms [lrepeat 15 0.0] {27 0 85}]
     check_equal [dict keys $terms] {27 0 85} "temperatures in order"
@@ -194,6 +218,9 @@ case calibration_intervals {
     check_near $mean 2.5 1e-12 "mean"
     check_near $sigma [expr {sqrt(5.0 / 3.0)}] 1e-12 "sample sigma"
     check_error {calibration::spread {1.0}} "*at least two*" "one value"
+    check_error {calibration::spread {}} "*at least two*" "no value"
+    check_error {calibration::spread {1.0 2.0 x}} "*not a finite*" "text value"
+    check_error {calibration::spread {1.0 inf}} "*not a finite*" "infinite value"
 
     # chi-square quantiles of 19 degrees of freedom at 97.5% and 2.5%
     check_relative [calibration::chi_square_quantile 19 1.959964] 32.852 0.003 "upper quantile"

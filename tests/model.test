@@ -54,7 +54,7 @@ case model_known_gain {
     set parameters [plain_parameters]
     set path [parameter_file plain.txt $parameters]
     foreach frequency {200e3 500e3 2e6} {
-        set expected [expr {20.0 * log10([plain_midband] / [complex::magnitude [bypass_loop $parameters $frequency]])}]
+        set expected [expr {20.0 * log10([plain_midband] / [math::complexnumbers::mod [bypass_loop $parameters $frequency]])}]
         check_near [model::gain_db [model_program] $path 8 in $frequency 1.8] $expected 0.02 \
             "gain at [format %g $frequency] Hz, expected [format %.3f $expected] dB"
     }
@@ -86,18 +86,18 @@ case model_known_high_frequency {
     dict with parameters {}
     foreach frequency {10e6 20e6 40e6} {
         set omega [expr {2.0 * acos(-1.0) * $frequency}]
-        set switch [complex::divide {1 0} [list 1.0 [expr {$frequency / $switch_hz}]]]
+        set switch [math::complexnumbers::/ {1 0} [list 1.0 [expr {$frequency / $switch_hz}]]]
         set between [list 0 [expr {$omega * ($c_mirror_out + $c_wire_mirror_out)}]]
-        set y_mirror [complex::add [list [expr {60 * $gm_unit_fb - 8 * $gm_unit_fb + $g_mirror}] [expr {$omega * ($c_mirror + $c_wire_mirror)}]] \
-            [complex::add $between [complex::multiply $switch [list [expr {7 * $gm_unit_fb}] [expr {$omega * $c_switch}]]]]]
-        set y_out [complex::add [list $g_out [expr {$omega * ($c_out + $c_next)}]] $between]
-        set forward [complex::subtract [complex::add [list [expr {52 * $gm_unit_out}] 0] [complex::scale $switch [expr {8 * $gm_unit_out}]]] $between]
-        set drawn [complex::scale [complex::divide {1 0} [bypass_loop $parameters $frequency]] $share_fold]
+        set y_mirror [math::complexnumbers::+ [list [expr {60 * $gm_unit_fb - 8 * $gm_unit_fb + $g_mirror}] [expr {$omega * ($c_mirror + $c_wire_mirror)}]] \
+            [math::complexnumbers::+ $between [math::complexnumbers::* $switch [list [expr {7 * $gm_unit_fb}] [expr {$omega * $c_switch}]]]]]
+        set y_out [math::complexnumbers::+ [list $g_out [expr {$omega * ($c_out + $c_next)}]] $between]
+        set forward [math::complexnumbers::- [math::complexnumbers::+ [list [expr {52 * $gm_unit_out}] 0] [math::complexnumbers::* $switch [list [expr {8 * $gm_unit_out}] 0]]] $between]
+        set drawn [math::complexnumbers::* [math::complexnumbers::/ {1 0} [bypass_loop $parameters $frequency]] [list $share_fold 0]]
         # y_mirror v_m - between v_o = -drawn and forward v_m + y_out v_o = 0
-        set v_mirror [complex::divide [complex::scale $drawn -1.0] \
-            [complex::add $y_mirror [complex::divide [complex::multiply $between $forward] $y_out]]]
-        set v_out [complex::scale [complex::divide [complex::multiply $forward $v_mirror] $y_out] -1.0]
-        set expected [expr {20.0 * log10([complex::magnitude $v_out])}]
+        set v_mirror [math::complexnumbers::/ [math::complexnumbers::- $drawn] \
+            [math::complexnumbers::+ $y_mirror [math::complexnumbers::/ [math::complexnumbers::* $between $forward] $y_out]]]
+        set v_out [math::complexnumbers::- [math::complexnumbers::/ [math::complexnumbers::* $forward $v_mirror] $y_out]]
+        set expected [expr {20.0 * log10([math::complexnumbers::mod $v_out])}]
         check_near [model::gain_db [model_program] $path 8 in $frequency 1.8] $expected 0.05 \
             "gain at [format %g $frequency] Hz, expected [format %.3f $expected] dB"
     }
@@ -117,8 +117,8 @@ case model_known_tail_rejection {
     set tail_path [parameter_file tail.txt $tail]
     set input_path [parameter_file input.txt $input]
     foreach frequency {100e3 1e6} {
-        set current [complex::add {2e-4 0} [complex::divide {8e-4 0} [list 1.0 [expr {$frequency / 14e3}]]]]
-        set expected [expr {20.0 * log10(2.0 * acos(-1.0) * $frequency * 47e-9 / [complex::magnitude $current])}]
+        set current [math::complexnumbers::+ {2e-4 0} [math::complexnumbers::/ {8e-4 0} [list 1.0 [expr {$frequency / 14e3}]]]]
+        set expected [expr {20.0 * log10(2.0 * acos(-1.0) * $frequency * 47e-9 / [math::complexnumbers::mod $current])}]
         check_near [model_rejection $tail_path $frequency] $expected 0.05 \
             "tail rejection at [format %g $frequency] Hz, expected [format %.2f $expected] dB"
         check_near [model_rejection $input_path $frequency] $expected 0.05 "input device's term at [format %g $frequency] Hz"
@@ -133,8 +133,8 @@ case model_known_output_rejection {
     set path [parameter_file direct.txt $parameters]
     foreach frequency {1e6 10e6} {
         set direct [list 1e-5 [expr {2.0 * acos(-1.0) * $frequency * 0.2e-12}]]
-        set signal [expr {[plain_midband] * 1e-3 / [complex::magnitude [bypass_loop $parameters $frequency]]}]
-        set expected [expr {20.0 * log10($signal / [complex::magnitude $direct])}]
+        set signal [expr {[plain_midband] * 1e-3 / [math::complexnumbers::mod [bypass_loop $parameters $frequency]]}]
+        set expected [expr {20.0 * log10($signal / [math::complexnumbers::mod $direct])}]
         check_near [model_rejection $path $frequency] $expected 0.05 \
             "rejection at [format %g $frequency] Hz, expected [format %.2f $expected] dB"
     }
@@ -151,11 +151,11 @@ case model_known_mirror_rejection {
     dict set parameters ripple_fast_hz 0.8e6
     set path [parameter_file mirror.txt $parameters]
     foreach frequency {100e3 1e6 10e6} {
-        set slow [complex::divide {2e-3 0} [list 1.0 [expr {$frequency / 3.5e3}]]]
-        set fast [complex::divide {-3e-6 0} [list 1.0 [expr {$frequency / 0.8e6}]]]
-        set drawn [complex::add [complex::add $slow $fast] [list 3e-6 [expr {2.0 * acos(-1.0) * $frequency * 0.3e-12}]]]
-        set signal [expr {0.9 / [complex::magnitude [bypass_loop $parameters $frequency]]}]
-        set expected [expr {20.0 * log10($signal / [complex::magnitude $drawn])}]
+        set slow [math::complexnumbers::/ {2e-3 0} [list 1.0 [expr {$frequency / 3.5e3}]]]
+        set fast [math::complexnumbers::/ {-3e-6 0} [list 1.0 [expr {$frequency / 0.8e6}]]]
+        set drawn [math::complexnumbers::+ [math::complexnumbers::+ $slow $fast] [list 3e-6 [expr {2.0 * acos(-1.0) * $frequency * 0.3e-12}]]]
+        set signal [expr {0.9 / [math::complexnumbers::mod [bypass_loop $parameters $frequency]]}]
+        set expected [expr {20.0 * log10($signal / [math::complexnumbers::mod $drawn])}]
         check_near [model_rejection $path $frequency] $expected 0.05 \
             "rejection at [format %g $frequency] Hz, expected [format %.2f $expected] dB"
     }
@@ -268,28 +268,31 @@ case model_refuses_a_bad_file {
 
 case model_fits {
     # values made from known terms must fit back, and a wrong phase must be refused
-    set low [complex::divide {0.96 0} [list 1.0 [expr {0.5e6 / 190e6}]]]
-    set high [complex::divide {0.96 0} [list 1.0 [expr {20e6 / 190e6}]]]
+    set low [math::complexnumbers::/ {0.96 0} [list 1.0 [expr {0.5e6 / 190e6}]]]
+    set high [math::complexnumbers::/ {0.96 0} [list 1.0 [expr {20e6 / 190e6}]]]
     set fit [model::fit_pole $low 0.5e6 $high 20e6]
     check_near [dict get $fit dc] 0.96 1e-9 "fold share"
     check_relative [dict get $fit pole_hz] 190e6 1e-9 "fold pole"
-    check_error {model::fit_pole [complex::scale $low -1] 0.5e6 $high 20e6} "*not a single lagging pole*" "inverted share"
+    check_error {model::fit_pole [math::complexnumbers::- $low] 0.5e6 $high 20e6} "*not a single lagging pole*" "inverted share"
 
     check_relative [model::fit_lag_time [model::lag_response 20e-6 50e3] 50e3] 20e-6 1e-9 "hold time constant"
     check_error {model::fit_lag_time {1 0.1} 50e3} "*not a lag*" "leading phase"
-    check_relative [model::lag_pole_hz [complex::scale [model::lag_response [expr {1.0 / (2 * acos(-1.0) * 80e6)}] 20e6] 0.97] 20e6] \
+    check_relative [model::lag_pole_hz [math::complexnumbers::* [model::lag_response [expr {1.0 / (2 * acos(-1.0) * 80e6)}] 20e6] {0.97 0}] 20e6] \
         80e6 1e-9 "switch pole with its gain off unity"
     check_error {model::lag_pole_hz {1 0.1} 20e6} "*not a lag*" "leading switch response"
 
     # 1 / (j f/11 kHz (1 + j f/19 MHz)) at 500 kHz
     set x [list 0 [expr {500e3 / 11e3}]]
-    set value [complex::divide {1 0} [complex::multiply $x [list 1 [expr {500e3 / 19e6}]]]]
+    set value [math::complexnumbers::/ {1 0} [math::complexnumbers::* $x [list 1 [expr {500e3 / 19e6}]]]]
     set fit [model::fit_integrator $value 500e3]
     check_relative [dict get $fit unity_hz] 11e3 1e-9 "servo unity frequency"
     check_relative [dict get $fit pole_hz] 19e6 1e-9 "servo pole"
     check_error {model::fit_integrator [model::lag_response 1e-6 500e3] 500e3} "*lags by less than 90*" "a plain lag"
     check_error {model::fit_integrator {nan 0} 500e3} "*not a finite*" "nan value"
     check_error {model::fit_integrator {1} 500e3} "*not a complex pair*" "one number"
+    check_error {model::fit_lag_time {0.5 -0.1 0} 50e3} "*not a complex pair*" "three parts"
+    check_error {model::fit_pole $low 0.5e6 {inf 0} 20e6} "*not a finite*" "infinite value"
+    check_error {model::lag_pole_hz {0.9 -0.1x} 20e6} "*not a finite*" "garbled part"
 }
 
 case model_supply_fits {
@@ -327,13 +330,14 @@ case model_supply_fits {
     set turned [lmap frequency $frequencies {model::admittance_and_lags $made $frequency}]
     check_relative [dict get [model::fit_admittance_and_lags $frequencies $turned] fast] 3.7e-6 1e-6 "turned fast lag"
     # values that two lags cannot follow, too few and garbled values are refused
-    set resonant [lmap frequency $frequencies {complex::divide {1e-4 0} [list [expr {1.0 - ($frequency / 1e5) ** 2}] [expr {0.02 * $frequency / 1e5}]]}]
+    set resonant [lmap frequency $frequencies {math::complexnumbers::/ {1e-4 0} [list [expr {1.0 - ($frequency / 1e5) ** 2}] [expr {0.02 * $frequency / 1e5}]]}]
     check_error {model::fit_admittance_and_lags $frequencies $resonant} "*relative rms residual*" "a sharp resonance"
     check_error {model::fit_admittance_and_lags [lrange $frequencies 0 2] [lrange $values 0 2]} "*at least 4*" "three values"
     check_error {model::fit_admittance_and_lags $frequencies [lrange $values 1 end]} "*unequal lengths*" "one value short"
     check_error {model::fit_admittance_and_lags $frequencies [lreplace $values 3 3 {nan 0}]} "*not a finite*" "nan value"
-    check_equal [measure::solve_linear {{2 1 5} {1 3 10}}] {1.0 3.0} "two equations"
-    check_error {measure::solve_linear {{1 2 3} {2 4 6}}} "*singular*" "dependent equations"
+    check_equal [measure::solve_gauss {{2 1} {1 3}} {5 10}] {1.0 3.0} "two equations"
+    check_error {measure::solve_gauss {{1 2} {2 4}} {3 6}} "*singular*" "dependent equations"
+    check_error {measure::solve_gauss {{1 2} {2 4}} {3 7}} "*singular*" "inconsistent equations"
 }
 
 case model_code_units {

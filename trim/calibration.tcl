@@ -5,6 +5,8 @@ source [file join $calibration_root lib model.tcl]
 source [file join $calibration_root lib units.tcl]
 source [file join $calibration_root trim procedure.tcl]
 source [file join $calibration_root doc results.tcl]
+package require math::linearalgebra
+package require math::statistics
 
 namespace eval calibration {
     variable root $::calibration_root
@@ -88,28 +90,24 @@ proc calibration::group_weights {counts gains} {
             lappend row [expr {$measured - ($value - $reference)}]
             lappend rows $row
         }
-        set change [least_squares $rows 4]
+        set change [least_squares $rows]
         set weights [lmap weight $weights delta $change {expr {$weight + $delta}}]
     }
     measure::require_numbers $weights "group weights"
     return $weights
 }
 
-# Solve the normal equations of rows {x1 .. xn y}
-proc calibration::least_squares {rows count} {
-    set matrix {}
-    for {set i 0} {$i < $count} {incr i} {
-        set line {}
-        for {set j 0} {$j <= $count} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lappend line $sum
-        }
-        lappend matrix $line
+# Least-squares fit of rows {x1 .. xn y}
+# leastSquaresSVD divides by every singular value above zero, so a dependent column would come back as a huge
+# coefficient. The singular values are checked first to raise it as an error.
+proc calibration::least_squares {rows} {
+    set matrix [lmap row $rows {lrange $row 0 end-1}]
+    set target [lmap row $rows {lindex $row end}]
+    set singular [lindex [math::linearalgebra::determineSVD $matrix] 1]
+    if {[tcl::mathfunc::min {*}$singular] <= 1e-12 * [tcl::mathfunc::max {*}$singular]} {
+        error "least-squares system is singular"
     }
-    return [measure::solve_linear $matrix]
+    return [math::linearalgebra::leastSquaresSVD $matrix $target]
 }
 
 # Part-to-part terms of one sample against the nominal sweep at the same temperature
@@ -181,6 +179,7 @@ proc calibration::term_values {mismatch temperatures temperature name} {
 # One draw with the samples' means and covariance
 # Each sample's deviation from the mean gets an independent normal weight, so every term keeps its spread and its
 # correlation with the others, over temperature too, without a decomposition of the covariance.
+# random-normal takes its deviates from rand(), so the srand in calibration::main fixes every part.
 proc calibration::draw {vectors} {
     set count [llength $vectors]
     if {$count < 2} {
@@ -199,8 +198,7 @@ proc calibration::draw {vectors} {
     }
     set result $means
     set scale [expr {1.0 / sqrt($count - 1.0)}]
-    foreach vector $vectors {
-        set weight [expr {$scale * [normal]}]
+    foreach vector $vectors weight [math::statistics::random-normal 0.0 $scale $count] {
         set result [lmap value $result sample $vector mean $means {expr {$value + $weight * ($sample - $mean)}}]
     }
     return $result
@@ -232,24 +230,13 @@ proc calibration::part_parameters {counts base terms} {
     return $base
 }
 
-# Seeded normal draw
-proc calibration::normal {} {
-    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
-}
-
 # Mean and standard deviation
 proc calibration::spread {values} {
     measure::require_numbers $values "values"
-    set count [llength $values]
-    if {$count < 2} {
+    if {[llength $values] < 2} {
         error "a spread needs at least two values"
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+    return [list [math::statistics::mean $values] [math::statistics::stdev $values]]
 }
 
 # Quantile of the chi-square distribution at a normal deviate, by the Wilson-Hilferty cube
