@@ -11,7 +11,7 @@ proc table_gain {table code} {
     return [lindex $table $code]
 }
 
-# Error message of a refused part, and fail on any other error
+# Error message of a refused step, and fail on any other error
 proc refusal {script} {
     if {![catch {uplevel 1 $script} message options]} {
         error "part not refused"
@@ -20,6 +20,18 @@ proc refusal {script} {
         error "not a refusal: $message"
     }
     return $message
+}
+
+# Reason of a refused search, and fail on a trimmed part
+proc search_refusal {measure} {
+    set result [trim::search $measure 24.0 0.29]
+    if {[dict get $result status] ne "refused"} {
+        error "part not refused, trimmed to code [dict get $result code]"
+    }
+    if {[dict get $result code] ne ""} {
+        error "a refused part has the code [dict get $result code]"
+    }
+    return [dict get $result reason]
 }
 
 case trim_search_on_line {
@@ -46,8 +58,8 @@ case trim_search_from_both_sides {
 }
 
 case trim_search_at_the_ends {
-    check_true {[string match "part cannot reach*code 15" [refusal {trim::search {line_gain 18.0 0.29} 24.0 0.29}]]} "gain out of reach below"
-    check_true {[string match "part cannot reach*code 0" [refusal {trim::search {line_gain 25.0 0.29} 24.0 0.29}]]} "gain out of reach above"
+    check_true {[string match "part cannot reach*code 15" [search_refusal {line_gain 18.0 0.29}]]} "gain out of reach below"
+    check_true {[string match "part cannot reach*code 0" [search_refusal {line_gain 25.0 0.29}]]} "gain out of reach above"
     check_equal [dict get [trim::search {line_gain 19.75 0.29} 24.0 0.29] code] 15 "0.1 dB short at code 15"
 }
 
@@ -63,8 +75,29 @@ case trim_step_check {
 }
 
 case trim_search_sign {
-    check_true {[string match "trim step from code 8 to code 9 *" [refusal {trim::search {line_gain 26.1 -0.28} 24.0 0.29}]]} "backwards trim"
-    check_true {[string match "trim step from code 8 to code 11 is +0.000 dB*" [refusal {trim::search [list table_gain [lrepeat 16 23]] 24.0 0.29}]]} "flat trim"
+    check_true {[string match "trim step from code 8 to code 9 *" [search_refusal {line_gain 26.1 -0.28}]]} "backwards trim"
+    check_true {[string match "trim step from code 8 to code 11 is +0.000 dB*" [search_refusal [list table_gain [lrepeat 16 23]]]]} "flat trim"
+}
+
+case trim_search_returns_a_refused_part {
+    set ::trim_calls 0
+    set result [trim::search {line_gain 26.1 -0.28} 24.0 0.29]
+    check_equal [dict get $result status] refused "falling trim"
+    check_equal [dict get $result codes] {8 9} "codes measured up to the refusal"
+    check_near [lindex [dict get $result gains] 0] 23.86 1e-9 "gain at code 8"
+    check_near [lindex [dict get $result gains] 1] 23.58 1e-9 "gain at code 9"
+    check_equal $::trim_calls 2 "no code measured after the refusal"
+
+    # refused at a neighbour, after the walk
+    set table {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend table [expr {21.7 + 0.29 * $code}]
+    }
+    lset table 0 23.0
+    set result [trim::search [list table_gain $table] 24.0 0.29]
+    check_equal [dict get $result status] refused "code 0 off the line"
+    check_true {[string match "trim step from code 8 to code 0 *" [dict get $result reason]]} "reason names the neighbour"
+    check_equal [dict get $result codes] {8 7 0} "codes measured, the neighbour last"
 }
 
 case trim_search_bad_measurement {

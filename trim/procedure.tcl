@@ -24,9 +24,8 @@ namespace eval procedure {
     # pin write and relay time charged to every code on a tester
     variable apply_s 1e-6
 
-    # codes measured on the part in hand, and the analog test time so far
-    variable codes {}
-    variable gains {}
+    # captures taken on the part in hand, and the analog test time so far
+    variable captures 0
     variable elapsed_s 0.0
 }
 
@@ -46,54 +45,43 @@ proc procedure::gain_of_code {apply measure log code} {
     variable apply_s
     variable tone_hz
     variable tone_v
-    variable codes
-    variable gains
+    variable captures
     variable elapsed_s
-    set settle [expr {[llength $codes] == 0 ? $powerup_s : $code_settle_s}]
+    set settle [expr {$captures == 0 ? $powerup_s : $code_settle_s}]
     {*}$apply $code
     set amplitude [{*}$measure $settle [window_s] $tone_hz]
     measure::require_number $amplitude "output amplitude at code $code"
     set gain [measure::gain_db $amplitude $tone_v]
+    incr captures
     set elapsed_s [expr {$elapsed_s + $apply_s + $settle + [window_s]}]
-    lappend codes $code
-    lappend gains $gain
     {*}$log [format "code %2d  amplitude %.5g V  gain %.4f dB" $code $amplitude $gain]
     return $gain
 }
 
 # Trim one part and program its code
-# Returns the status (trimmed or refused), the refusal's reason, the chosen code and its gain, the codes and gains measured and the analog test time.
-# A measurement that gives no valid amplitude raises an error, because it says nothing of the part.
+# Returns the search's record (status trimmed or refused, the refusal's reason, the chosen code and the codes and
+# gains measured) with the chosen code's gain and the analog test time. A measurement that gives no valid amplitude
+# raises an error, because it says nothing of the part.
 proc procedure::trim {apply measure {log puts}} {
     variable target_db
     variable nominal_step_db
     variable apply_s
-    variable codes {}
-    variable gains {}
+    variable captures 0
     variable elapsed_s 0.0
-    set result [dict create status trimmed reason "" code "" gain_db ""]
-    if {[catch {trim::search [list procedure::gain_of_code $apply $measure $log] $target_db $nominal_step_db} found options]} {
-        if {[dict get $options -errorcode] ne {TRIM REFUSED}} {
-            return -options $options $found
-        }
-        dict set result status refused
-        dict set result reason $found
-    } else {
-        set code [dict get $found code]
+    set result [trim::search [list procedure::gain_of_code $apply $measure $log] $target_db $nominal_step_db]
+    set codes [dict get $result codes]
+    if {[dict get $result status] eq "trimmed"} {
+        set code [dict get $result code]
         {*}$apply $code
         set elapsed_s [expr {$elapsed_s + $apply_s}]
-        dict set result code $code
-        dict set result gain_db [lindex $gains [lsearch -exact $codes $code]]
-    }
-    dict set result codes $codes
-    dict set result gains $gains
-    dict set result tester_s $elapsed_s
-    if {[dict get $result status] eq "trimmed"} {
+        dict set result gain_db [lindex [dict get $result gains] [lsearch -exact $codes $code]]
         {*}$log [format "chosen code %d  gain %.4f dB  codes tried %s  tester time %.0f us" \
-            [dict get $result code] [dict get $result gain_db] $codes [expr {$elapsed_s * 1e6}]]
+            $code [dict get $result gain_db] $codes [expr {$elapsed_s * 1e6}]]
     } else {
+        dict set result gain_db ""
         {*}$log [format "refused: %s  codes tried %s  tester time %.0f us" \
             [dict get $result reason] $codes [expr {$elapsed_s * 1e6}]]
     }
+    dict set result tester_s $elapsed_s
     return $result
 }
