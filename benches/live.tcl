@@ -8,53 +8,9 @@ source [file join $root lib fresh_part.tcl]
 namespace eval live {
     # supply ramp, with the tone and iref from its end
     variable ramp_s 10e-6
-    variable now_s 10e-6
-    variable started 0
-    variable table ""
-    variable bits {trim3 3 trim2 2 trim1 1 trim0 0}
-}
-
-# Write a code to the trim pins, before the transient or where it stopped
-# The pin drivers are the board's, whose gain is the bit.
-proc live::apply {session code} {
-    variable bits
-    set commands {}
-    foreach {pin bit} $bits {
-        append commands "alter e$pin gain=[expr {($code >> $bit) & 1}]\n"
-    }
-    spice::run $session $commands
-}
-
-# Run the transient on to the end of the window and fit the output over the window
-proc live::measure {session settle window frequency} {
-    variable now_s
-    variable started
-    variable table
-    set start [expr {$now_s + $settle}]
-    set stop [expr {$start + $window}]
-    set command [expr {$started ? "resume" : "tran 20n 2m 0 20n uic"}]
-    set lines [spice::run $session "delete all\nstop when time = $stop\n$command"]
-    if {[lsearch -regexp $lines {condition met: stop}] < 0} {
-        error "transient did not stop at $stop s"
-    }
-    set started 1
-    set now_s $stop
-    file delete $table
-    spice::run $session "wrdata $table v(out)"
-    lassign [measure::read_columns $table] all_times all_values
-    set times {}
-    set values {}
-    foreach time $all_times value $all_values {
-        if {$time >= $start - 1e-12} {
-            lappend times $time
-            lappend values $value
-        }
-    }
-    return [measure::tone_amplitude $times $values $frequency]
 }
 
 set folder $env(SIGNOFF_DIR)
-set live::table [file join $folder live_out.txt]
 
 # live part, powered from 0 V with every node at 0 V
 puts "live part: supply ramp of [expr {$live::ramp_s * 1e6}] us, tone from its end, procedure from there"
@@ -62,10 +18,12 @@ set deck [file join $folder live.sp]
 spice::write_deck $deck "scrim-preamp trim from power-up" [format {
 vdd vdd 0 pwl(0 0 %1$g {vdd})
 vsquid squid 0 dc 0 sin(0 %2$g %3$g %1$g)
+.save v(out)
 } $live::ramp_s $procedure::tone_v $procedure::tone_hz]
 set session [spice::open_session $deck [file join $folder live.log]]
 spice::run $session "option temp=$procedure::temperature"
-set live [procedure::trim [list live::apply $session] [list live::measure $session]]
+running_part::setup [file join $folder live_out.txt] "tran $spice::tone_step 2m 0 $spice::tone_step uic" $live::ramp_s
+set live [procedure::trim [list running_part::apply $session] [list running_part::measure $session]]
 
 # A refused live part has no code to compare, so the code row fails and the gain row has no figure.
 if {[dict get $live status] ne "trimmed"} {
@@ -77,15 +35,15 @@ if {[dict get $live status] ne "trimmed"} {
 set live_code [dict get $live code]
 
 # programmed code, read again after the last code change
-set programmed_amplitude [live::measure $session $procedure::code_settle_s [procedure::window_s] $procedure::tone_hz]
+set programmed_amplitude [running_part::measure $session $procedure::code_settle_s [procedure::window_s] $procedure::tone_hz]
 set programmed_gain [measure::gain_db $programmed_amplitude $procedure::tone_v]
-puts [format "programmed code %d read again at %.0f us: gain %.4f dB" $live_code [expr {$live::now_s * 1e6}] $programmed_gain]
+puts [format "programmed code %d read again at %.0f us: gain %.4f dB" $live_code [expr {$running_part::now_s * 1e6}] $programmed_gain]
 spice::close_session $session
 
 # the trim testbench's part, every code from its operating point
 puts "trim testbench part: every code from the operating point"
 set session [fresh_part::start $folder fresh]
-set fresh_part::temperature $procedure::temperature
+fresh_part::temperature $session $procedure::temperature
 set fresh_apply [list fresh_part::apply $session]
 set fresh_measure [list fresh_part::measure $session $folder]
 set fresh [procedure::trim $fresh_apply $fresh_measure]

@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vsquid squid 0 dc 0
 
 .control
-tran 0.2u 1m uic
+tran 0.2u 1m 0 1u uic
 meas tran out_210u find v(out) at=210u
 meas tran out_final find v(out) at=1m
 let error = 100*abs(out_210u - out_final)/out_final

@@ -8,7 +8,7 @@ vsquid squid 0 dc 0 sin(0 100u 500k)
 
 .control
 * skip the first 14 us, which hold the bypass transient
-tran 20n 30u 14u 20n
+tran 50n 30u 14u 50n
 wrdata tone.txt v(out) v(squid)
 .endc
 .end

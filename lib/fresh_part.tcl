@@ -1,9 +1,11 @@
 # Trim codes on a part restarted from its operating point
 
+source [file join [file dirname [info script]] running_part.tcl]
+
 namespace eval fresh_part {
     # Discard the bypass transient of the tone, which starts with each run.
     variable settle_s 14e-6
-    variable temperature 27
+    variable code 8
 }
 
 # Start ngspice on the macro with the procedure's tone, its supply steady
@@ -12,15 +14,19 @@ proc fresh_part::start {folder name} {
     spice::write_deck $deck "scrim-preamp trim from the operating point" [format {
 vdd vdd 0 {vdd}
 vsquid squid 0 dc 0 sin(0 %g %g)
+.save v(out)
 } $procedure::tone_v $procedure::tone_hz]
     return [spice::open_session $deck [file join $folder $name.log]]
 }
 
-# Apply a code at the bench temperature
-# reset restores the deck's temperature, so the temperature is set again after it.
+# Set the temperature of the next operating point
+proc fresh_part::temperature {session temperature} {
+    spice::run $session "option temp=$temperature"
+}
+
+# Apply a code on the trim pin drivers, which the next operating point takes up
 proc fresh_part::apply {session code} {
-    variable temperature
-    spice::run $session "alterparam code=$code\nreset\noption temp=$temperature"
+    running_part::apply $session $code
     set ::fresh_part::code $code
 }
 
@@ -29,11 +35,10 @@ proc fresh_part::apply {session code} {
 proc fresh_part::measure {session folder settle window frequency} {
     variable settle_s
     variable code
-    variable temperature
-    set table [file join $folder tone_${code}_$temperature.txt]
+    set table [file join $folder tone_$code.txt]
     file delete $table
     set stop [expr {$settle_s + $window}]
-    spice::run $session "tran 20n $stop $settle_s 20n\nwrdata $table v(out)"
+    spice::run $session "tran $spice::tone_step $stop $settle_s $spice::tone_step\nwrdata $table v(out)"
     lassign [measure::read_columns $table] times values
     return [measure::tone_amplitude $times $values $frequency]
 }

@@ -2,6 +2,10 @@
 
 namespace eval spice {
     variable marker_count 0
+
+    # Transient step of the 500 kHz tone, 20 points a cycle
+    # At tt a tone gain reads 0.0014 dB higher than with a 20 ns step, the same at every code, in a quarter of the time.
+    variable tone_step 100n
 }
 
 # Write a deck around the corner's models and netlist, as signoff hands them over
