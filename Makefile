@@ -2,16 +2,16 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tone noise ac psrr supply startup trimsweep trim live model replica servo_loop replica_loop sink_ratio
+BENCHES := tone noise ac psrr supply startup trimsweep trim live linearity model replica servo_loop replica_loop sink_ratio
 
-# Debian packages that the targets run (patch applies the planted faults)
-PACKAGES := tcl tcllib patch iverilog
+# Debian packages that the targets run (patch applies the planted faults, time measures the signoff runs)
+PACKAGES := tcl tcllib patch iverilog time
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR ?= build/layout
 BLOCKS ?= input fold load trim core
 
-.PHONY: all tools results test unit signoff layout layout-image headroom supply-ends noise-sources plots calibration clean
+.PHONY: all tools results test unit signoff ci-profile layout layout-image headroom supply-ends noise-sources plots calibration clean
 
 all: results
 
@@ -88,7 +88,8 @@ results-tables:
 CALIBRATION := build/calibration
 CALIBRATION_RUNS := tt ss ff ff_hot_low_supply ss_cold_low_passives ff_hot_low_supply_high_passives
 CALIBRATION_PARTS := 400
-CALIBRATION_JOBS := 3
+CALIBRATION_WORST_PARTS := 2000
+CALIBRATION_JOBS := 4
 calibration: tools layout
 	for run in $(CALIBRATION_RUNS); do \
 		$(SIGNOFF) sim signoff/preamp.toml model --corner $$run --samples 0 --at temp=0,27,85 \
@@ -98,7 +99,8 @@ calibration: tools layout
 	done
 	$(SIGNOFF) sim signoff/preamp.toml trimsweep --corner tt --samples 20 --at temp=0,27,85 \
 		-j $(CALIBRATION_JOBS) --out $(CALIBRATION)/mismatch
-	tclsh trim/calibration.tcl $(CALIBRATION) $(CALIBRATION_PARTS) doc/calibration.md $(CALIBRATION)/parts/parts.csv
+	tclsh trim/calibration.tcl $(CALIBRATION) $(CALIBRATION_PARTS) $(CALIBRATION_WORST_PARTS) $(CALIBRATION_JOBS) \
+		doc/calibration.md $(CALIBRATION)/parts/parts.csv
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ namespace eval results {
     variable decimals {dB 2 nV/rtHz 3 kHz 1 MHz 1 % 3 mV 2 degrees 1 mA 2 {} 3}
 
     # Print these dB rows to 3 decimals, because their values are small fractions of a dB.
-    variable row_decimals {stability 3 trim_span 3 trim_step 3 model 3 live_code 0 live_settle 4}
+    variable row_decimals {stability 3 trim_span 3 trim_step 3 model 3 live_code 0 live_settle 4 tone_error 4}
 
     # row, parameter, condition, typical value, source
     variable rows {
@@ -54,6 +54,8 @@ namespace eval results {
         live_gain "Gain at the live code" "27 C, from power-up" tt
             "extracted core with schematic bias blocks"
         live_settle "Live capture error" "after the procedure's waits, against the operating point" tt
+            "extracted core with schematic bias blocks"
+        tone_error "Trim tone gain error" "300 uV at 500 kHz, against the small-signal gain, code 8" tt
             "extracted core with schematic bias blocks"
     }
 

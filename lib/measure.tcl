@@ -372,3 +372,40 @@ proc measure::loop_margin {frequencies real_parts imaginary_parts} {
     dict set worst low_gain_db [expr {20.0 * log10([lindex $magnitudes 0])}]
     return $worst
 }
+
+# Input amplitude at which the gain first departs from its small-signal value by the limit
+# deviations are the tone gains less the small-signal gain in dB, at increasing amplitudes. The crossing is
+# interpolated as a power law between the last point inside the limit and the first one outside, or linearly in log
+# amplitude where the point inside has no deviation.
+proc measure::linear_range {amplitudes deviations limit} {
+    require_same_length $amplitudes $deviations "amplitudes and deviations"
+    if {[llength $amplitudes] < 2} {
+        error "a linear range needs at least 2 amplitudes, got [llength $amplitudes]"
+    }
+    require_numbers $amplitudes "amplitudes"
+    require_numbers $deviations "deviations"
+    require_number $limit "limit"
+    if {[lindex $amplitudes 0] <= 0 || $limit <= 0} {
+        error "amplitudes and the limit must be positive"
+    }
+    require_increasing $amplitudes "amplitudes"
+    if {abs([lindex $deviations 0]) >= $limit} {
+        error "the gain departs by [lindex $deviations 0] dB already at the lowest amplitude [lindex $amplitudes 0]"
+    }
+    for {set index 1} {$index < [llength $amplitudes]} {incr index} {
+        set outside [expr {abs([lindex $deviations $index])}]
+        if {$outside >= $limit} {
+            set before [expr {$index - 1}]
+            set inside [expr {abs([lindex $deviations $before])}]
+            if {$inside > 0} {
+                set fraction [expr {log($limit / $inside) / log($outside / $inside)}]
+            } else {
+                set fraction [expr {$limit / $outside}]
+            }
+            set low [expr {log([lindex $amplitudes $before])}]
+            set high [expr {log([lindex $amplitudes $index])}]
+            return [expr {exp($low + $fraction * ($high - $low))}]
+        }
+    }
+    error "the gain stays within $limit dB up to the largest amplitude [lindex $amplitudes end]"
+}

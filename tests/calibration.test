@@ -423,3 +423,51 @@ case calibration_workers {
     check_error {calibration::run_workers [list [list [info nameofexecutable] $good] [list [info nameofexecutable] $bad]]} \
         "*worker failed*" "a worker exits with 3"
 }
+
+case calibration_refusal_interval {
+    # 0 of 2000 refused: the upper bound is z^2 / (n + z^2)
+    lassign [calibration::refusal_interval 0 2000] lower upper
+    check_near $lower 0.0 1e-12 "no refusal"
+    check_near $upper [expr {1.959964 ** 2 / (2000 + 1.959964 ** 2)}] 1e-6 "upper bound of 0 in 2000"
+    check_true {$upper < 0.003} "below 0.3% with 2000 parts"
+    lassign [calibration::refusal_interval 50 1000] lower upper
+    check_near $lower [expr {1.0 - 0.96187}] 2e-4 "lower bound of 5% in 1000"
+    check_near $upper [expr {1.0 - 0.93469}] 2e-4 "upper bound of 5% in 1000"
+    check_error {calibration::refusal_interval 21 20} "*passed parts*" "more refused than parts"
+    check_error {calibration::refusal_interval x 20} "*" "garbled count"
+}
+
+# A record of one part for the choice of the worst run
+proc worst_record {run status} {
+    return [dict create run $run status $status]
+}
+
+case calibration_worst_run {
+    set noisy {density 30e-9 pole 40e6 tester 60e-6}
+    set quiet {density 10e-9 pole 40e6 tester 60e-6}
+    set run_data [dict create tt [dict create noise $quiet] ss [dict create noise $noisy]]
+    set records [list [worst_record tt refused] [worst_record tt trimmed] [worst_record ss trimmed]]
+    check_equal [calibration::worst_run {tt ss} $records $run_data] tt "more refusals, though quieter"
+    check_equal [calibration::worst_run {ss tt} $records $run_data] tt "same in the other order"
+    set records [list [worst_record tt trimmed] [worst_record ss trimmed]]
+    check_equal [calibration::worst_run {tt ss} $records $run_data] ss "a tie goes to the noisier capture"
+    check_equal [calibration::worst_run {ss tt} $records $run_data] ss "same in the other order"
+    check_error {calibration::worst_run {} $records $run_data} "*no corner run*" "no run"
+    check_error {calibration::worst_run {ff} $records $run_data} "*" "a run without noise figures"
+}
+
+case calibration_draw_parts {
+    set vectors [lrepeat 3 [lrepeat 15 0.0]]
+    lset vectors 1 [lrepeat 15 0.01]
+    set mismatch [dict create vectors $vectors]
+    expr {srand(7)}
+    set first [calibration::draw_parts tt 0 1 3 $mismatch]
+    expr {srand(7)}
+    set again [calibration::draw_parts tt 0 1 3 $mismatch]
+    check_equal $first $again "the same seed draws the same parts"
+    check_equal [lmap part $first {dict get $part index}] {1 2 3} "indices"
+    check_equal [dict get [lindex $first 2] seed] 10000300 "seed of part 3 of the first run"
+    set more [calibration::draw_parts ss 1 401 402 $mismatch]
+    check_equal [dict get [lindex $more 1] seed] 20040200 "seed of part 402 of the second run"
+    check_true {[dict get [lindex $first 0] terms] ne [dict get [lindex $first 1] terms]} "each part draws its own terms"
+}

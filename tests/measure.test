@@ -387,3 +387,37 @@ case table_gain_bad_input {
     check_error {measure::table_gain [temp_file two.dat "0 1.1\n1e-7 1.2\n"] 500e3} "*2 columns*" "two columns"
     check_error {measure::table_gain [case_file wrdata_nan.dat] 500e3} "*not a finite number*nan*" "nan field"
 }
+
+# Deviation of a gain that expands as the square of the amplitude, 0.1 dB at 1.5 mV
+proc square_deviations {amplitudes sign} {
+    return [lmap amplitude $amplitudes {expr {$sign * 0.1 * ($amplitude / 1.5e-3) ** 2}}]
+}
+
+case linear_range_known_answer {
+    set amplitudes {0.3e-3 1e-3 2e-3 3e-3}
+    set range [measure::linear_range $amplitudes [square_deviations $amplitudes 1] 0.1]
+    check_relative $range 1.5e-3 0.05 "expansion reaches 0.1 dB at 1.5 mV"
+    check_true {$range > 1e-3 && $range < 2e-3} "between the bracketing points"
+    set compressed [measure::linear_range $amplitudes [square_deviations $amplitudes -1] 0.1]
+    check_near $compressed $range 1e-12 "compression gives the same range"
+    check_relative [measure::linear_range $amplitudes [square_deviations $amplitudes 1] 0.4] 3e-3 0.05 "0.4 dB at 3 mV"
+}
+
+case linear_range_first_crossing {
+    # the gain expands, then falls back through zero
+    set amplitudes {0.3e-3 1e-3 2e-3 3e-3 10e-3}
+    set range [measure::linear_range $amplitudes {0.003 0.04 0.18 0.52 -0.43} 0.1]
+    check_true {$range > 1e-3 && $range < 2e-3} "first crossing, between 1 and 2 mV"
+    set late [measure::linear_range $amplitudes {0.003 0.04 0.05 0.09 -0.43} 0.1]
+    check_true {$late > 3e-3 && $late < 10e-3} "crossing on the compressed side, between 3 and 10 mV"
+}
+
+case linear_range_bad_input {
+    check_error {measure::linear_range {1e-3 2e-3} {0.01} 0.1} "*unequal lengths*" "lengths"
+    check_error {measure::linear_range {1e-3} {0.01} 0.1} "*at least 2*" "one point"
+    check_error {measure::linear_range {2e-3 1e-3} {0.01 0.2} 0.1} "*not increasing*" "amplitudes out of order"
+    check_error {measure::linear_range {1e-3 2e-3} {0.01 nan} 0.1} "*not a finite number*" "nan deviation"
+    check_error {measure::linear_range {1e-3 2e-3} {0.01 0.05} 0.1} "*stays within*" "range beyond the sweep"
+    check_error {measure::linear_range {1e-3 2e-3} {0.2 0.3} 0.1} "*already at the lowest*" "range below the sweep"
+    check_error {measure::linear_range {-1e-3 2e-3} {0.01 0.3} 0.1} "*positive*" "negative amplitude"
+}

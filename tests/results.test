@@ -151,12 +151,13 @@ case results_tables {
         "| Largest trim step | between adjacent codes | 0.290 | 0.290 | 0.290 | dB | at most 0.3 | extracted core | met |"
         "| Model gain error | 500 kHz, same corner and code | 0.037 | 0.037 | 0.060 (ff) | dB | at most 0.5 | model against extracted core | met |"
         "| Fold sink Gm over input gm | 500 kHz | 0.180 | 0.180 | 0.180 | - | at most 0.5 | extracted core with schematic bias blocks | met |"
+        "| Trim tone gain error | 300 uV at 500 kHz, against the small-signal gain, code 8 | 0.0047 | 0.0047 | 0.0071 (ss) | dB | at most 0.02 | extracted core with schematic bias blocks | met |"
         "| Input noise density | 500 kHz, 10 ohm source | 1.190 | nV/rtHz | at most 1.1 | missed |"
         "| Input-referred supply rejection | 1 MHz | 62.00 | dB | at least 45 | met |"
     } {
         check_true {$expected in $lines} "line \"$expected\""
     }
-    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 20 "rows met"
+    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 21 "rows met"
 
     # model table, tt, ss and ff first
     set corners [lmap line [lsearch -all -inline -regexp $lines {^\| [a-z_]+ \| [0-9]}] {lindex $line 1}]

@@ -636,7 +636,7 @@ proc calibration::netlist_text {sources} {
 }
 
 # Trim every part and write the record
-proc calibration::main {runs_folder count record_path table_path} {
+proc calibration::main {runs_folder count worst_count record_path table_path} {
     variable root
     variable script
     variable temperatures
@@ -646,6 +646,9 @@ proc calibration::main {runs_folder count record_path table_path} {
     variable source_noise
     if {![string is integer -strict $count] || $count < 10} {
         error "parts per corner must be a whole number of at least 10, not \"$count\""
+    }
+    if {![string is integer -strict $worst_count] || $worst_count < $count} {
+        error "parts at the worst corner must be a whole number of at least $count, not \"$worst_count\""
     }
     if {[lindex $temperatures 0] != $procedure::temperature} {
         error "the trim temperature $procedure::temperature C must come first in $temperatures"
@@ -694,50 +697,28 @@ proc calibration::main {runs_folder count record_path table_path} {
 
     # parts, drawn in a fixed order so that the workers do not change them
     expr {srand($seed)}
-    set parts {}
-    set run_index 0
-    foreach name [dict keys $run_data] {
-        incr run_index
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend parts [dict create run $name index $index seed [expr {$run_index * 10000000 + $index * 100}] \
-                terms [part_terms [draw [dict get $mismatch vectors]] $temperatures]]
-        }
-    }
-
-    # workers
     set parts_folder [file dirname $table_path]
     file mkdir $parts_folder
     set program [model::build $parts_folder]
-    set commands {}
-    set result_paths {}
-    for {set worker 0} {$worker < $workers} {incr worker} {
-        set share [lmap part $parts {expr {[dict get $part index] % $workers == $worker ? $part : [continue]}}]
-        set job_path [file join $parts_folder job_$worker.tcl]
-        set result_path [file join $parts_folder result_$worker.txt]
-        set channel [open $job_path w]
-        puts $channel [dict create program $program folder [file join $parts_folder worker_$worker] \
-            temperatures $temperatures runs $run_data parts $share]
-        close $channel
-        lappend commands [list [info nameofexecutable] $script worker $job_path $result_path]
-        lappend result_paths $result_path
+    set run_names [dict keys $run_data]
+    set parts {}
+    foreach name $run_names {
+        lappend parts {*}[draw_parts $name [lsearch -exact $run_names $name] 1 $count $mismatch]
     }
     puts "trimming $count parts at each of [dict size $run_data] corners in $workers workers"
     flush stdout
     set started [clock seconds]
-    run_workers $commands
+    set records [trim_parts $program $parts_folder $run_data $parts]
+
+    # more parts at the corner with the most refusals, the noisiest reading on a tie
+    set worst [worst_run $run_names $records $run_data]
+    if {$worst_count > $count} {
+        puts "trimming [expr {$worst_count - $count}] more parts at $worst"
+        flush stdout
+        set extra [draw_parts $worst [lsearch -exact $run_names $worst] [expr {$count + 1}] $worst_count $mismatch]
+        lappend records {*}[trim_parts $program $parts_folder $run_data $extra]
+    }
     set minutes [expr {([clock seconds] - $started) / 60.0}]
-    set records {}
-    foreach path $result_paths {
-        set channel [open $path r]
-        foreach line [split [string trim [read $channel]] \n] {
-            lappend records $line
-        }
-        close $channel
-    }
-    if {[llength $records] != [llength $parts]} {
-        error "the workers returned [llength $records] of [llength $parts] parts"
-    }
-    set run_names [dict keys $run_data]
     set records [concat {*}[lmap name $run_names {
         lsort -command calibration::index_order [lmap record $records {
             expr {[dict get $record run] eq $name ? $record : [continue]}}]
@@ -764,9 +745,85 @@ proc calibration::main {runs_folder count record_path table_path} {
         dict set summaries $name [run_summary [lmap record $records {
             expr {[dict get $record run] eq $name ? $record : [continue]}}] $temperatures $low $high]
     }
-    write_record $record_path $table_path $runs_folder $count $run_data $summaries $mismatch $mismatch_sources \
+    write_record $record_path $table_path $runs_folder $count $worst $run_data $summaries $mismatch $mismatch_sources \
         $counts $low $high $minutes
     puts "record written to $record_path"
+}
+
+# Parts from index first to last of one run, with their seeds and drawn terms
+proc calibration::draw_parts {name run_index first last mismatch} {
+    variable temperatures
+    set parts {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend parts [dict create run $name index $index seed [expr {($run_index + 1) * 10000000 + $index * 100}] \
+            terms [part_terms [draw [dict get $mismatch vectors]] $temperatures]]
+    }
+    return $parts
+}
+
+# Trim parts in the workers and return their records
+proc calibration::trim_parts {program parts_folder run_data parts} {
+    variable workers
+    variable script
+    variable temperatures
+    set commands {}
+    set result_paths {}
+    for {set worker 0} {$worker < $workers} {incr worker} {
+        set share [lmap part $parts {expr {[dict get $part index] % $workers == $worker ? $part : [continue]}}]
+        set job_path [file join $parts_folder job_$worker.tcl]
+        set result_path [file join $parts_folder result_$worker.txt]
+        set channel [open $job_path w]
+        puts $channel [dict create program $program folder [file join $parts_folder worker_$worker] \
+            temperatures $temperatures runs $run_data parts $share]
+        close $channel
+        lappend commands [list [info nameofexecutable] $script worker $job_path $result_path]
+        lappend result_paths $result_path
+    }
+    run_workers $commands
+    set records {}
+    foreach path $result_paths {
+        set channel [open $path r]
+        foreach line [split [string trim [read $channel]] \n] {
+            if {$line ne ""} {
+                lappend records $line
+            }
+        }
+        close $channel
+    }
+    if {[llength $records] != [llength $parts]} {
+        error "the workers returned [llength $records] of [llength $parts] parts"
+    }
+    return $records
+}
+
+# Run with the most refused parts, the one with the noisiest capture on a tie
+proc calibration::worst_run {run_names records run_data} {
+    variable digitizer_rate_hz
+    set best ""
+    foreach name $run_names {
+        set refused 0
+        foreach record $records {
+            if {[dict get $record run] eq $name && [dict get $record status] ne "trimmed"} {
+                incr refused
+            }
+        }
+        set noise [dict get $run_data $name noise]
+        set sigma [capture_sigma [dict get $noise density] [dict get $noise pole] $digitizer_rate_hz \
+            $procedure::tone_hz [procedure::window_s] [dict get $noise tester]]
+        if {$best eq "" || $refused > [lindex $best 1] || ($refused == [lindex $best 1] && $sigma > [lindex $best 2])} {
+            set best [list $name $refused $sigma]
+        }
+    }
+    if {$best eq ""} {
+        error "no corner run to choose from"
+    }
+    return [lindex $best 0]
+}
+
+# 95% Wilson interval of a refusal rate
+proc calibration::refusal_interval {refused count} {
+    lassign [yield_interval [expr {$count - $refused}] $count] lower upper
+    return [list [expr {1.0 - $upper}] [expr {1.0 - $lower}]]
 }
 
 proc calibration::index_order {first second} {
@@ -782,7 +839,7 @@ proc calibration::and_list {items} {
 }
 
 # Write the calibration record
-proc calibration::write_record {path table_path runs_folder count run_data summaries mismatch mismatch_sources
+proc calibration::write_record {path table_path runs_folder count worst run_data summaries mismatch mismatch_sources
         counts low high minutes} {
     variable temperatures
     variable digitizer_rate_hz
@@ -802,9 +859,9 @@ proc calibration::write_record {path table_path runs_folder count run_data summa
     lappend lines "<!-- generated by make calibration (trim/calibration.tcl); do not edit -->"
     lappend lines "# Calibration record"
     lappend lines ""
-    lappend lines [format "This record was made by \`make calibration\` on %s UTC. It trims %d virtual parts at each of %d corner runs on the real-number model with the production procedure at %d C, then holds each code at %s C and compares the gain with the %s to %s dB of the gain row. The part terms are drawn with the fixed seed %d, and the parts took %.1f minutes in %d parallel workers." \
+    lappend lines [format "This record was made by \`make calibration\` on %s UTC. It trims %d virtual parts at each of %d corner runs on the real-number model with the production procedure at %d C, then holds each code at %s C and compares the gain with the %s to %s dB of the gain row. The run with the most refused parts, or the noisiest capture where they tie, gets more parts, %d in all, so that its refusal rate has a tight bound (%s here). The part terms are drawn with the fixed seed %d, and the parts took %.1f minutes in %d parallel workers." \
         [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1] $count [llength $run_names] \
-        $procedure::temperature $held $low $high $seed $minutes $workers]
+        $procedure::temperature $held $low $high [dict get $summaries $worst count] $worst $seed $minutes $workers]
     lappend lines ""
 
     # corners
@@ -918,6 +975,34 @@ proc calibration::write_record {path table_path runs_folder count run_data summa
     }
     lappend lines ""
 
+    # refusals
+    lappend lines "## Refused parts"
+    lappend lines ""
+    lappend lines "Every virtual part carries mismatch alone and no defect, and every one can reach 24 dB within the trim's span, so each part that the procedure refuses is a good part lost. The interval is the 95% Wilson interval from the part count."
+    lappend lines ""
+    lappend lines "| corner | run | parts | refused | rate | 95% interval |"
+    lappend lines "|---|---|---|---|---|---|"
+    set rates {}
+    set bounds {}
+    foreach name $run_names {
+        set summary [dict get $summaries $name]
+        set refused [llength [dict get $summary refused]]
+        set parts [dict get $summary count]
+        lassign [refusal_interval $refused $parts] lower upper
+        foreach corner [dict get $run_data $name covers] {
+            lappend lines [format "| %s | %s | %d | %d | %.2f%% | %.2f%% to %.2f%% |" $corner $name $parts $refused \
+                [expr {100.0 * $refused / $parts}] [expr {100.0 * $lower}] [expr {100.0 * $upper}]]
+        }
+        lappend rates $name [expr {double($refused) / $parts}]
+        lappend bounds $name $upper
+    }
+    lappend lines ""
+    lassign [extreme $rates highest] rate_name rate_value
+    lassign [extreme $bounds highest] bound_name bound_value
+    lappend lines [format "The highest refusal rate is %.2f%% (%s), and the highest upper bound %.2f%% (%s)." \
+        [expr {100.0 * $rate_value}] $rate_name [expr {100.0 * $bound_value}] $bound_name]
+    lappend lines ""
+
     # gain
     lappend lines "## Gain"
     lappend lines ""
@@ -1008,7 +1093,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lassign $argv - job_path result_path
         calibration::worker $job_path $result_path
     } else {
-        lassign $argv runs_folder count record_path table_path
-        calibration::main $runs_folder $count $record_path $table_path
+        lassign $argv runs_folder count worst_count workers record_path table_path
+        if {![string is integer -strict $workers] || $workers < 1} {
+            error "workers must be a positive whole number, not \"$workers\""
+        }
+        set calibration::workers $workers
+        calibration::main $runs_folder $count $worst_count $record_path $table_path
     }
 }

@@ -6,7 +6,10 @@ source [file join $procedure_root lib trim.tcl]
 
 namespace eval procedure {
     variable tone_hz 500e3
-    variable tone_v 100e-6
+    # Tone of 300 uV
+    # The signal path expands with the tone (0.04 dB at 1 mV and 0.5 dB at 3 mV at tt), so the tone stays where the
+    # gain reads within 0.01 dB of the small-signal gain at every corner. It gives a reading a third of the noise of 100 uV.
+    variable tone_v 300e-6
     variable source_ohm 10.0
     variable temperature 27
     variable target_db 24.0

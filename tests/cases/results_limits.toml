@@ -136,3 +136,9 @@ name = "live_settle"
 figure = "live.settle_error_db"
 max = 0.05
 unit = "dB"
+
+[[spec]]
+name = "tone_error"
+figure = "linearity.tone_error_db"
+max = 0.02
+unit = "dB"
