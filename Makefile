@@ -44,13 +44,21 @@ layout-image: layout
 # everything CI runs
 test: tools signoff unit
 
+# Each run's time file sits beside its folder, because signoff empties the folder.
 signoff: tools layout
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		/usr/bin/time -f "%e %U %S" -o build/signoff/$$(basename $$config .toml).time \
+			$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	tclsh doc/ci_profile.tcl build/signoff
+
+# run-time profile of the last signoff runs, into the README
+ci-profile:
+	tclsh doc/ci_profile.tcl build/signoff README.md
 
 unit: tools
 	tclsh tests/run.tcl
