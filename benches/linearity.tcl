@@ -42,13 +42,17 @@ spice::run $session "ac lin 1 $procedure::tone_hz $procedure::tone_hz"
 set small [dict get [spice::values $session [list small "db(v(out))"]] small]
 puts [format "small-signal gain at 500 kHz: %.4f dB" $small]
 
-# production tone, then the range sweep
-set amplitudes [concat [list $procedure::tone_v] $linearity::amplitudes]
+# production tone, then the range sweep up to the first tone outside the limit
+set amplitudes {}
 set deviations {}
-foreach amplitude $amplitudes {
+foreach amplitude [concat [list $procedure::tone_v] $linearity::amplitudes] {
     set gain [linearity::tone_gain $session $folder $amplitude]
+    lappend amplitudes $amplitude
     lappend deviations [expr {$gain - $small}]
     puts [format "tone of %.0f uV: gain %.4f dB, %+.4f dB from the small-signal gain" [expr {$amplitude * 1e6}] $gain [lindex $deviations end]]
+    if {abs([lindex $deviations end]) >= $linearity::limit_db} {
+        break
+    }
 }
 spice::close_session $session
 

@@ -81,7 +81,7 @@ foreach {label frequency} $rejection_points {
 
 # tone gain of the transistors, over the window of the trim procedure
 set tone_table [file join $folder macro_tone.txt]
-spice::run $session "tran 20n 30u 14u 20n\nwrdata $tone_table v(out)"
+spice::run $session "tran $spice::tone_step 30u 14u $spice::tone_step\nwrdata $tone_table v(out)"
 lassign [measure::read_columns $tone_table] times values
 set transistor_gain [measure::gain_db [measure::tone_amplitude $times $values $tone_hz] $tone_v]
 spice::close_session $session

@@ -3,19 +3,22 @@
 set root [file join [file dirname [info script]] ..]
 source [file join $root lib measure.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib running_part.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set deck [file join $folder trimsweep.sp]
 spice::write_deck $deck "scrim-preamp trim sweep" {
 vdd vdd 0 {vdd}
 vsquid squid 0 dc 0 ac 1
+.save v(out)
 }
 set session [spice::open_session $deck [file join $folder ngspice.log]]
 
 # measure every code at 500 kHz
 set gains {}
 for {set code 0} {$code < 16} {incr code} {
-    set lines [spice::run $session "alterparam code=$code\nreset\nac lin 1 500k 500k\nlet gain = db(v(out))\nprint gain"]
+    running_part::apply $session $code
+    set lines [spice::run $session "ac lin 1 500k 500k\nlet gain = db(v(out))\nprint gain"]
     set found [lsearch -inline -regexp $lines {^gain\s*=}]
     if {![regexp {^gain\s*=\s*(\S+)} $found -> gain]} {
         error "no gain printed for code $code"
