@@ -15,8 +15,9 @@ set pi [expr {acos(-1.0)}]
 set board [file join $root benches board.spice]
 set rejection_points {100k 100e3 1m 1e6 10m 10e6}
 
-# Write a block deck from its plain deck, with the corner's models and netlist and the given .param values
-proc write_block_deck {path template parameters} {
+# Write a block deck from its plain deck, or from one .lib section of it, with the corner's models and netlist and
+# the given .param values
+proc write_block_deck {path template parameters {section ""}} {
     global env
     set lines [split [measure::read_text $template "block deck"] \n]
     set channel [open $path w]
@@ -26,8 +27,47 @@ proc write_block_deck {path template parameters} {
     dict for {name value} $parameters {
         puts $channel [format ".param %s=%.10g" $name $value]
     }
-    puts $channel [join [lrange $lines 1 end] \n]
+    if {$section eq ""} {
+        puts $channel [join [lrange $lines 1 end] \n]
+    } else {
+        puts $channel ".lib \"[file normalize $template]\" $section\n.end"
+    }
     close $channel
+}
+
+# Run one section of the block benches and return its operating point, its sweep's frequencies and each AC vector
+# keepopinfo keeps the operating point that the AC analysis solves, so no op is run on its own. Only the vectors
+# that are read are saved, because a plot of every node makes each later command slow.
+proc run_block_deck {section parameters dc_vectors vectors} {
+    global root folder
+    set name blocks_$section
+    set deck [file join $folder $name.sp]
+    write_block_deck $deck [file join $root benches model_blocks.sp] $parameters $section
+    set session [spice::open_session $deck [file join $folder $name.log]]
+    set saved [lsort -unique [regexp -all -inline {[iv]\([a-z0-9_]+\)} "$dc_vectors $vectors"]]
+    spice::run $session "save $saved\noption keepopinfo\nac dec 10 5k 50meg"
+    spice::run $session "setplot op1"
+    set result [dict create dc [spice::values $session $dc_vectors]]
+
+    # Write the AC vectors to one table, three columns each
+    set table [file join $folder ${name}_ac.txt]
+    set commands "setplot ac1\n"
+    foreach {vector expression} $vectors {
+        append commands "let $vector = $expression\n"
+    }
+    spice::run $session "${commands}wrdata $table [dict keys $vectors]"
+    spice::close_session $session
+    set columns [measure::read_columns $table]
+    if {[llength $columns] != 3 * [dict size $vectors]} {
+        error "$table: [llength $columns] columns, expected 3 for each of [dict size $vectors] complex vectors"
+    }
+    dict set result frequencies [lindex $columns 0]
+    set column 1
+    foreach vector [dict keys $vectors] {
+        dict set result ac $vector [lrange $columns $column [expr {$column + 1}]]
+        incr column 3
+    }
+    return $result
 }
 
 # One AC value as a {real imaginary} pair
@@ -35,14 +75,16 @@ proc pair {values name} {
     return [list [dict get $values ${name}_re] [dict get $values ${name}_im]]
 }
 
-# Ask ngspice for the real and imaginary parts of AC vectors
-proc ac_values {session frequency vectors} {
-    spice::run $session "ac lin 1 $frequency $frequency"
-    set expressions {}
-    foreach {name vector} $vectors {
-        lappend expressions ${name}_re "real($vector)" ${name}_im "imag($vector)"
+# Row of a sweep at a frequency that the sweep must hold
+proc sweep_row {frequencies frequency} {
+    set row 0
+    foreach point $frequencies {
+        if {abs($point / $frequency - 1.0) < 1e-9} {
+            return $row
+        }
+        incr row
     }
-    return [spice::values $session $expressions]
+    error "the sweep holds no point at $frequency Hz"
 }
 
 # Input-referred rejection in dB from the signal and supply gains
@@ -50,33 +92,76 @@ proc rejection_db {signal supply} {
     return [expr {20.0 * log10([math::complexnumbers::mod $signal] / [math::complexnumbers::mod $supply])}]
 }
 
+# bias levels from the bias blocks on their own
+# The tail feeds an input copy, and the servo loop is closed through a load copy that sinks a fold copy's cascode
+# current, which sets mirror and xgate.
+puts "bias blocks: levels with $i_reference A into iref"
+set deck [file join $folder bias.sp]
+write_block_deck $deck [file join $root benches model_bias.sp] [dict create code $code i_reference $i_reference]
+set session [spice::open_session $deck [file join $folder bias.log]]
+spice::run $session "op"
+set levels [spice::values $session {
+    v_bypass v(source) v_fold v(fold) v_mirror v(mirror) v_casc v(casc)
+    v_sinkg v(sinkg) v_xgate v(xgate) v_out v(out)
+}]
+set i_cascode [dict get [spice::values $session {i_cascode "i(vcascode_f)"}] i_cascode]
+
+# Collect the bias blocks' levels as nodesets for the macro
+# Each of the macro's three analyses solves its operating point from scratch, which takes gmin stepping. Started
+# from these levels, which the macro reaches to ten digits, it needs about 16 Newton iterations instead.
+set bias_nets {
+    iref iref source bypass casc xdut.casc sinkg xdut.sinkg xgate xdut.xgate pbias xdut.pbias
+    unitref xdut.unitref servo_tail xdut.servo_tail gref xdut.gref mirror xdut.mirror
+}
+set nodesets {}
+foreach line [spice::run $session "print all"] {
+    if {![regexp {^(\S+) = (\S+)$} $line -> node value]} {
+        continue
+    }
+    if {[dict exists $bias_nets $node]} {
+        lappend nodesets ".nodeset v([dict get $bias_nets $node])=$value"
+    } elseif {[regexp {^x(bias|servo|cascode_bias)\.[^#]+$} $node]} {
+        lappend nodesets ".nodeset v(xdut.$node)=$value"
+    }
+}
+spice::close_session $session
+puts "  [llength $nodesets] levels passed to the macro as nodesets"
+
 # macro on transistors
 puts "macro: operating point, AC sweep, supply rejection and tone at code $code"
 set deck [file join $folder macro.sp]
 spice::write_deck $deck "scrim-preamp macro for the model comparison" [format {
 vdd vdd 0 dc {vdd} ac 0
 vsquid squid 0 dc 0 ac 1 sin(0 %g %g)
-} $tone_v $tone_hz]
+%s
+} $tone_v $tone_hz [join $nodesets \n]]
 set session [spice::open_session $deck [file join $folder macro.log]]
-spice::run $session "op"
+
+# band edges and levels of the transistors
+# The levels are read from the operating point of the AC sweep, which keepopinfo keeps.
+set sweep_table [file join $folder macro_ac.txt]
+spice::run $session "option keepopinfo"
+spice::run $session "ac dec 20 1k 1g\nlet gain_sweep = db(v(out))\nwrdata $sweep_table gain_sweep v(out)"
+lassign [measure::read_columns $sweep_table] sweep gain_sweep - signal_re signal_im
+set transistor_edges [measure::band_edges $sweep $gain_sweep $tone_hz]
+spice::run $session "setplot op1"
 set macro_levels [spice::values $session {
     v_bypass v(bypass) v_fold v(xdut.xcore.fold) v_mirror v(xdut.mirror) v_casc v(xdut.casc)
     v_sinkg v(xdut.sinkg) v_xgate v(xdut.xgate) v_out v(out)
 }]
 
-# band edges of the transistors
-set sweep_table [file join $folder macro_ac.txt]
-spice::run $session "ac dec 20 1k 1g\nlet gain_sweep = db(v(out))\nwrdata $sweep_table gain_sweep"
-set transistor_edges [measure::band_edges {*}[measure::read_columns $sweep_table] $tone_hz]
-
 # supply rejection of the transistors
+# The signal gains come from the sweep, and one AC run from vdd gives the supply gains at 100 kHz, 1 MHz and 10 MHz.
+set supply_table [file join $folder macro_supply.txt]
+spice::run $session "alter vsquid acmag=0\nalter vdd acmag=1\nac dec 1 100k 10meg\nwrdata $supply_table v(out)"
+lassign [measure::read_columns $supply_table] supply_sweep supply_re supply_im
 set transistor_rejection {}
 foreach {label frequency} $rejection_points {
-    set signal [ac_values $session $frequency {out v(out)}]
-    spice::run $session "alter vsquid acmag=0\nalter vdd acmag=1"
-    set supply [ac_values $session $frequency {out v(out)}]
-    spice::run $session "alter vdd acmag=0\nalter vsquid acmag=1"
-    dict set transistor_rejection $label [rejection_db [pair $signal out] [pair $supply out]]
+    set signal_row [sweep_row $sweep $frequency]
+    set supply_row [sweep_row $supply_sweep $frequency]
+    dict set transistor_rejection $label [rejection_db \
+        [list [lindex $signal_re $signal_row] [lindex $signal_im $signal_row]] \
+        [list [lindex $supply_re $supply_row] [lindex $supply_im $supply_row]]]
 }
 
 # tone gain of the transistors, over the window of the trim procedure
@@ -86,19 +171,8 @@ lassign [measure::read_columns $tone_table] times values
 set transistor_gain [measure::gain_db [measure::tone_amplitude $times $values $tone_hz] $tone_v]
 spice::close_session $session
 
-# bias levels from the bias blocks on their own
-# The tail feeds an input copy, and the servo loop is closed through a load copy that sinks a fold copy's cascode
-# current, which sets mirror and xgate.
-puts "bias blocks: levels with $i_reference A into iref, against the macro's"
-set deck [file join $folder bias.sp]
-write_block_deck $deck [file join $root benches model_bias.sp] [dict create code $code i_reference $i_reference]
-set session [spice::open_session $deck [file join $folder bias.log]]
-spice::run $session "op"
-set levels [spice::values $session {
-    v_bypass v(source) v_fold v(fold) v_mirror v(mirror) v_casc v(casc)
-    v_sinkg v(sinkg) v_xgate v(xgate) v_out v(out)
-}]
-spice::close_session $session
+# bias levels against the macro's
+puts "  levels of the bias blocks against the macro's"
 puts [format "  %-9s %9s %9s %9s" level blocks macro "diff mV"]
 dict for {name value} $levels {
     set macro_value [dict get $macro_levels $name]
@@ -110,50 +184,50 @@ puts "blocks: input device, fold, load and trim array, servo, tail and load on t
 set counts [units::counts [file join $root cells scrim_load.spice]]
 set units_at_code [model::code_units $counts $code]
 set switched [tcl::mathop::+ {*}[dict get $counts weights]]
-set block_parameters [dict merge [dict create code $code i_reference $i_reference] [dict remove $levels v_out]]
-set deck [file join $folder blocks.sp]
-write_block_deck $deck [file join $root benches model_blocks.sp] $block_parameters
-set session [spice::open_session $deck [file join $folder blocks.log]]
+set block_parameters [dict merge [dict create code $code i_reference $i_reference i_cascode $i_cascode] \
+    [dict remove $levels v_out]]
 
-# operating point
-spice::run $session "op"
-set block_dc [spice::values $session {
-    i_input "i(vinput_fold)" i_cascode "-i(vdc_mirror)" lc_mirror v(lc_mirror) lc_out v(lc_out)
-    ld_mirror v(ld_mirror) ld_out v(ld_out) i_tail "i(vsource_t)"
-}]
-dict for {name value} $block_dc {
-    puts [format "  %-10s %.5g" $name $value]
-}
-
-# small-signal values at the points of one sweep that the parameters need
+# operating points and small-signal sweeps
 # The sweep holds 50 kHz and 500 kHz exactly, and points within 0.5% of 100 kHz and 1, 10 and 20 MHz, whose own
 # frequencies are used.
-set vectors {
+set loads [run_block_deck loads $block_parameters {
+    i_input "i(vinput_fold)" lc_mirror v(lc_mirror) lc_out v(lc_out) ld_mirror v(ld_mirror) ld_out v(ld_out)
+} {
     gate "-i(vinput_fold)" share "i(vfold_mirror)" cascode "-i(vcas_mirror)"
     m0 v(l0_mirror) mc v(lc_mirror) m15 v(l15_mirror) s0 i(vshort_l0) s15 i(vshort_l15)
-    hold v(lc_hold) source "i(vshort_lx)" port v(lo_out) coupled i(vshort_lo)
-    xgate v(ls_xgate) sense "-i(vsense_s)" tail i(vsource_t) direct i(vshort_ld)
+    hold v(lc_hold) source "i(vshort_lx)" port v(lo_out) coupled i(vshort_lo) direct i(vshort_ld)
+}]
+set bias_copies [run_block_deck bias_copies $block_parameters {
+    i_tail "i(vsource_t)"
+} {
+    xgate v(ls_xgate) sense "-i(vsense_s)" tail i(vsource_t)
     bias_mirror i(vmirror_b) bias_xgate v(b_xgate) bias_source i(vsource_b)
+}]
+set sweep [dict get $loads frequencies]
+if {[dict get $bias_copies frequencies] ne $sweep} {
+    error "the two block decks were swept over different frequencies"
 }
-spice::run $session "ac dec 10 5k 50meg"
-set bias_table [file join $folder bias_sweep.txt]
-spice::run $session "wrdata $bias_table i(vmirror_b) v(b_xgate)"
+set block_dc [dict merge [dict get $loads dc] [dict get $bias_copies dc] [dict create i_cascode $i_cascode]]
+foreach name {i_input i_cascode lc_mirror lc_out ld_mirror ld_out i_tail} {
+    puts [format "  %-10s %.5g" $name [dict get $block_dc $name]]
+}
+set sweep_values [dict merge [dict get $loads ac] [dict get $bias_copies ac]]
 set at {}
 set hz {}
 foreach {point frequency} {10 50e3 13 100e3 20 500e3 23 1e6 33 10e6 36 20e6} {
-    set expressions [list f_$point "real(frequency\[$point\])"]
-    foreach {name vector} $vectors {
-        lappend expressions ${name}_re "real(${vector}\[$point\])" ${name}_im "imag(${vector}\[$point\])"
-    }
-    set values [spice::values $session $expressions]
-    set actual [dict get $values f_$point]
+    set actual [lindex $sweep $point]
     if {abs($actual / $frequency - 1.0) > 0.005} {
         error "sweep point $point is at $actual Hz, not near $frequency Hz"
+    }
+    set values {}
+    dict for {name parts} $sweep_values {
+        lassign $parts real imaginary
+        dict set values ${name}_re [lindex $real $point]
+        dict set values ${name}_im [lindex $imaginary $point]
     }
     dict set at $frequency $values
     dict set hz $frequency $actual
 }
-spice::close_session $session
 
 # Mirror admittance and output-unit transconductance of a load copy with out shorted
 # The copies draw 1 A from mirror, so Y = -1/v(mirror), and the units drive -G v(mirror) into the short at out.
@@ -279,7 +353,8 @@ proc drawn_current {mirror xgate} {
 proc drawn_from_mirror {values} {
     return [drawn_current [pair $values bias_mirror] [pair $values bias_xgate]]
 }
-lassign [measure::read_columns $bias_table] sweep mirror_re mirror_im - xgate_re xgate_im
+lassign [dict get $sweep_values bias_mirror] mirror_re mirror_im
+lassign [dict get $sweep_values bias_xgate] xgate_re xgate_im
 set drawn_frequencies {}
 set drawn_values {}
 foreach frequency $sweep mr $mirror_re mi $mirror_im xr $xgate_re xi $xgate_im {
@@ -349,12 +424,45 @@ puts [format "  share at mirror m = %.4f, k = %.4f" $share_mirror [units::ratio 
 # model in Icarus
 puts "model: tone at 500 kHz, band edges and supply rejection"
 set program [model::build $folder]
-set model_gain [model::gain_db $program $parameters_path $code in $tone_hz $vdd]
+
+# Gain of the model from in at one frequency
+proc gain_from_in {frequency} {
+    global program parameters_path code vdd
+    return [model::gain_db $program $parameters_path $code in $frequency $vdd]
+}
+set model_gain [gain_from_in $tone_hz]
+
+# band edges of the model, swept outward from 500 kHz to the first point below the -3 dB level on each side
+# measure::band_edges takes each edge from the first crossing outward, so the points beyond it are not run.
 set frequencies [model::edge_frequencies]
-set model_edges [measure::band_edges $frequencies [model::sweep $program $parameters_path $code $frequencies $vdd] $tone_hz]
+set below [lsearch -bisect -real $frequencies $tone_hz]
+set model_sweep {}
+foreach index [list $below [expr {$below + 1}]] {
+    dict set model_sweep $index [gain_from_in [lindex $frequencies $index]]
+}
+set reference_db [measure::gain_at [lrange $frequencies $below $below+1] [dict values $model_sweep] $tone_hz]
+set edge_level [expr {$reference_db - 3.0}]
+foreach {index step} [list $below -1 [expr {$below + 1}] 1] {
+    while {[dict get $model_sweep $index] > $edge_level} {
+        incr index $step
+        if {$index < 0 || $index >= [llength $frequencies]} {
+            break
+        }
+        dict set model_sweep $index [gain_from_in [lindex $frequencies $index]]
+    }
+}
+set swept [lsort -integer [dict keys $model_sweep]]
+set model_edges [measure::band_edges [lmap index $swept {lindex $frequencies $index}] \
+    [lmap index $swept {dict get $model_sweep $index}] $tone_hz]
+
+# supply rejection of the model, the signal gain from the edge sweep where it reached
 set model_rejection {}
 foreach {label frequency} $rejection_points {
-    dict set model_rejection $label [expr {[model::gain_db $program $parameters_path $code in $frequency $vdd]
+    set index [sweep_row $frequencies $frequency]
+    if {![dict exists $model_sweep $index]} {
+        dict set model_sweep $index [gain_from_in $frequency]
+    }
+    dict set model_rejection $label [expr {[dict get $model_sweep $index]
         - [model::gain_db $program $parameters_path $code vdd $frequency $vdd]}]
 }
 

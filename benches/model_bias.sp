@@ -10,7 +10,7 @@ giref 0 iref vdd 0 {i_reference/vdd}
 riref iref 0 1meg
 ciref iref 0 1p
 xbias vdd 0 iref source casc sinkg xgate pbias unitref servo_tail gref gref scrim_bias
-xcascode vdd 0 pbias casc scrim_cascode_bias
+xcascode_bias vdd 0 pbias casc scrim_cascode_bias
 xservo vdd 0 mirror unitref servo_tail xgate scrim_servo
 
 * input and fold copies on the tail and the gate levels, the cascode's drain on mirror

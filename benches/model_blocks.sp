@@ -1,5 +1,11 @@
 scrim-preamp block benches for the model
 
+* Two sections, each run as a deck of its own
+* The benches with copies of the bias blocks need about 90 Newton iterations for their operating point and the
+* others about 20, and every iteration evaluates every device of a deck.
+
+.lib loads
+
 * trim bits of the code
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
@@ -19,14 +25,6 @@ vfold_casc fold_casc 0 dc {v_casc}
 vfold_sinkg fold_sinkg 0 dc {v_sinkg}
 ifold 0 fold_node dc 0 ac 1
 
-* fold at DC, for the cascode current that the load copies sink
-xdc_input dc_node 0 dc_source 0 scrim_input
-vdc_source dc_source 0 dc {v_bypass}
-xdc dc_node dc_mirror dc_casc dc_sinkg 0 scrim_fold
-vdc_mirror dc_mirror 0 dc {v_mirror}
-vdc_casc dc_casc 0 dc {v_casc}
-vdc_sinkg dc_sinkg 0 dc {v_sinkg}
-
 * fold with AC on mirror, for the cascode's drain admittance
 xcas_input cas_node 0 cas_source 0 scrim_input
 vcas_source cas_source 0 dc {v_bypass}
@@ -36,13 +34,13 @@ vcas_casc cas_casc 0 dc {v_casc}
 vcas_sinkg cas_sinkg 0 dc {v_sinkg}
 
 * load and trim array at codes 0, the code and 15, current into mirror and out shorted
-* The 1 F capacitors short a node for AC and leave its operating point alone.
+* The 1 F capacitors short a node for AC and leave its operating point alone. Every load copy sinks i_cascode, the
+* cascode current of the fold copy in the bias levels' deck.
 xload_l0 l0_vdd l0_mirror l0_hold l0_xgate l0_out 0 l0_fb3 l0_fb2 l0_fb1 l0_fb0 l0_og3 l0_og2 l0_og1 l0_og0 scrim_load
 xtrim_l0 l0_vdd 0 l0_mirror l0_hold 0 0 0 0 l0_fb3 l0_fb2 l0_fb1 l0_fb0 l0_og3 l0_og2 l0_og1 l0_og0 scrim_trim
 vdd_l0 l0_vdd 0 dc {vdd}
 vxgate_l0 l0_xgate 0 dc {v_xgate}
-fmirror_l0 l0_mirror 0 vdc_mirror -1
-imirror_l0 l0_mirror 0 dc 0 ac 1
+imirror_l0 l0_mirror 0 dc {i_cascode} ac 1
 cshort_l0 l0_out l0_short 1
 vshort_l0 l0_short 0 dc 0
 
@@ -54,8 +52,7 @@ vt2_lc lc_t2 0 dc {bit2*vdd}
 vt1_lc lc_t1 0 dc {bit1*vdd}
 vt0_lc lc_t0 0 dc {bit0*vdd}
 vxgate_lc lc_xgate 0 dc {v_xgate}
-fmirror_lc lc_mirror 0 vdc_mirror -1
-imirror_lc lc_mirror 0 dc 0 ac 1
+imirror_lc lc_mirror 0 dc {i_cascode} ac 1
 cshort_lc lc_out lc_short 1
 vshort_lc lc_short 0 dc 0
 
@@ -63,8 +60,7 @@ xload_l15 l15_vdd l15_mirror l15_hold l15_xgate l15_out 0 l15_fb3 l15_fb2 l15_fb
 xtrim_l15 l15_vdd 0 l15_mirror l15_hold l15_vdd l15_vdd l15_vdd l15_vdd l15_fb3 l15_fb2 l15_fb1 l15_fb0 l15_og3 l15_og2 l15_og1 l15_og0 scrim_trim
 vdd_l15 l15_vdd 0 dc {vdd}
 vxgate_l15 l15_xgate 0 dc {v_xgate}
-fmirror_l15 l15_mirror 0 vdc_mirror -1
-imirror_l15 l15_mirror 0 dc 0 ac 1
+imirror_l15 l15_mirror 0 dc {i_cascode} ac 1
 cshort_l15 l15_out l15_short 1
 vshort_l15 l15_short 0 dc 0
 
@@ -77,7 +73,7 @@ vt2_lx lx_t2 0 dc {bit2*vdd}
 vt1_lx lx_t1 0 dc {bit1*vdd}
 vt0_lx lx_t0 0 dc {bit0*vdd}
 vxgate_lx lx_xgate 0 dc {v_xgate} ac 1
-fmirror_lx lx_mirror 0 vdc_mirror -1
+imirror_lx lx_mirror 0 dc {i_cascode}
 cshort_lx lx_mirror lx_short 1
 vshort_lx lx_short 0 dc 0
 
@@ -90,7 +86,7 @@ vt2_lo lo_t2 0 dc {bit2*vdd}
 vt1_lo lo_t1 0 dc {bit1*vdd}
 vt0_lo lo_t0 0 dc {bit0*vdd}
 vxgate_lo lo_xgate 0 dc {v_xgate}
-fmirror_lo lo_mirror 0 vdc_mirror -1
+imirror_lo lo_mirror 0 dc {i_cascode}
 cshort_lo lo_mirror lo_short 1
 vshort_lo lo_short 0 dc 0
 iout_lo 0 lo_out dc 0 ac 1
@@ -105,9 +101,17 @@ vt2_ld ld_t2 0 dc {bit2*vdd} ac {bit2}
 vt1_ld ld_t1 0 dc {bit1*vdd} ac {bit1}
 vt0_ld ld_t0 0 dc {bit0*vdd} ac {bit0}
 vxgate_ld ld_xgate 0 dc {v_xgate} ac 1
-fmirror_ld ld_mirror 0 vdc_mirror -1
+imirror_ld ld_mirror 0 dc {i_cascode}
 cshort_ld ld_out ld_short 1
 vshort_ld ld_short 0 dc 0
+
+.endl loads
+
+.lib bias_copies
+
+* trim bits of the code
+.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
 * servo with the bias blocks, load's mirror and the servo's sense input driven
 xload_ls ls_vdd ls_mirror ls_hold ls_xgate ls_out 0 ls_fb3 ls_fb2 ls_fb1 ls_fb0 ls_og3 ls_og2 ls_og1 ls_og0 scrim_load
@@ -153,4 +157,4 @@ vsource_b b_source 0 dc {v_bypass}
 xfold_b b_fold b_mirror b_casc b_sinkg 0 scrim_fold
 vmirror_b b_mirror 0 dc {v_mirror} ac 1
 
-.end
+.endl bias_copies
