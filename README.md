@@ -98,7 +98,7 @@ Two records were run once outside CI on the extracted core. `make supply-ends` c
 
 ## Real-number model
 
-`model/scrim_preamp.sv` is a real-number SystemVerilog model of gain, band edges and supply feedthrough with the macro's pins, run in Icarus Verilog. It reads its parameters from a file that the `model` testbench writes at each corner from block testbenches. The bias blocks run alone with 20 uA into iref and set the levels of every other block (each is printed beside the macro's). The input device gives gm_in, the fold with the input's drain gives s and its pole, and the load and trim array at codes 0, 8 and 15 give the unit transconductances, the `mirror` and `out` admittances, the hold filter and the lag of the switched groups behind the trim switches. The servo with the bias blocks gives its transfer to `xgate`. The unit counts are read from `cells/scrim_load.spice`, and the core's wiring at `mirror` and `out` and between them is read from the core's extraction. Supply ripple enters at three places, each measured on its own blocks: the input's source node (the tail and the input device), `mirror` (the fold, the servo and the ripple of `xgate`) and `out` (the load alone). The block testbenches use the leaf blocks extracted from their own layouts and are plain decks (`benches/model_bias.sp`, `benches/model_blocks.sp`) that take their levels as `.param` lines.
+`model/scrim_preamp.sv` is a real-number SystemVerilog model of gain, band edges and supply feedthrough with the macro's pins, run in Icarus Verilog. It reads its parameters from a file that the `model` testbench writes at each corner from block testbenches. The bias blocks run alone with 20 uA into iref and set the levels of every other block (each is printed beside the macro's). The input device gives gm_in, the fold with the input's drain gives s and its pole, and the load and trim array at codes 0, 8 and 15 give the unit transconductances, the `mirror` and `out` admittances, the hold filter and the lag of the switched groups behind the trim switches. The servo with the bias blocks gives its transfer to `xgate`. The unit counts are read from `cells/scrim_load.spice`, and the core's wiring at `mirror` and `out` and between them is read from the core's extraction. Supply ripple enters at three places, each measured on its own blocks: the input's source node (the tail and the input device), `mirror` (the fold, the servo and the ripple of `xgate`) and `out` (the load alone). The block testbenches use the leaf blocks extracted from their own layouts and are plain decks (`benches/model_bias.sp`, and `benches/model_blocks.sp` with one `.lib` section for the load copies and one for the bias copies, each run as its own deck) that take their levels as `.param` lines. The bias deck runs first, and its levels seed the macro's operating point as `.nodeset` lines, which spares the macro's gmin stepping.
 
 In the same run the testbench simulates the whole macro on transistors and prints the model's gain error at 500 kHz (the model row), the model's f_low and f_high beside the transistors' (the model_f_low and model_f_high rows), and the model's supply rejection at 100 kHz, 1 MHz and 10 MHz beside the transistors' (the model_psrr_100k, model_psrr and model_psrr_10m rows). The model's tests in `tests/model.test` check parameter sets of known gain, edges and supply rejection at more than one frequency, the steps of a code sweep, and that a missing, garbled or negative parameter stops it.
 
@@ -106,13 +106,15 @@ The planted fault `trim_bits_crossed` crosses trim3 and trim0 where the core mee
 
 ## Gain trim
 
-The production procedure is `trim/procedure.tcl`, described for a test engineer in `doc/trim_procedure.md`. It applies a 500 kHz tone of 100 uV through 10 ohm at 27 C, waits 200 us from power-up, fits the output amplitude over 8 cycles and walks from code 8 until two codes bracket 24 dB, keeping the nearer one (the lower on a tie). It then measures the four one-bit neighbours of the chosen code and programs it. Every gain change is compared with the nominal step of 0.29 dB as soon as it is measured, so a part with a stuck, crossed or inverted trim pin is refused at once. A part that cannot reach 24 dB within half a step is refused too. The procedure reports the codes tried and the analog test time, 304 to 315 us a part on average in the calibration record, refused parts included. It reaches the part through two commands, apply a code and measure an amplitude, so the live testbench, the trim testbench and the calibration run on the model call the same code.
+The production procedure is `trim/procedure.tcl`, described for a test engineer in `doc/trim_procedure.md`. It applies a 500 kHz tone of 300 uV through 10 ohm at 27 C, waits 200 us from power-up, fits the output amplitude over 8 cycles and walks from code 8 until two codes bracket 24 dB, keeping the nearer one (the lower on a tie). It then measures the four one-bit neighbours of the chosen code and programs it. Every gain change is compared with the nominal step of 0.29 dB as soon as it is measured, so a part with a stuck, crossed or inverted trim pin is refused at once. A part that cannot reach 24 dB within half a step is refused too. The procedure reports the codes tried and the analog test time, 304 to 316 us a part on average in the calibration record and 313 us for a part that needs six codes. It reaches the part through two commands, apply a code and measure an amplitude, so the live testbench, the trim testbench and the calibration run on the model call the same code.
 
 The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V, with the tone running and the trim pins changed where the transient stops, and compares its code with the trim testbench's, which restarts every code from the operating point. The trim testbench (`benches/trim.tcl`) then holds the code and measures the gain at the corner's temperature in the same ngspice session, so one mismatch draw serves the whole search.
 
-The planted fault `no_powerup_wait` shortens the procedure's first wait to 14 us. The live part then reads 35.6 dB at code 8 and is refused, and the live_code row fails.
+The planted fault `no_powerup_wait` shortens the procedure's first wait to 14 us. The live part then reads 25.9 dB at code 8 and 30.5 dB at code 1 at tt, and is refused on that step, so the live_code row fails.
 
-`make calibration` trims 400 virtual parts on the model at each corner and holds each code at 0, 27 and 85 C. Its record is `doc/calibration.md`. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB at every corner and temperature. The procedure refused 1 to 7 good parts in 400 at each corner, all on a step check, most on the step between codes 7 and 8, where every group switches and the noise of two readings (about 0.048 dB) adds to the step's own mismatch. That false refusal rate stays open in `signoff/pending`.
+The tone is 300 uV because the gain expands with the tone, by 0.04 dB at 1 mV and 0.52 dB at 3 mV at tt. The tone_error row holds the gain that the tone reads within 0.02 dB of the small-signal gain at every corner, and the linearity testbench also prints the input amplitude at which the gain departs from its small-signal value by 0.1 dB. A reading at 300 uV has a third of the noise that 100 uV gave.
+
+`make calibration` trims 400 virtual parts on the model at each corner, and 2000 at the corner with the most refusals or, on a tie, the noisiest reading, and holds each code at 0, 27 and 85 C. Its record is `doc/calibration.md`. The run of 2026-12-23 22:40 UTC refused no part at any corner, so the refusal rate's 95% upper bound is 0.19% at ss_cold_low_passives (2000 parts) and 0.95% elsewhere (400 parts). Every trimmed part stayed within 23.68 to 24.20 dB at every corner and temperature. One reading has a sigma of 0.011 dB there, against 0.034 dB with the former 100 uV tone.
 
 ## Using the testbenches
 
