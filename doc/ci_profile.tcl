@@ -106,9 +106,9 @@ proc ci_profile::scan_run {folder} {
     set rows {}
 
     # refuse tool runs that no row would hold
-    set stray [command_files $folder {spec cells faults}]
+    set stray [command_files $folder {spec cells drc faults}]
     if {[llength $stray] > 0} {
-        fail [lindex $stray 0] "tool run outside spec, cells and faults"
+        fail [lindex $stray 0] "tool run outside spec, cells, drc and faults"
     }
 
     # sum each testbench
@@ -120,14 +120,20 @@ proc ci_profile::scan_run {folder} {
         lappend rows [list [file tail $bench] {*}[total $paths]]
     }
 
-    # sum the cell extraction and checks
-    set cells [file join $folder cells]
-    if {[file isdirectory $cells]} {
-        set paths [command_files $cells]
-        if {[llength $paths] == 0} {
-            fail $cells "cells folder without tool runs"
+    # sum the cell extraction and the layout checks
+    set paths {}
+    foreach name {cells drc} {
+        set checks [file join $folder $name]
+        if {[file isdirectory $checks]} {
+            set found [command_files $checks]
+            if {[llength $found] == 0} {
+                fail $checks "$name folder without tool runs"
+            }
+            lappend paths {*}$found
         }
-        lappend rows [list "cells (extraction and checks)" {*}[total $paths]]
+    }
+    if {[llength $paths] > 0} {
+        lappend rows [list "cells (extraction, LVS and DRC)" {*}[total $paths]]
     }
 
     # Sum each fault without its own run.log, because that log spans the nested run whose tools are summed here.

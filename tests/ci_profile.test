@@ -59,7 +59,7 @@ case ci_profile_known_run {
     set profile [ci_profile::configuration $folder preamp]
 
     # rows, container left out
-    set expected [list {trim 2 900} {{fault stuck (live)} 3 300} {{cells (extraction and checks)} 2 120} {tone 2 60}]
+    set expected [list {trim 2 900} {{fault stuck (live)} 3 300} {{cells (extraction, LVS and DRC)} 2 120} {tone 2 60}]
     check_equal [dict get $profile rows] $expected "rows by run time"
     check_equal [dict get $profile seconds] 1380 "summed run time without the fault's run.log"
     check_near [dict get $profile wall] 1500.0 1e-9 "wall seconds"
@@ -71,7 +71,7 @@ case ci_profile_known_run {
         "From `signoff run signoff/preamp.toml` of 2026-01-01 00:00 UTC (verdict OPEN), which took 25.0 min of wall time and 30.0 min of CPU time."
         "| trim | 2 | 15.0 | 65.2 % |"
         "| fault stuck (live) | 3 | 5.0 | 21.7 % |"
-        "| cells (extraction and checks) | 2 | 2.0 | 8.7 % |"
+        "| cells (extraction, LVS and DRC) | 2 | 2.0 | 8.7 % |"
         "| tone | 2 | 1.0 | 4.3 % |"
         "The tool runs listed for preamp account for 23.0 of its 30.0 CPU minutes (76.7 %)."
     } {
@@ -185,7 +185,7 @@ case ci_profile_logs_refused {
 
     ci_sample_run $run
     ci_tool $run netlists/core.log 10
-    check_error {ci_profile::configuration $folder preamp} "*core.log.cmd: tool run outside spec, cells and faults" "stray log"
+    check_error {ci_profile::configuration $folder preamp} "*core.log.cmd: tool run outside spec, cells, drc and faults" "stray log"
 
     file delete -force [file join $run netlists]
     file mkdir [file join $run spec empty]
@@ -245,4 +245,18 @@ case ci_profile_command_line {
     set status [catch {exec [info nameofexecutable] $script $folder} message options]
     check_equal [lindex [dict get $options -errorcode] 0] CHILDSTATUS "non-zero exit"
     check_true {[string match "*ci_profile.tcl: *preamp.time: missing time file*" $message]} "error message"
+}
+
+case ci_profile_layout_checks {
+    # the DRC runs of a drawn block count with its extraction and LVS
+    set folder [ci_signoff ci_checks core]
+    set run [file join $folder core]
+    ci_tool $run spec/rg/tt/command.log 20
+    ci_tool $run cells/scrim_input/extract.log 10
+    ci_tool $run drc/main.log 30
+    ci_tool $run drc/magic_drc.log 15
+    set profile [ci_profile::configuration $folder core]
+    check_equal [dict get $profile rows] {{{cells (extraction, LVS and DRC)} 3 55} {rg 1 20}} "DRC with the cells"
+    file delete [file join $run drc main.log] [file join $run drc main.log.cmd] [file join $run drc magic_drc.log] [file join $run drc magic_drc.log.cmd]
+    check_error {ci_profile::configuration $folder core} "*drc: drc folder without tool runs" "empty drc folder"
 }
