@@ -17,11 +17,11 @@ namespace eval procedure {
     variable cycles 8
 
     # Wait from vdd and iref in range, with the tone running, to the first capture.
-    # The start-up row settles the output within 1% 200 us after the supply ramp, and the live testbench reads code 8 there within 0.01 dB of its settled gain.
+    # The start-up row settles the output within 1% 200 us after the supply ramp, and the live testbench reads code 8 there within 0.012 dB of its settled gain.
     variable powerup_s 200e-6
 
     # Wait after a code change
-    # The live testbench reads every code within 0.01 dB of its settled gain 2 us after a change, because every finger carries its current at every code.
+    # The live testbench reads every code within 0.007 dB of its settled gain 2 us after a change, because every finger carries its current at every code.
     variable code_settle_s 2e-6
 
     # pin write and relay time charged to every code on a tester
