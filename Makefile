@@ -91,8 +91,8 @@ results-tables:
 	tclsh doc/results.tcl build/signoff/preamp README.md doc/datasheet.md
 
 # calibration record on the model, parts trimmed by the production procedure at every corner
-# Corners that differ only in temperature share a run (ss_hot is ss, ff_cold is ff). The part count keeps the
-# whole target near 40 minutes on 3 cores, of which the signoff runs take about 14.
+# Corners that differ only in temperature share a run (ss_hot is ss, ff_cold is ff). The part counts keep the
+# whole target near 55 minutes on 4 cores, of which the 4000 parts on the model take about 37.
 CALIBRATION := build/calibration
 CALIBRATION_RUNS := tt ss ff ff_hot_low_supply ss_cold_low_passives ff_hot_low_supply_high_passives
 CALIBRATION_PARTS := 400

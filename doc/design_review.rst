@@ -231,3 +231,38 @@ The trim procedure and the model were run as a tester and a system designer woul
      - serious
      - The results target builds the layout and installs the packages that it runs, as ``make test`` does. At tt alone the replica drain offset (1.76 mV against 100 mV) was then taken by the sign-off command for a figure without its unit prefix, so the replica bench lists it as printed in mV, as it already did the source offset.
      - ``make`` run on a clean clone with an empty HOME, which printed the table at tt after 2 minutes 16 seconds.
+
+Review of the live trim
+-----------------------
+
+CI ran on a clean clone with an empty HOME, and the live testbench and the model's rejection were run outside CI on unseen cases. Both held. The findings below were left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The procedure refused 1 to 7 good model parts in 400 at each corner, mostly on the step from code 7 to 8. A step between two readings carried about 0.048 dB of noise against the check's margin of 0.145 dB, because a 100 uV tone gives only 1.6 mV at ``out`` and the unfiltered 100 MS/s digitizer aliases the part's wideband noise into each 16 us window. A larger tone is not free: against 100 uV the gain rose 0.04 dB at 1 mV and 0.52 dB at 3 mV at tt.
+     - serious
+     - The tone is 300 uV. The rise is the signal path's own expansion, not a shift of its bias: with the source node, ``hold`` and ``xgate`` each held by a large capacitor in a scratch copy of the tone testbench, the rise at 3 mV grew from 0.52 to 1.41 dB, so the servo's shift of ``xgate`` takes back more than half of it. ``mirror`` swings 118 mV with a second harmonic of 15% at 3 mV, because the load units carry about 1.25 uA each and the signal swings that current by a large fraction. The tone_error row holds the tone's gain within 0.02 dB of the small-signal gain at every corner, and the linearity testbench gives the input amplitude at which the gain departs by 0.1 dB.
+     - tone_error row, 0.0032 to 0.0072 dB, and an input range of 1.41 to 1.88 mV for 0.1 dB (``signoff run signoff/preamp.toml`` of 2026-12-23 23:05 UTC). ``make calibration`` of 2026-12-23 22:40 UTC on the model: a reading sigma of 0.011 dB, no part refused of 400 at each corner and of 2000 at ss_cold_low_passives, a 95% upper bound of 0.19% there, and every part within 23.68 to 24.20 dB. ``tests/procedure.test`` still refuses every crossed, stuck, inverted and falling part.
+   * - T2
+     - ``.ci/run`` took 127 minutes of user CPU and 3 of system, more than an hour on a 2-core machine. The trim testbench took about 72 CPU-minutes, 64 runs of about 68 s, each solving the operating point again at every code with a 20 ns step.
+     - serious
+     - The trim testbench solves the operating point once and changes the codes where its transient stops, as a tester does, and solves it again only for the held temperature. The tone runs at a 100 ns step (20 points a cycle, 0.0014 dB above a 20 ns step at tt and the same at every code) with only ``out`` saved, the start-up testbench steps at 1 us at most, and the trim sweep alters the pin drivers instead of reloading the deck. The model testbench reads the signal gains at 100 kHz, 1 MHz and 10 MHz from its band sweep, seeds the macro's operating point with the bias deck's levels, runs its block decks in two sections with only the vectors that it reads saved, and stops the model's edge sweep past each edge, with every printed figure unchanged at tt, ss and ff. Every row, corner, sample and planted fault is kept.
+     - CI section of the README, written by ``doc/ci_profile.tcl`` from the run folders of one ``signoff run``: 39.5 CPU-minutes for ``signoff/preamp.toml`` (113.5 before) and 2.5 for ``signoff/core.toml``, with the trim testbench at 16.3 of them in 64 runs.
+   * - T3
+     - ``trim::search`` measured and recorded a code in two near-identical branches, and ``procedure::trim`` kept its own lists of codes and gains, because a refusal raised as an error did not return the search's.
+     - moderate
+     - ``trim::gain`` measures a code once, records it and checks it against a given code. A refused search returns its status, reason, codes and gains, and the procedure keeps that one record of the part.
+     - ``tests/trim.test`` (a refused search returns the codes up to the refusal, at a walk step and at a neighbour) and ``tests/procedure.test``, unchanged, which still refuses every crossed, stuck, inverted and falling part.
+   * - T4
+     - ``lib/`` and ``trim/`` carried their own complex arithmetic, Gaussian elimination, normal equations, normal draw and spread beside tcllib, which the project already installs.
+     - moderate
+     - math::complexnumbers, math::linearalgebra (solveGauss for the tone fit, leastSquaresSVD with a check of its singular values for the group-weight fit) and math::statistics (random-normal, seeded by srand, mean and stdev) replace them. The input checks stay.
+     - ``tests/model.test``, ``tests/measure.test`` and ``tests/calibration.test``: known answers, garbled and singular inputs, and a seeded draw that repeats. The model testbench printed the same figures before and after at tt.

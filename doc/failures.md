@@ -96,4 +96,4 @@ With the leaf blocks alone the model's f_high was 4 to 10% above the transistors
 
 ## Good parts refused on the 7 to 8 step
 
-With the half-step check, `make calibration` refused 1 to 7 good model parts in 400 at each corner, each on a step check and most on the step between codes 7 and 8, where all four groups switch. One reading has a sigma of about 0.034 dB at 100 MS/s, so a step between two readings carries about 0.048 dB of noise, and the carry step's own mismatch adds to it against a margin of 0.145 dB. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB. This is not fixed yet. A longer window on a marginal step, or a second reading of both codes before a part is refused, would cut the noise share, and it stays open in `signoff/pending`.
+With the half-step check, `make calibration` refused 1 to 7 good model parts in 400 at each corner, each on a step check and most on the step between codes 7 and 8, where all four groups switch. One reading has a sigma of about 0.034 dB at 100 MS/s, so a step between two readings carries about 0.048 dB of noise, and the carry step's own mismatch adds to it against a margin of 0.145 dB. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB. The tone is now 300 uV, so a reading has a third of the noise (0.011 dB), and `make calibration` of 2026-12-23 22:40 UTC refused none of 400 parts at each corner and none of 2000 at ss_cold_low_passives. A larger tone was not taken, because the gain expands with the tone (0.04 dB at 1 mV and 0.52 dB at 3 mV at tt) and the part would be trimmed to a gain that small signals do not see.

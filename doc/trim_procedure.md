@@ -6,7 +6,7 @@ Every scrim-preamp part is trimmed once, at 27 C, to a midband gain of 24 dB. Th
 
 | pin | connection during trim |
 |---|---|
-| in | 500 kHz sine of 100 uV amplitude from a source of 10 ohm, 0 V DC |
+| in | 500 kHz sine of 300 uV amplitude from a source of 10 ohm, 0 V DC |
 | bypass | 47 nF to vss, with no more than 50 mohm ESR and 1 nH ESL |
 | iref | 20 uA into the pin |
 | trim3 to trim0 | driven to the code at CMOS levels of the part's supply |
@@ -19,15 +19,29 @@ The part must be at 27 C and at its own supply, because the code is chosen for t
 ## Sequence
 
 1. Power the part with the tone already applied, or apply it together with vdd and iref. The clock of the procedure starts when vdd and iref are in range.
-2. Write code 8 and wait 200 us. This is the start-up time of the specification's start-up row, and it also covers the settling of the bypass capacitor after the tone starts (about 8 us). The live testbench reads code 8 there within 0.004 dB of its settled gain at every corner.
-3. Capture the output over 8 cycles (16 us). The amplitude is taken from a least-squares fit of a sine, a cosine and an offset at exactly 500 kHz, so the output's DC level and the noise outside the fit's bandwidth drop out. The gain is the output amplitude over the 100 uV tone.
-4. Choose the second code from the first gain with the nominal step of 0.29 dB. From there the search moves one code at a time until two measured codes lie on either side of 24 dB, and keeps the one nearer to 24 dB (the lower code on a tie). Wait 2 us after every code change before the capture. A code change settles at once, because every finger carries its current at every code, and the live testbench reads every code within 0.004 dB of its settled gain after those 2 us.
+2. Write code 8 and wait 200 us. This is the start-up time of the specification's start-up row, and it also covers the settling of the bypass capacitor after the tone starts (about 8 us). The live testbench reads code 8 there within 0.012 dB of its settled gain at every corner.
+3. Capture the output over 8 cycles (16 us). The amplitude is taken from a least-squares fit of a sine, a cosine and an offset at exactly 500 kHz, so the output's DC level and the noise outside the fit's bandwidth drop out. The gain is the output amplitude over the 300 uV tone.
+4. Choose the second code from the first gain with the nominal step of 0.29 dB. From there the search moves one code at a time until two measured codes lie on either side of 24 dB, and keeps the one nearer to 24 dB (the lower code on a tie). Wait 2 us after every code change before the capture. A code change settles at once, because every finger carries its current at every code, and the live testbench reads every code within 0.007 dB of its settled gain after those 2 us.
 5. Measure the four codes that differ from the chosen code in one bit, where they have not been measured yet, the widest group first.
 6. Program the chosen code.
 
 Every gain is compared with the gain measured just before it, and every one-bit neighbour with the chosen code. The expected change is the code difference times 0.29 dB, and a change that departs from it by more than half of it, in sign or size, refuses the part at once. A good part has single steps between 0.287 and 0.292 dB at the corners and up to 0.339 dB over mismatch, inside the band of 0.145 to 0.435 dB.
 
 A part needs six codes when the search brackets 24 dB with code 8 and one neighbour, and one more for each further code walked. The analog test time is 217 us to the first gain (1 us to write the code, 200 us to wait and 16 us to capture), 19 us for each further code (1 us, 2 us and 16 us) and 1 us to program the result, so 313 us for six codes. Handler time is not included.
+
+## Tone amplitude
+
+The tone is 300 uV. The gain of the signal path rises with the tone, by about the square of its amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction (at tt 0.004 dB at 300 uV, 0.04 dB at 1 mV, 0.18 dB at 2 mV and 0.52 dB at 3 mV, beyond which the units' current reaches zero and the gain falls). A larger tone would therefore trim the part to a gain that small SQUID signals do not see, and a smaller one would give every reading more noise, which the step checks below must tolerate. At 300 uV the tone reads the gain within 0.0072 dB of the small-signal gain at every corner (tone_error row, at most 0.02 dB), and a reading has a sigma of about 0.011 dB on the model with the digitizer below.
+
+## Test time
+
+| codes measured | analog test time |
+|---|---|
+| 6 (the search brackets 24 dB with code 8 and one neighbour) | 313 us |
+| 7 | 332 us |
+| each further code | 19 us more |
+
+The time counts from vdd and iref in range to the programmed code, with 1 us for each pin write. Handler time and the tester's own set-up are not included.
 
 ## Refused parts
 
@@ -47,13 +61,13 @@ The procedure's tests refuse each of these defective parts on the model within t
 Each measured code prints one line, and the result one more. This is the live testbench at tt:
 
 ```
-code  8  amplitude 0.0016002 V  gain 24.0833 dB
-code  7  amplitude 0.0015483 V  gain 23.7973 dB
-code  0  amplitude 0.0012281 V  gain 21.7844 dB
-code 12  amplitude 0.0018239 V  gain 25.2199 dB
-code 10  amplitude 0.0017083 V  gain 24.6512 dB
-code  9  amplitude 0.0016531 V  gain 24.3660 dB
-chosen code 8  gain 24.0833 dB  codes tried 8 7 0 12 10 9  tester time 313 us
+code  8  amplitude 0.0047993 V  gain 24.0812 dB
+code  7  amplitude 0.0046449 V  gain 23.7972 dB
+code  0  amplitude 0.0036827 V  gain 21.7809 dB
+code 12  amplitude 0.0054761 V  gain 25.2270 dB
+code 10  amplitude 0.0051274 V  gain 24.6556 dB
+code  9  amplitude 0.0049618 V  gain 24.3703 dB
+chosen code 8  gain 24.0812 dB  codes tried 8 7 0 12 10 9  tester time 313 us
 ```
 
 A refused part ends in a line such as `refused: trim step from code 8 to code 0 is +3.909 dB, expected -2.320 dB  codes tried 8 0  tester time 50 us`.
@@ -83,10 +97,10 @@ Without an anti-alias filter, the part's output noise folds into the samples fro
 
 The first MEASURE of a part is asked to wait 200 us, counted from vdd and iref in range, and every later one 2 us.
 
-The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V: the supply ramps in 10 us, the tone starts at the end of the ramp, APPLY changes the trim pin drivers where the transient has stopped, and MEASURE runs the transient on by the wait and the window. The trim testbench (`benches/trim.tcl`) restarts the macro from its operating point for each code and discards its own 14 us of tone start in place of the waits. The calibration run (`trim/calibration.tcl`) runs the procedure on the model. A tester implements the commands with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
+The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V: the supply ramps in 10 us, the tone starts at the end of the ramp, APPLY changes the trim pin drivers where the transient has stopped, and MEASURE runs the transient on by the wait and the window. The trim testbench (`benches/trim.tcl`) starts the macro from its operating point, discards its own 14 us of tone start in place of the power-up wait, and then changes the codes where its transient stops, with the procedure's 2 us wait. The calibration run (`trim/calibration.tcl`) runs the procedure on the model. A tester implements the commands with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
 
-The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 24.028 and 24.123 dB and every live gain within 0.004 dB of the same code from the operating point (`signoff sim signoff/preamp.toml live --samples 0`, extracted core with schematic bias blocks).
+The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 24.026 and 24.126 dB and every live gain within 0.012 dB of the same code from the operating point (`signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC, extracted core with schematic bias blocks).
 
 ## Calibration record
 
-`make calibration` trims 400 virtual parts of the model with this procedure at every corner, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. Every trimmed part stayed within 24 +/- 0.5 dB, and 1 to 7 good parts in 400 at each corner were refused on a step check, mostly on the step between codes 7 and 8.
+`make calibration` trims 400 virtual parts of the model with this procedure at every corner, and 2000 at the corner with the most refusals or the noisiest reading, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. In the run of 2026-12-23 22:40 UTC every part was trimmed and stayed within 24 +/- 0.5 dB, and no part was refused, which bounds the refusal rate below 0.19% (95%) at ss_cold_low_passives, where 2000 parts were trimmed.
