@@ -255,7 +255,7 @@ CI ran on a clean clone with an empty HOME, and the live testbench and the model
      - ``.ci/run`` took 127 minutes of user CPU and 3 of system, more than an hour on a 2-core machine. The trim testbench took about 72 CPU-minutes, 64 runs of about 68 s, each solving the operating point again at every code with a 20 ns step.
      - serious
      - The trim testbench solves the operating point once and changes the codes where its transient stops, as a tester does, and solves it again only for the held temperature. The tone runs at a 100 ns step (20 points a cycle, 0.0014 dB above a 20 ns step at tt and the same at every code) with only ``out`` saved, the start-up testbench steps at 1 us at most, and the trim sweep alters the pin drivers instead of reloading the deck. The model testbench reads the signal gains at 100 kHz, 1 MHz and 10 MHz from its band sweep, seeds the macro's operating point with the bias deck's levels, runs its block decks in two sections with only the vectors that it reads saved, and stops the model's edge sweep past each edge, with every printed figure unchanged at tt, ss and ff. Every row, corner, sample and planted fault is kept.
-     - CI section of the README, written by ``doc/ci_profile.tcl`` from the run folders of one ``signoff run``: 39.5 CPU-minutes for ``signoff/preamp.toml`` (113.5 before) and 2.5 for ``signoff/core.toml``, with the trim testbench at 16.3 of them in 64 runs.
+     - CI section of the README, written by ``doc/ci_profile.tcl`` from the run folders of the CI run on a clean clone of 2026-12-23 23:17 UTC: 37.8 CPU-minutes for ``signoff/preamp.toml`` (113.5 before) and 2.5 for ``signoff/core.toml``, with the trim testbench at 16.3 minutes in 64 runs, and 41.0 CPU-minutes for the whole ``.ci/run`` with the unit tests.
    * - T3
      - ``trim::search`` measured and recorded a code in two near-identical branches, and ``procedure::trim`` kept its own lists of codes and gains, because a refusal raised as an error did not return the search's.
      - moderate
