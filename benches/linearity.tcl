@@ -4,6 +4,7 @@ set root [file join [file dirname [info script]] ..]
 source [file join $root lib spice.tcl]
 source [file join $root lib measure.tcl]
 source [file join $root trim procedure.tcl]
+source [file join $root lib fresh_part.tcl]
 
 namespace eval linearity {
     # tone amplitudes of the range sweep, after the production tone
@@ -11,21 +12,13 @@ namespace eval linearity {
 
     # departure from the small-signal gain that ends the range
     variable limit_db 0.1
-
-    # Discard the bypass transient of the tone, which starts with each run.
-    variable settle_s 14e-6
 }
 
 # Tone gain at one amplitude from the operating point
 proc linearity::tone_gain {session folder amplitude} {
-    variable settle_s
-    set table [file join $folder tone_[format %.0f [expr {$amplitude * 1e6}]]u.txt]
-    file delete $table
-    set stop [expr {$settle_s + [procedure::window_s]}]
     spice::run $session [format "alter @vsquid\[sin\] = \[ 0 %g %g \]" $amplitude $procedure::tone_hz]
-    spice::run $session "tran $spice::tone_step $stop $settle_s $spice::tone_step\nwrdata $table v(out)"
-    lassign [measure::read_columns $table] times values
-    return [measure::gain_db [measure::tone_amplitude $times $values $procedure::tone_hz] $amplitude]
+    set output [fresh_part::measure $session $folder 0 [procedure::window_s] $procedure::tone_hz]
+    return [measure::gain_db $output $amplitude]
 }
 
 set folder $env(SIGNOFF_DIR)
