@@ -9,13 +9,16 @@
 rsquid squid in 10
 
 * tail bypass, 47 nF with its ESR and ESL
-cbypass bypass bypass_esr 47n
-rbypass_esr bypass_esr bypass_esl 50m
+.param bypass_c=47n bypass_esr=50m
+cbypass bypass bypass_esr {bypass_c}
+rbypass_esr bypass_esr bypass_esl {bypass_esr}
 lbypass bypass_esl 0 1n
 
 * reference current from a bench source with 1 Mohm and 1 pF
 * It follows vdd so that the pin is never driven while the macro is unpowered.
-giref 0 iref vdd 0 {20u/vdd}
+* iref_scale moves it to the ends of its tolerance.
+.param iref_scale=1
+giref 0 iref vdd 0 {iref_scale*20u/vdd}
 riref iref 0 1meg
 ciref iref 0 1p
 

@@ -10,9 +10,9 @@ set vdd $env(SIGNOFF_VDD)
 set code 8
 set tone_hz 500e3
 set tone_v 100e-6
-set i_reference 20e-6
 set pi [expr {acos(-1.0)}]
 set board [file join $root benches board.spice]
+set i_reference [expr {20e-6 * [spice::board_parameter $board iref_scale]}]
 set rejection_points {100k 100e3 1m 1e6 10m 10e6}
 
 # Write a block deck from its plain deck, or from one .lib section of it, with the corner's models and netlist and

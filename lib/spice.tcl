@@ -106,12 +106,32 @@ proc spice::number {text} {
     return [expr {$mantissa * $scale}]
 }
 
-# Value of a two-terminal element on a board file, such as "cbypass bypass bypass_esr 47n"
+# Default of a .param on a board file, or the value that the bench run sets
+# signoff passes a row's parameter to a command bench as SIGNOFF_<NAME>, and the deck's .param then loses.
+proc spice::board_parameter {path name} {
+    global env
+    set variable SIGNOFF_[string toupper $name]
+    if {[info exists env($variable)]} {
+        return [number $env($variable)]
+    }
+    set text [measure::read_text $path "board file"]
+    set found [regexp -inline -line -nocase "^\\.param\\s.*\\m$name\\s*=\\s*(\\S+)" $text]
+    if {[llength $found] != 2} {
+        error "$path: no .param $name"
+    }
+    return [number [lindex $found 1]]
+}
+
+# Value of a two-terminal element on a board file, such as "cbypass bypass bypass_esr 47n" or "{bypass_c}"
 proc spice::element_value {path element} {
     set text [measure::read_text $path "board file"]
     set found [regexp -inline -line -nocase "^$element\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*$" $text]
     if {[llength $found] != 2} {
         error "$path: no two-terminal element $element with a plain value"
     }
-    return [number [lindex $found 1]]
+    set value [lindex $found 1]
+    if {[regexp {^\{([A-Za-z_][A-Za-z0-9_]*)\}$} $value -> name]} {
+        return [board_parameter $path $name]
+    }
+    return [number $value]
 }

@@ -49,8 +49,8 @@ case procedure_trims_a_part {
     check_equal $::part_applied {8 7 0 12 10 9 8} "codes applied, the chosen code last"
     check_near [dict get $result gain_db] 24.12 1e-6 "gain at the chosen code"
     check_near [dict get $result tester_s] [expected_tester_s 6 1] 1e-12 "test time"
-    check_near [dict get $result tester_s] 313e-6 1e-12 "217 us to the first gain, 5 x 19 us, 1 us to program"
-    check_near [lindex $::part_settles 0] 200e-6 1e-12 "power-up wait before the first capture"
+    check_near [dict get $result tester_s] 413e-6 1e-12 "317 us to the first gain, 5 x 19 us, 1 us to program"
+    check_near [lindex $::part_settles 0] 300e-6 1e-12 "power-up wait before the first capture"
     check_near [lindex $::part_settles 1] 2e-6 1e-12 "code settling before a later capture"
     lassign $::part_window window frequency
     check_near $window 16e-6 1e-12 "window of 8 cycles"
@@ -190,11 +190,11 @@ case procedure_logs_each_code {
     procedure::trim part_apply {part_measure 21.8 0.29} {lappend ::procedure_lines}
     check_equal [llength $::procedure_lines] 7 "six codes and the result"
     check_true {[string match "code  8  amplitude * gain 24.1200 dB" [lindex $::procedure_lines 0]]} "first line"
-    check_true {[string match "chosen code 8 *codes tried 8 7 0 12 10 9*tester time 313 us" [lindex $::procedure_lines end]]} "last line"
+    check_true {[string match "chosen code 8 *codes tried 8 7 0 12 10 9*tester time 413 us" [lindex $::procedure_lines end]]} "last line"
     new_part
     set ::procedure_lines {}
     procedure::trim part_apply {part_measure 26.0 -0.28} {lappend ::procedure_lines}
-    check_true {[string match "refused: trim step from code 8 to code 9 *codes tried 8 9*tester time 236 us" [lindex $::procedure_lines end]]} "refusal line"
+    check_true {[string match "refused: trim step from code 8 to code 9 *codes tried 8 9*tester time 336 us" [lindex $::procedure_lines end]]} "refusal line"
 }
 
 # Parts on the real-number model, from the plain parameter set of the model cases

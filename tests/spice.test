@@ -20,3 +20,19 @@ case spice_board_values {
     check_error {spice::element_value $board giref} "*no two-terminal element giref*" "controlled source"
     check_error {spice::element_value [file join $::temp_folder absent.spice] cnext} "*not found*" "absent board"
 }
+
+case spice_board_parameters {
+    set board [temp_file board_parameters.spice "* board\n.param bypass_c=47n bypass_esr=50m\ncbypass bypass bypass_esr {bypass_c}\nrbypass_esr bypass_esr bypass_esl {bypass_esr}\nrwire a b {wire_r}\n.param iref_scale=1\n"]
+    unset -nocomplain ::env(SIGNOFF_BYPASS_C) ::env(SIGNOFF_IREF_SCALE)
+    check_relative [spice::element_value $board cbypass] 47e-9 1e-12 "capacitor from its .param"
+    check_relative [spice::element_value $board rbypass_esr] 50e-3 1e-12 "second .param on the line, not the first"
+    check_relative [spice::board_parameter $board iref_scale] 1.0 1e-12 "parameter on a later line"
+    set ::env(SIGNOFF_BYPASS_C) 42.3n
+    check_relative [spice::element_value $board cbypass] 42.3e-9 1e-12 "value set by the bench run"
+    check_relative [spice::element_value $board rbypass_esr] 50e-3 1e-12 "other parameters keep their default"
+    set ::env(SIGNOFF_BYPASS_C) 42.3x
+    check_error {spice::element_value $board cbypass} "*not a SPICE number*" "garbled value from the bench run"
+    unset ::env(SIGNOFF_BYPASS_C)
+    check_error {spice::element_value $board rwire} "*no .param wire_r*" "parameter without a default"
+    check_error {spice::board_parameter $board bypass} "*no .param bypass*" "name that only starts a parameter"
+}

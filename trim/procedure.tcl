@@ -17,8 +17,8 @@ namespace eval procedure {
     variable cycles 8
 
     # Wait from vdd and iref in range, with the tone running, to the first capture.
-    # The start-up row settles the output within 1% 200 us after the supply ramp, and the live testbench reads code 8 there within 0.012 dB of its settled gain.
-    variable powerup_s 200e-6
+    # The servo's crossover sits near 15 kHz to keep the bypass edge low, so at the start-up row's 200 us the first capture is still up to 0.06 dB off (ss, and ff at 85 C, 1.62 V with high passives). At 300 us the live testbench read it there within 0.002 dB.
+    variable powerup_s 300e-6
 
     # Wait after a code change
     # The live testbench reads every code within 0.007 dB of its settled gain 2 us after a change, because every finger carries its current at every code.

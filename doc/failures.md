@@ -97,3 +97,13 @@ With the leaf blocks alone the model's f_high was 4 to 10% above the transistors
 ## Good parts refused on the 7 to 8 step
 
 With the half-step check, `make calibration` refused 1 to 7 good model parts in 400 at each corner, each on a step check and most on the step between codes 7 and 8, where all four groups switch. One reading has a sigma of about 0.034 dB at 100 MS/s, so a step between two readings carries about 0.048 dB of noise, and the carry step's own mismatch adds to it against a margin of 0.145 dB. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB. The tone is now 300 uV, so a reading has a third of the noise (0.011 dB), and `make calibration` of 2026-12-23 22:40 UTC refused none of 400 parts at each corner and none of 2000 at ss_cold_low_passives. A larger tone was not taken, because the gain expands with the tone (0.04 dB at 1 mV and 0.52 dB at 3 mV at tt) and the part would be trimmed to a gain that small signals do not see.
+
+## Lower edge 91 kHz with the bypass 10% low
+
+With the bypass at 42.3 nF (47 nF less 10%), f_low was 90.97 kHz at ff_cold against the aim of 90 (`signoff sim signoff/preamp.toml ac --corner ff_cold --at bypass_c=42.3n`, schematic). gm_in against the capacitor gives only 79.5 kHz there at 47 nF. The rest came from the servo, whose crossover of 25 kHz at ff_cold is a second high-pass edge on `mirror`. Slowing the servo tenfold on a scratch copy moved f_low from 83.6 to 76.0 kHz at 47 nF. The servo's pair now runs on 2.5 uA instead of 5 uA, and its resistor to the current-source gate is 3 Mohm instead of 1.5 Mohm, so the loop gain stays near 80 and the crossover falls to 15 kHz. f_low at 42.3 nF is now 87.0 kHz at ff_cold and 93.1 kHz with iref 10% high as well (extracted core with schematic bias blocks).
+
+A degenerated pair on a 10 uA tail (40 kohm a side) was tried first on the schematic, for a faster slew of the 600 pF. Its crossover fell to 6.4 kHz at ff_hot_low_supply_high_passives, and the output there was still 0.28% from its final value 200 us after the supply ramp, against 0.03% before. It was dropped.
+
+## First capture 0.06 dB off after power-up
+
+With the slower servo, the live testbench read code 8 0.061 dB from its settled gain at ff_hot_low_supply_high_passives and 0.053 dB at ss, 200 us after power-up, against the live_settle limit of 0.05 (extracted core with schematic bias blocks). The current-source gate had not settled, because the servo's crossover falls to its lowest value hot at low supply. The procedure now waits 300 us before the first capture, and the same runs read 0.0009 and 0.0018 dB. The analog test time of a part rises by 100 us.
