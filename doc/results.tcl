@@ -15,11 +15,19 @@ namespace eval results {
     variable rows {
         noise "Input noise density" "500 kHz, 10 ohm source" tt
             "extracted core"
+        noise_iref_low "Input noise density, iref low" "500 kHz, 18 uA into iref" "tt iref_scale=0.9"
+            "extracted core"
+        noise_bypass_esr "Input noise density, bypass ESR high" "500 kHz, 0.5 ohm ESR" "tt bypass_esr=0.5"
+            "extracted core"
         gain "Gain after trim" "500 kHz, code chosen at 27 C, held at 0, 27 and 85 C" "tt temp=27"
             "extracted core"
         gain_mismatch "Gain after trim over mismatch" "20 samples at tt, 0 and 85 C, typ is their mean" mean
             "extracted core"
         f_low "Lower -3 dB edge" "47 nF tail bypass" tt
+            "extracted core"
+        f_low_bypass_low "Lower -3 dB edge, bypass low" "42.3 nF tail bypass (47 nF less 10%)" "tt bypass_c=42.3n"
+            "extracted core"
+        f_low_tolerance "Lower -3 dB edge, bypass low and iref high" "42.3 nF, 22 uA into iref" "tt bypass_c=42.3n iref_scale=1.1"
             "extracted core"
         f_high "Upper -3 dB edge" "into 2 pF" tt
             "extracted core"
@@ -399,7 +407,9 @@ proc results::read_values {path} {
         if {![regexp {^[a-z][a-z0-9_]*$} $row]} {
             fail $path $line_number "bad row name \"$row\""
         }
-        if {![regexp {^([A-Za-z][A-Za-z0-9_]*)( temp=-?[0-9]+(\.[0-9]+)?)?( sample [0-9]+)?$} $where -> corner]} {
+        # A place is a corner, the parameters of the row's at in signoff's order, and a sample.
+        set parameter {[a-z][a-z0-9_]*=[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?[a-z]*}
+        if {![regexp "^(\[A-Za-z\]\[A-Za-z0-9_\]*)((?: $parameter)*)( sample \[0-9\]+)?\$" $where -> corner]} {
             fail $path $line_number "bad place \"$where\""
         }
         if {![is_number $value]} {

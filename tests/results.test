@@ -81,6 +81,9 @@ case results_values_refused {
         "up,tt,1,dB,schematic\nup,tt,2,dB,schematic\n" "*line 3: up at tt given twice (first on line 2)*"
         "up,tt,1,dB,schematic\nup,ss,2,mV,schematic\n" "*line 3: up in \"mV\" here but in \"dB\" on line 2*"
         "up,tt temp=hot,1,dB,schematic\n" "*line 2: bad place*"
+        "up,tt bypass_c=,1,dB,schematic\n" "*line 2: bad place*"
+        "up,tt  iref_scale=0.9,1,dB,schematic\n" "*line 2: bad place*"
+        "up,tt iref_scale=0.9 sample,1,dB,schematic\n" "*line 2: bad place*"
         "up,\"tt\",1,dB,schematic\n" "*line 2: garbled line*"
     } {
         set path [temp_file results_refused.csv $header$text]
@@ -89,6 +92,14 @@ case results_values_refused {
     set path [temp_file results_header.csv "row,where,value,unit\nup,tt,1,dB\n"]
     check_error {results::read_values $path} "*line 1: expected the header*" "short header"
     check_error {results::read_values [file join $::temp_folder results_absent.csv]} "*results_absent.csv: missing values file*" "missing file"
+}
+
+case results_values_parameters {
+    set header "row,where,value,unit,netlist\n"
+    set path [temp_file results_parameters.csv "${header}up,ff_cold bypass_c=42.3n iref_scale=1.1,93,kHz,schematic\nup,tt temp=-5 sample 3,80,kHz,schematic\n"]
+    set entries [dict get [results::read_values $path] up]
+    check_equal [lmap entry $entries {dict get $entry corner}] {ff_cold tt} "corners before the parameters"
+    check_equal [dict get [lindex $entries 0] where] "ff_cold bypass_c=42.3n iref_scale=1.1" "place kept whole"
 }
 
 case results_limits_reader {
@@ -148,6 +159,8 @@ case results_tables {
         "| Gain after trim | 500 kHz, code chosen at 27 C, held at 0, 27 and 85 C | 23.60 (ff) | 24.00 | 24.30 (ss) | dB | 23.5 to 24.5 | extracted core | met |"
         "| Gain after trim over mismatch | 20 samples at tt, 0 and 85 C, typ is their mean | 23.70 | 23.90 | 24.10 | dB | 23.5 to 24.5 | extracted core | met |"
         "| Lower -3 dB edge | 47 nF tail bypass | 70.0 (ff) | 80.0 | 110.0 (ss) | kHz | at most 100 | extracted core | missed |"
+        "| Lower -3 dB edge, bypass low | 42.3 nF tail bypass (47 nF less 10%) | 85.0 (ss) | 88.0 | 89.5 (ff_cold) | kHz | at most 90 | extracted core | met |"
+        "| Input noise density, iref low | 500 kHz, 18 uA into iref | 1.250 | 1.250 | 1.460 (ff) | nV/rtHz | at most 1.45 | extracted core | missed |"
         "| Largest trim step | between adjacent codes | 0.290 | 0.290 | 0.290 | dB | at most 0.3 | extracted core | met |"
         "| Model gain error | 500 kHz, same corner and code | 0.037 | 0.037 | 0.060 (ff) | dB | at most 0.5 | model against extracted core | met |"
         "| Fold sink Gm over input gm | 500 kHz | 0.180 | 0.180 | 0.180 | - | at most 0.5 | extracted core with schematic bias blocks | met |"
@@ -157,7 +170,7 @@ case results_tables {
     } {
         check_true {$expected in $lines} "line \"$expected\""
     }
-    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 21 "rows met"
+    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 24 "rows met"
 
     # model table, tt, ss and ff first
     set corners [lmap line [lsearch -all -inline -regexp $lines {^\| [a-z_]+ \| [0-9]}] {lindex $line 1}]

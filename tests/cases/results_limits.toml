@@ -142,3 +142,27 @@ name = "tone_error"
 figure = "linearity.tone_error_db"
 max = 0.02
 unit = "dB"
+
+[[spec]]
+name = "f_low_bypass_low"
+figure = "ac.f_low_khz"
+max = 90
+unit = "kHz"
+
+[[spec]]
+name = "f_low_tolerance"
+figure = "ac.f_low_khz"
+max = 100
+unit = "kHz"
+
+[[spec]]
+name = "noise_iref_low"
+figure = "noise.en_500k"
+max = 1.45
+unit = "nV/rtHz"
+
+[[spec]]
+name = "noise_bypass_esr"
+figure = "noise.en_500k"
+max = 1.5
+unit = "nV/rtHz"
