@@ -43,10 +43,12 @@ The input device is a pfet_01v8 of 240 fingers whose n-well is tied to its own s
 | temperature | 0 | 27 | 85 | C |
 | source resistance | 4 | 10 | 10 | ohm |
 | load capacitance on out | | 2 | | pF |
-| reference current into iref | | 20 | | uA |
-| bypass capacitor | | 47 | | nF |
-| bypass capacitor ESR | | | 50 | mohm |
+| reference current into iref | 18 | 20 | 22 | uA |
+| bypass capacitance, effective at the source level | 42.3 | 47 | | nF |
+| bypass capacitor ESR at 500 kHz | | 0.05 | 0.5 | ohm |
 | bypass capacitor ESL | | | 1 | nH |
+
+The bypass capacitance is the effective value at the part's temperature and DC bias (the `bypass` pin sits 0.9 to 1.1 V above vss), so a ceramic capacitor must be chosen with its tolerance and DC-bias derating inside 42.3 nF. The lower edge follows gm_in over the capacitance, and the rows at the ends of these ranges are in the table below: f_low at 42.3 nF, f_low at 42.3 nF with 22 uA into iref, the noise with 18 uA into iref and the noise with 0.5 ohm of ESR. The ESR adds its thermal noise in series with the source of the input device and degenerates the gain slightly, which the trim takes up.
 
 The macro is characterized at three process corners (tt at 1.8 V and 27 C, ss at 1.62 V and 0 C with high passives, ff at 1.98 V and 85 C with low passives) and at five crossings of these ranges: ss at 85 C, ff at 0 C, ff at 85 C and 1.62 V, ss at 0 C and 1.62 V with low passives, and ff at 85 C and 1.62 V with high passives.
 
@@ -153,8 +155,8 @@ From `signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC (verdict PASS)
 ```
                  10 ohm                  scrim-preamp
   DC-SQUID ──────/\/\/───── in                       out ──────── demodulator (2 pF)
-                                     bypass ──┬── 47 nF, ESR <= 50 mohm, ESL <= 1 nH ── vss
-  20 uA reference ───────── iref
+                                     bypass ──┬── 47 nF (at least 42.3 nF effective), ESR <= 0.5 ohm, ESL <= 1 nH ── vss
+  20 uA +/- 10% ─────────── iref
   trim code (fuses or    ── trim3..trim0
   registers, CMOS levels)
   1.62 to 1.98 V ────────── vdd              vss ──── SQUID ground
