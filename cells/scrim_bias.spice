@@ -57,7 +57,7 @@ xcasc_replica gref casc rfold vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.5 nf=1 ad=1.
 * reference sink, four sink fingers and one resistor unit (ratio 48), its gate taken from the replica cascode drain
 * rfold then sits at the fold level, and the sink copies tail plus cascode reference.
 * The gate is a port of its own so that a loop bench can open the replica loop there. The macro ties it to gref.
-xsink_ref rfold sink_gate rsink_source vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xsink_ref rfold sink_gate rsink_source vss sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xsink_ref_res rsink_source vss vss sky130_fd_pr__res_high_po w=1.41 l=38
 * loop pole of the replica, also a first filter for the sink gate
 xgref_cap vss gref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=1 m=1 ad=14.5 as=14.5 pd=205.8 ps=205.8

@@ -39,8 +39,8 @@ proc draw_scrim_fold {} {
     # One row of 64 fingers per ring keeps every diffusion within 15 um of a tap (LU.2).
     set sink_nf 64
     set sink_rings 3
-    set sink_w 12
-    set sink_l 2
+    set sink_w 15
+    set sink_l 2.5
     set sink_pitch [expr {$sink_l + 0.29}]
     set sink_half_x [expr {$sink_nf / 2 * $sink_pitch + 0.655}]
     set sink_half_y [expr {$sink_w / 2.0 + 0.87}]
