@@ -97,3 +97,32 @@ With the leaf blocks alone the model's f_high was 4 to 10% above the transistors
 ## Good parts refused on the 7 to 8 step
 
 With the half-step check, `make calibration` refused 1 to 7 good model parts in 400 at each corner, each on a step check and most on the step between codes 7 and 8, where all four groups switch. One reading has a sigma of about 0.034 dB at 100 MS/s, so a step between two readings carries about 0.048 dB of noise, and the carry step's own mismatch adds to it against a margin of 0.145 dB. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB. The tone is now 300 uV, so a reading has a third of the noise (0.011 dB), and `make calibration` of 2026-12-23 22:40 UTC refused none of 400 parts at each corner and none of 2000 at ss_cold_low_passives. A larger tone was not taken, because the gain expands with the tone (0.04 dB at 1 mV and 0.52 dB at 3 mV at tt) and the part would be trimmed to a gain that small signals do not see.
+
+## Fold rings without a metal path to vss
+
+In the first drawn core the fold sink's two rings and the cascode's ring reached vss only through the resistor ring, and only the bottom side of that ring had metal to the vss port. Its sides were local interconnect 0.17 um wide and 43.5 um tall (about 1.6 kohm for both), so the body of the 1.5 mA sink sat about 1 kohm from vss. No testbench saw it, because the extraction merges the substrate into one node: the noise at tt on the extracted core was 1.1878 nV/rtHz before and after the fix. Every ring now carries metal1 with contacts along all four sides, and a metal1 vss bus on each side covers the rings' sides from a bottom bar on the vss port (metal3) to the top of the block. The gates leave their rings on metal2. A metal-only trace of the drawn GDS with KLayout (run outside the repository, local interconnect, diffusion and substrate left out) reached 1 of 24 points on the ring sides from the vss port before the fix, and all 30 of the new rings after it, both in the fold alone and from the core's vss pin.
+
+## Sink flicker noise against finger size
+
+The stretch noise row wants about 310 (1e-18 V2/Hz at `out`) against 369 at tt on the schematic, so the sink's 1/f part (7.9 of its 19.8) was tried with larger fingers. The sink keeps 192 fingers at the same W/L, because its reference in the bias block must stay four fingers for the ratio of 48. Each finger size below was run with the reference changed with it. The figures are output noise power at 500 kHz from the noise testbench's `.noise` at tt, on the schematic.
+
+| sink finger | sink | sink 1/f | sink channel | 180 ohm | total | input noise (nV/rtHz) | f_high (MHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 12/2 | 19.77 | 7.92 | 11.69 | 36.02 | 369.05 | 1.1998 | 52.0 |
+| 15/2.5 | 17.92 | 5.40 | 12.33 | 35.66 | 366.52 | 1.1959 | 50.7 |
+| 18/3 | 17.31 | 4.01 | 13.09 | 35.22 | 364.98 | 1.1941 | 49.1 |
+| 21/3.5 | 17.35 | 3.15 | 13.96 | 34.72 | 363.91 | 1.1934 | 47.4 |
+| 24/4 | 17.79 | 2.59 | 14.93 | 34.17 | 363.11 | 1.1933 | 45.5 |
+| 30/5 | 19.40 | 1.93 | 17.13 | 32.93 | 362.07 | 1.1942 | 42.0 |
+
+The 1/f part falls with the gate area, but the channel noise rises, because the larger gate capacitance pulls the filtered sink gate (300 pF, about 1.1 kohm at 500 kHz) along with the source and weakens the degeneration. With an ideal 1 uF added on the sink gate in a scratch copy of the deck, the channel part stayed at 10.6 to 10.7 for 12/2, 15/2.5 and 24/4, and the total fell to 363.0 with 12/2. The input noise therefore stops falling beyond 21/3.5, and above 1 MHz the larger sinks are noisier (1.0898 nV/rtHz at 5 MHz with 12/2, 1.0979 with 24/4). At 85 C the best size is smaller: ss at 85 C gave 1.3695 nV/rtHz with 12/2, 1.3660 with 18/3 and 1.3675 with 24/4 on the schematic. Headroom, split and the sink row barely move. The sink row gives 0.1775 at tt on the extracted core with either size, and 0.2153 at ff, 85 C, 1.62 V with 15/2.5. With 15/2.5, `make headroom` gives a sink margin of 0.141 V and a split of 0.964 at ss, 0 C, 1.62 V (0.141 V and 0.963 with 12/2), and `fold` sits at 0.589 V at ss, 85 C, 1.62 V.
+
+Two sizes were drawn and run on the extracted core. The 12/2 row comes from the layout before the vss straps, which gave the same noise and f_high at tt as the strapped 12/2 layout. The model figures are the largest over the eight corners, at ss, 85 C for f_high and at ff, 85 C, 1.62 V for the gain error, and the fold pole is the model testbench's fit at ss, 85 C.
+
+| sink finger | total at tt | sink 1/f at tt | input noise at tt (nV/rtHz) | f_high at tt and ss, 85 C (MHz) | fold pole (MHz) | model_f_high (%) | model gain error (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 12/2 | 361.00 | 7.91 | 1.1878 | 40.6, 32.8 | 118.5 | 2.10 | 0.075 |
+| 15/2.5 | 358.36 | 5.39 | 1.1839 | 39.9, 31.2 | 93.5 | 3.34 | 0.100 |
+| 18/3 | 356.70 | 4.00 | 1.1821 | 39.0, 29.4 | 75.1 | 4.53 | 0.128 |
+
+The sink is now 15/2.5, which takes 2.6 of the 361 at tt on the extracted core. 18/3 would take 1.7 more but leaves the model's f_high within 0.5% of its 5% limit. The model misses the larger sink because its fold block holds the sink gate at an ideal level, while in the macro the sink's gate-drain capacitance carries `fold` onto the filtered gate (0.069 V per volt of input with 18/3 against 0.034 with 12/2 at ss, 85 C on the schematic), and the cascode's signal current falls by 0.4%. The noise row stays missed at 1.184 nV/rtHz (see the noise target at tt above).
