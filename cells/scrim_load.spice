@@ -26,9 +26,10 @@ xog2 out og2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 mult=4 m=4 ad=0
 xog1 out og1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 mult=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xog0 out og0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 mult=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output diode at the input's current density (0.22 uA/um), so gm_in/g_out is the current ratio
+* output diode, 14 fingers of the input's 24/1 at its current density, so gm_in/g_out is the current ratio
+* L 1 as on the input, which quarters the diode's flicker noise against 12/0.5 fingers.
 * n-well on out, otherwise the body effect would move g_out with the level and vdd would reach out through the well
-xdiode vss vss out out sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=14 ad=24.36 as=27.84 pd=172.1 ps=196.8
+xdiode vss vss out out sky130_fd_pr__pfet_01v8 w=336 l=1 nf=14 ad=48.72 as=55.68 pd=340.1 ps=388.8
 
 * hold filter, 400 kohm and 50 pF (20 us)
 * A held finger follows mirror by 1/(2 pi f tau) at 500 kHz, which would shrink the span, so tau is at least 20 us.

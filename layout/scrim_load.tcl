@@ -88,14 +88,14 @@ proc scrim_load::draw {} {
     # Draw the devices
     device_cell scrim_load_unit sky130_fd_pr__pfet_01v8_lvt {w 0.84 l 1 nf 1 guard 0 botc 0} scrim_load
     device_cell scrim_load_source sky130_fd_pr__pfet_01v8_lvt {w 12 l 4 nf 34 guard 0 topc 0} scrim_load
-    device_cell scrim_load_diode sky130_fd_pr__pfet_01v8 {w 12 l 0.5 nf 14 botc 0 viagb 100} scrim_load
+    device_cell scrim_load_diode sky130_fd_pr__pfet_01v8 {w 24 l 1 nf 14 botc 0 viagb 100} scrim_load
     device_cell scrim_load_res sky130_fd_pr__res_high_po_0p35 {l 43.3 nx 10 snake 1 viagt 100} scrim_load
     device_cell scrim_load_cap sky130_fd_pr__cap_mim_m3_1 {w 25 l 25 nx 8 ny 5} scrim_load
 
     # Set the columns
     set width 224.5
     set xs 93.575
-    set xd 190.0
+    set xd 193.5
     set xr 5.2
     set xm 112.14
     set mirror_left {10.8 13.8}
@@ -120,7 +120,7 @@ proc scrim_load::draw {} {
     set yb [expr {$yn + 4.0}]
     set ym [expr {$yb + 67.9}]
     set yr [expr {$yb - 20.5}]
-    set yd 10.5
+    set yd 16.5
 
     # Place the unit rows, with a dummy at each end
     set row1 [lmap token $row0 {dict get $exchange $token}]
@@ -226,20 +226,20 @@ proc scrim_load::draw {} {
 
     # Tie the substrate along the bottom edge and beside the diode
     tap p 0.8 1.215 [expr {$width - 0.8}] 1.385
-    tap p 181.2 1.215 181.37 [expr {$yd + 7.0}]
+    tap p 181.2 1.215 181.37 [expr {$yd + 13.0}]
 
     # Place the output diode, with source and guard ring on out, gate and drain on vss
     place_cell scrim_load_diode $xd $yd
-    paint_rect metal1 181.14 [expr {$yd + 6.025}] [expr {$xd + 5.365}] [expr {$yd + 6.6}]
+    paint_rect metal1 181.14 [expr {$yd + 12.025}] [expr {$xd + 8.865}] [expr {$yd + 12.6}]
     for {set i 0} {$i <= 14} {incr i} {
-        set x [expr {$xd + ($i - 7) * 0.79}]
+        set x [expr {$xd + ($i - 7) * 1.29}]
         if {$i % 2} {
-            paint_rect metal1 [expr {$x - 0.115}] [expr {$yd + 5.7}] [expr {$x + 0.115}] [expr {$yd + 6.1}]
+            paint_rect metal1 [expr {$x - 0.115}] [expr {$yd + 11.7}] [expr {$x + 0.115}] [expr {$yd + 12.1}]
         } else {
-            paint_rect metal1 [expr {$x - 0.115}] [expr {$yd - 6.7}] [expr {$x + 0.115}] [expr {$yd - 6.0}]
+            paint_rect metal1 [expr {$x - 0.115}] [expr {$yd - 12.7}] [expr {$x + 0.115}] [expr {$yd - 12.0}]
         }
     }
-    paint_rect metal1 [expr {$xd - 1.0}] 2.9 [expr {$xd + 1.0}] [expr {$yd - 6.6}]
+    paint_rect metal1 [expr {$xd - 1.0}] 2.9 [expr {$xd + 1.0}] [expr {$yd - 12.6}]
     pillar $xd 3.3 metal3
     paint_rect metal3 [lindex $out_right 0] 2.5 $width 5.5
 
