@@ -1,8 +1,8 @@
 * scrim-preamp load servo
 
 .subckt scrim_servo vdd vss mirror unitref servo_tail xgate
-* reference diode, 8 load units at 10 uA, so a unit runs at 1.25 uA and the output near 84 uA
-xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=1 nf=8 ad=0.9744 as=1.218 pd=9.04 ps=11.3
+* reference diode, 8 load units at 10 uA, so a unit runs at 1.25 uA and the output near 88 uA
+xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=3 nf=8 ad=3.248 as=4.06 pd=24.72 ps=30.9
 
 * input pair, 8/8 at 2.5 uA a side, Vov near 0.13 V
 * mirror falls to 0.87 V at ss, 0 C, 1.62 V, so the pair is wide enough to leave its tail saturated there.

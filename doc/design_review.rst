@@ -174,8 +174,8 @@ Review of the repaired plan
    * - E2
      - Over mismatch, binary steps can exceed 0.3 dB, because the nominal steps are 0.287 to 0.292 dB and a unit's gm varies by about 3.8%.
      - serious
-     - Not fixed. The specification's step row is held at the corners and met. Decoding the pins into 15 single-unit switches, or units of four times the area, would cut the spread.
-     - ``signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`` on the extracted core, run once outside CI: the largest step of each sample lies between 0.297 and 0.339 dB (sigma 0.013 dB) and the span between 4.249 and 4.330 dB. This stays open.
+     - The load units are 2.8/3 instead of 0.84/1, a third of the threshold mismatch, and the fixed groups hold 55 units a side instead of 52, which brings the nominal steps to 0.277 to 0.280 dB. Units of four times the area alone gave up to 0.315 dB on the schematic. The larger gates at ``mirror`` lower f_high from 32.8 to 13.0 MHz at its worst corner.
+     - trim_step_mismatch row over the 20 samples at tt on the extracted core: the largest step of each sample lies between 0.279 and 0.292 dB (sigma 0.0035 dB) and the span between 4.104 and 4.148 dB. The span row holds at least 4.093 dB (ff).
    * - E3
      - From code 8 the gain can rise by only 1.96 dB at ff, because code 8 lies above the middle of the array (k = 1 at code 7.5).
      - minor

@@ -1,20 +1,23 @@
 # scrim-preamp load array layout
 
 namespace eval scrim_load {
-    # Row 0 of the unit array, left to right (A and F fed back, B and O output).
-    # Row 1 is row 0 with the sides exchanged, so every group is point-symmetric about the centre.
+    # Row 0 of the unit array, left to right (A and F fed back, B and O output, C the centre column).
+    # Row 1 is row 0 with the sides exchanged, row 3 is row 0 reversed and row 2 is row 3 with the sides exchanged,
+    # so every group but the single units has its centroid at the centre of the array.
+    # The centre column holds the single units between rows 1 and 2, with a fixed unit of each side above and below.
     variable row0 {
-        A B A B A B A B F3 O3 A B A B A B F2 O2 A B A B A B F3 O3 A B A B F1 B A
-        F0
-        B A O1 A B A B F3 O3 A B A B A B F2 O2 A B A B A B F3 O3 A B A B A B A B
+        B A O3 A B A B A B A O3 A F2 A B A B
+        C
+        B A F3 A B A B A F1 A F3 A O2 A B A B
     }
-    variable exchange {A B B A F3 O3 F2 O2 F1 O1 F0 O0 O3 F3 O2 F2 O1 F1 O0 F0}
+    variable centre {A F0 O0 B}
+    variable exchange {A B B A F3 O3 F2 O2 F1 O1 F0 O0 O3 F3 O2 F2 O1 F1 O0 F0 C C}
     variable nets {
         A {mirror mirror} B {mirror out}
         F3 {fb3 mirror} F2 {fb2 mirror} F1 {fb1 mirror} F0 {fb0 mirror}
         O3 {og3 out} O2 {og2 out} O1 {og1 out} O0 {og0 out}
     }
-    variable pitch 1.94
+    variable pitch 3.94
     variable ports {vdd mirror hold xgate out vss fb3 fb2 fb1 fb0 og3 og2 og1 og0}
 }
 
@@ -80,13 +83,14 @@ proc draw_scrim_load {} {
 
 proc scrim_load::draw {} {
     variable row0
+    variable centre
     variable exchange
     variable nets
     variable pitch
     variable ports
 
     # Draw the devices
-    device_cell scrim_load_unit sky130_fd_pr__pfet_01v8_lvt {w 0.84 l 1 nf 1 guard 0 botc 0} scrim_load
+    device_cell scrim_load_unit sky130_fd_pr__pfet_01v8_lvt {w 2.8 l 3 nf 1 guard 0 botc 0} scrim_load
     device_cell scrim_load_source sky130_fd_pr__pfet_01v8_lvt {w 12 l 4 nf 34 guard 0 topc 0} scrim_load
     device_cell scrim_load_diode sky130_fd_pr__pfet_01v8 {w 24 l 1 nf 14 botc 0 viagb 100} scrim_load
     device_cell scrim_load_res sky130_fd_pr__res_high_po_0p35 {l 43.3 nx 10 snake 1 viagt 100} scrim_load
@@ -108,23 +112,49 @@ proc scrim_load::draw {} {
     set columns [expr {[llength $row0] + 2}]
     set xa [expr {$xs - ($columns - 1) / 2.0 * $pitch}]
 
-    # Stack the current source, the unit rows and their channels
+    # Stack the current source, the two pairs of unit rows and their channels
     # The mirror wires keep 0.8 um from their neighbours, against the 0.3 um of the others.
+    # Rows 1 and 2 share the mirror wire between the pairs, because their stubs reach it from opposite sides.
     set ys 10.1
-    set bottom [stack [expr {$ys + 6.68}] 0.3 {vdd_b 2.0 space 0.2 mirror 1.2 space 0.2 out 1.0 vdd 1.5}]
-    set y0 [expr {[top_of $bottom] + 1.1}]
-    set gates [stack [expr {$y0 + 1.12}] 0.5 {og0 0.5 og1 0.5 og2 0.5 og3 0.5 mirror 0.5 fb0 0.5 fb1 0.5 fb2 0.5 fb3 0.5}]
-    set y1 [expr {[top_of $gates] + 1.075}]
-    set top [stack [expr {$y1 + 1.1}] 0.3 {vdd 1.5 out 1.0 space 0.2 mirror 1.2}]
+    set gate_wires {og0 0.5 og1 0.5 og2 0.5 og3 0.5 mirror 0.5 fb0 0.5 fb1 0.5 fb2 0.5 fb3 0.5}
+    set first [stack [expr {$ys + 6.68}] 0.3 {vdd_b 2.0 space 0.2 mirror 1.2 space 0.2 out 1.0 vdd 1.5}]
+    set bottoms [list $first]
+    set rows_y {}
+    set pairs {}
+    foreach pair {0 1} {
+        set y0 [expr {[top_of [lindex $bottoms end]] + 2.1}]
+        set gates [stack [expr {$y0 + 2.1}] 0.5 $gate_wires]
+        set y1 [expr {[top_of $gates] + 2.1}]
+        set top [stack [expr {$y1 + 2.1}] 0.3 {vdd 1.5 out 1.0 space 0.2 mirror 1.2}]
+        lappend rows_y $y0 $y1
+        lappend pairs [dict create bottom [lindex $bottoms end] gates $gates top $top]
+        if {$pair == 0} {
+            set next [stack [expr {[top_of $top] + 0.8}] 0.3 {out 1.0 vdd 1.5}]
+            lappend bottoms [dict merge [dict create mirror [dict get $top mirror]] $next]
+        }
+    }
     set yn [expr {[top_of $top] + 0.425}]
     set yb [expr {$yn + 4.0}]
     set ym [expr {$yb + 67.9}]
     set yr [expr {$yb - 20.5}]
     set yd 16.5
 
-    # Place the unit rows, with a dummy at each end
+    # Build the four rows from row 0 and set the centre column
     set row1 [lmap token $row0 {dict get $exchange $token}]
-    foreach tokens [list $row0 $row1] y [list $y0 $y1] orient {0 v} side {1 -1} sd [list $bottom $top] {
+    set row3 [lreverse $row0]
+    set row2 [lmap token $row3 {dict get $exchange $token}]
+    set middle [expr {[llength $row0] / 2}]
+    set rows {}
+    foreach tokens [list $row0 $row1 $row2 $row3] token $centre {
+        lappend rows [lreplace $tokens $middle $middle $token]
+    }
+
+    # Place the unit rows, with a dummy at each end
+    # Each pair faces its gate channel, the lower row upright and the upper row flipped.
+    set reach {}
+    foreach tokens $rows y $rows_y orient {0 v 0 v} side {1 -1 1 -1} pair {0 0 1 1} {
+        set sd [dict get [lindex $pairs $pair] [expr {$side == 1 ? "bottom" : "top"}]]
+        set gates [dict get [lindex $pairs $pair] gates]
         set tokens [list D {*}$tokens D]
         for {set j 0} {$j < $columns} {incr j} {
             set x [expr {$xa + $j * $pitch}]
@@ -134,14 +164,14 @@ proc scrim_load::draw {} {
                 # Tie a dummy's gate to its source
                 set gate ""
                 set drain vdd
-                paint_rect metal1 [expr {$x + 0.3}] [expr {$y + $side * 0.2}] [expr {$x + 0.76}] [expr {$y + $side * 0.675}]
+                paint_rect metal1 [expr {$x + 1.0}] [expr {$y + $side * 1.0}] [expr {$x + 1.76}] [expr {$y + $side * 1.655}]
             } else {
                 lassign [dict get $nets $token] gate drain
             }
-            foreach net [list $drain vdd] x1 {-0.775 0.515} {
+            foreach net [list $drain vdd] x1 {-1.775 1.515} {
                 lassign [dict get $sd $net] b1 b2
                 set yv [expr {($b1 + $b2) / 2.0}]
-                if {$net eq "mirror" && $side == 1} {
+                if {$net eq "mirror" && $side == 1 && $pair == 0} {
                     set yv [expr {$b2 - 0.2}]
                 }
                 stub [expr {$x + $x1}] [expr {$x + $x1 + 0.26}] [expr {$y - $side * 0.2}] $yv
@@ -149,80 +179,107 @@ proc scrim_load::draw {} {
             if {$gate ne ""} {
                 lassign [dict get $gates $gate] b1 b2
                 set xg [expr {$x + $side * 0.21}]
-                stub [expr {$xg - 0.13}] [expr {$xg + 0.13}] [expr {$y + $side * 0.5}] [expr {($b1 + $b2) / 2.0}]
-                dict lappend reach $gate $xg
+                stub [expr {$xg - 0.13}] [expr {$xg + 0.13}] [expr {$y + $side * 1.5}] [expr {($b1 + $b2) / 2.0}]
+                dict lappend reach [list $pair $gate] $xg
             }
         }
     }
 
     # Place the current source and strap its fingers
-    # Its drains share the lower half of the mirror wire, the unit drains of row 0 the upper half.
+    # Its drains share the lower half of the first mirror wire, the unit drains of row 0 the upper half.
     place_cell scrim_load_source $xs $ys
     paint_rect metal1 [expr {$xs - 72.765}] [expr {$ys - 6.6}] [expr {$xs + 72.765}] [expr {$ys - 6.025}]
     for {set i 0} {$i <= 34} {incr i} {
         set x [expr {$xs + ($i - 17) * 4.29}]
-        lassign [dict get $bottom vdd_b] b1 b2
+        lassign [dict get $first vdd_b] b1 b2
         set yv [expr {($b1 + $b2) / 2.0}]
         if {$i % 2} {
-            set yv [expr {[lindex [dict get $bottom mirror] 0] + 0.2}]
+            set yv [expr {[lindex [dict get $first mirror] 0] + 0.2}]
         }
         stub [expr {$x - 0.13}] [expr {$x + 0.13}] [expr {$ys + 5.5}] $yv
     }
 
     # Draw the channel wires
-    foreach sd [list $bottom $top] {
-        dict for {net span} $sd {
-            lassign $span b1 b2
-            switch $net {
-                mirror {paint_rect metal2 [lindex $mirror_left 0] $b1 [lindex $mirror_right 1] $b2}
-                out {paint_rect metal2 [expr {$xa - 0.5}] $b1 [lindex $out_right 1] $b2}
-                default {paint_rect metal2 [lindex $vdd_left 0] $b1 [lindex $vdd_right 1] $b2}
+    set buses [dict create mirror {} out {} vdd {}]
+    foreach block $pairs {
+        foreach sd [dict values [dict filter $block key bottom top]] {
+            dict for {net span} $sd {
+                lassign $span b1 b2
+                switch $net {
+                    mirror {paint_rect metal2 [lindex $mirror_left 0] $b1 [lindex $mirror_right 1] $b2}
+                    out {paint_rect metal2 [expr {$xa - 0.5}] $b1 [lindex $out_right 1] $b2}
+                    default {paint_rect metal2 [lindex $vdd_left 0] $b1 [lindex $vdd_right 1] $b2}
+                }
+                dict lappend buses [string map {vdd_b vdd} $net] $span
             }
         }
     }
-    dict for {net span} $gates {
-        lassign $span b1 b2
-        if {$net eq "mirror"} {
-            paint_rect metal2 [lindex $mirror_left 0] $b1 [lindex $mirror_right 1] $b2
-        } else {
-            set xg [tcl::mathfunc::min {*}[dict get $reach $net]]
-            paint_rect metal2 [expr {$xg - 0.5}] $b1 [expr {$width - 1.0}] $b2
+    foreach pair {0 1} {
+        dict for {net span} [dict get [lindex $pairs $pair] gates] {
+            lassign $span b1 b2
+            if {$net eq "mirror"} {
+                paint_rect metal2 [lindex $mirror_left 0] $b1 [lindex $mirror_right 1] $b2
+                dict lappend buses mirror $span
+            } else {
+                # A wire with no unit of its own in this channel still carries the net to the joining strips.
+                set xg [expr {$width - 10.5}]
+                if {[dict exists $reach [list $pair $net]]} {
+                    set xg [tcl::mathfunc::min {*}[dict get $reach [list $pair $net]]]
+                }
+                paint_rect metal2 [expr {$xg - 0.5}] $b1 [expr {$width - 1.0}] $b2
+            }
         }
+    }
+    foreach net {mirror out vdd} {
+        dict set buses $net [lsort -unique -real -index 0 [dict get $buses $net]]
+    }
+
+    # Join the switched gate wires of the two channels on metal3 strips left of the pins
+    set strip_x [expr {$width - 3.3}]
+    foreach net {fb3 fb2 fb1 fb0 og3 og2 og1 og0} {
+        set spans [lmap block $pairs {dict get $block gates $net}]
+        paint_rect metal3 [expr {$strip_x - 0.3}] [lindex $spans 0 0] [expr {$strip_x + 0.3}] [lindex $spans 1 1]
+        foreach span $spans {
+            lassign $span b1 b2
+            paint_rect via2 [expr {$strip_x - 0.2}] [expr {$b1 + 0.11}] [expr {$strip_x + 0.2}] [expr {$b2 - 0.11}]
+        }
+        set strip_x [expr {$strip_x - 0.9}]
     }
 
     # Tie the well at both ends and along the top
-    set vdd_buses [list [dict get $bottom vdd_b] [dict get $bottom vdd] [dict get $top vdd]]
     paint_rect nwell $well_left 2.5 $well_right [expr {$yn + 1.0}]
     foreach x [list 19.3 [expr {$xs + 73.725}]] {
         tap n $x 2.9 [expr {$x + 0.17}] [expr {$yn + 0.17}]
-        foreach span $vdd_buses {
+        foreach span [dict get $buses vdd] {
             lassign $span b1 b2
             paint_rect via1 [expr {$x - 0.045}] [expr {$b1 + 0.1}] [expr {$x + 0.215}] [expr {$b2 - 0.1}]
         }
     }
     tap n 19.3 $yn [expr {$xs + 73.895}] [expr {$yn + 0.17}]
 
-    # Tie the well between the rows and below the current source too
+    # Tie the well in each gate channel and below the current source too
     # These strips are local interconnect only, so that the stubs and the gate bar cross them.
-    # Without them the middle of the array is more than 15 um from a tap (LU.3).
-    set yt [expr {$y0 + 5.26}]
-    tap n 19.3 $yt [expr {$xs + 73.895}] [expr {$yt + 0.17}] 0
+    # Without them the middle of a pair is more than 15 um from a tap (LU.3).
+    foreach block $pairs {
+        set yt [expr {[lindex [dict get $block gates mirror] 0] + 0.165}]
+        tap n 19.3 $yt [expr {$xs + 73.895}] [expr {$yt + 0.17}] 0
+    }
     tap n 19.3 2.9 [expr {$xs + 73.895}] 3.07 0
 
     # Draw the straps
-    set mirror_buses [list [dict get $bottom mirror] [dict get $gates mirror] [dict get $top mirror]]
-    set out_buses [list [dict get $bottom out] [dict get $top out]]
+    set first_mirror [lindex [dict get $first mirror] 0]
+    set last_mirror [lindex [dict get $top mirror] 1]
     paint_rect metal3 [lindex $mirror_left 0] 0 [lindex $mirror_left 1] $yb
-    paint_rect metal3 [lindex $mirror_right 0] [lindex [dict get $bottom mirror] 0] [lindex $mirror_right 1] [lindex [dict get $top mirror] 1]
+    paint_rect metal3 [lindex $mirror_right 0] $first_mirror [lindex $mirror_right 1] $last_mirror
     paint_rect metal3 [lindex $out_right 0] 2.5 [lindex $out_right 1] [lindex [dict get $top out] 1]
     foreach strap [list $vdd_left $vdd_right] {
-        paint_rect metal3 [lindex $strap 0] [lindex [dict get $bottom vdd_b] 0] [lindex $strap 1] [expr {$yb + 2.5}]
-        foreach span $vdd_buses {cross {*}$strap {*}$span}
+        paint_rect metal3 [lindex $strap 0] [lindex [dict get $first vdd_b] 0] [lindex $strap 1] [expr {$yb + 2.5}]
+        foreach span [dict get $buses vdd] {cross {*}$strap {*}$span}
     }
     foreach strap [list $mirror_left $mirror_right] {
-        foreach span $mirror_buses {cross {*}$strap {*}$span}
+        foreach span [dict get $buses mirror] {cross {*}$strap {*}$span}
     }
-    foreach span $out_buses {cross {*}$out_right {*}$span}
+    foreach span [dict get $buses out] {cross {*}$out_right {*}$span}
 
     # Tie the substrate along the bottom edge and beside the diode
     tap p 0.8 1.215 [expr {$width - 0.8}] 1.385
@@ -290,7 +347,7 @@ proc scrim_load::draw {} {
         out [list [expr {$width - 3.0}] 2.5 $width 5.5] \
         vss [list 183.6 0 196.4 1.6]]
     foreach net {fb3 fb2 fb1 fb0 og3 og2 og1 og0} {
-        lassign [dict get $gates $net] b1 b2
+        lassign [dict get [lindex $pairs 0] gates $net] b1 b2
         dict set pins $net [list [expr {$width - 2.5}] $b1 $width $b2]
         paint_rect via2 [expr {$width - 2.3}] [expr {$b1 + 0.11}] [expr {$width - 1.1}] [expr {$b2 - 0.11}]
     }

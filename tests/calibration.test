@@ -113,11 +113,12 @@ case calibration_sweep_log {
 }
 
 case calibration_sample_terms {
-    # a 2% heavy top group and 0.2 dB more gain: the weights explain 0.023 dB of the code 8 offset
+    # a 2% heavy top group and 0.2 dB more gain: the weights explain 0.022 dB of the code 8 offset
     set nominal [calibration_sweep {8 4 2 1} 21.0]
     set terms [calibration::sample_terms $::calibration_counts $nominal [calibration_sweep {8.16 4 2 1} 21.2]]
+    set output [expr {[dict get $::calibration_counts output] + 8.0}]
     check_near [dict get $terms gain_db] 0.2 1e-4 "gain factor term"
-    check_near [dict get $terms offset_db] [expr {0.2 + 20.0 * log10(60.16 / 60.0)}] 1e-4 "code 8 offset"
+    check_near [dict get $terms offset_db] [expr {0.2 + 20.0 * log10(($output + 0.16) / $output)}] 1e-4 "code 8 offset"
     check_near [dict get $terms error3] 0.02 1e-6 "top group error"
     check_near [dict get $terms error0] 0.0 1e-6 "bottom group error"
 

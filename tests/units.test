@@ -4,8 +4,8 @@ source [file join $root_folder lib units.tcl]
 
 case units_of_the_load_cell {
     set counts [units::counts [file join $::root_folder cells scrim_load.spice]]
-    check_equal [dict get $counts feedback] 52 "fixed fed-back units"
-    check_equal [dict get $counts output] 52 "fixed output units"
+    check_equal [dict get $counts feedback] 55 "fixed fed-back units"
+    check_equal [dict get $counts output] 55 "fixed output units"
     check_equal [dict get $counts weights] {8 4 2 1} "groups 3 to 0"
 }
 
@@ -25,7 +25,7 @@ case units_refuse_a_garbled_cell {
     check_error {units::counts $unequal} "*group 2 holds 4 fed-back and 3 output*" "unequal group"
     set missing [temp_file load_missing.spice [regsub -line {^xfb1 .*$} $good {}]]
     check_error {units::counts $missing} "*no single device xfb1*" "missing group"
-    set negative [temp_file load_negative.spice [regsub {(xfeedback [^\n]*) m=52} $good {\1 m=-52}]]
+    set negative [temp_file load_negative.spice [regsub {(xfeedback [^\n]*) m=55} $good {\1 m=-55}]]
     check_error {units::counts $negative} "*xfeedback has no positive whole count*" "negative count"
     check_error {units::counts [file join $::temp_folder none.spice]} "*load cell not found*" "no file"
 }

@@ -37,13 +37,13 @@ The core (input device, fold sink and cascode, load array and trim switches) is 
 
 ![drawn core](doc/scrim_core.png)
 
-The picture is made by `make layout-image` from the drawn GDS. The core is 342 by 309 um (105,792 um2 as `signoff run signoff/core.toml` measures it), and the 50 pF hold capacitor fills its upper part.
+The picture is made by `make layout-image` from the drawn GDS. The core is 342 by 338 um (115,827 um2 as `signoff run signoff/core.toml` measures it), and the 50 pF hold capacitor fills its upper part.
 
 | block | size (um) | contents |
 |---|---|---|
 | input | 64 x 69 | four rows of 60 fingers of 12/0.5, gates contacted at both ends, n-well on `source`, p+ ring on vss |
 | fold | 128 x 123 | sink of 192 fingers of 12/2 in two rings, 48 high-poly units with dummies, cascode of 16 fingers of 20/0.5 |
-| load | 224 x 182 | 134 units of 0.84/1 in two interleaved rows with dummies, 34 current-source fingers, output diode in its own well, hold resistor and 40 MIM units |
+| load | 224 x 211 | 140 units of 2.8/3 in four rows about a common centroid with dummies, 34 current-source fingers, output diode of 14 fingers of 24/1 in its own well, hold resistor and 40 MIM units |
 | trim | 30 x 15 | four bits of two transmission gates per group gate and one inverter |
 
 The gate resistance of the drawn input device is 0.80 ohm at tt, 0.87 ohm at ss and 0.75 ohm at ff (rg bench of `signoff/core.toml`, from the drawn fingers, their contacted ends, the kit's poly at the corner and the extracted gate wiring). With the gates contacted at one end only, the planted layout fault gives 2.64 ohm at ss.
@@ -87,13 +87,13 @@ From `signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC (verdict PASS)
 
 <!-- end results -->
 
-The replica, loop, sink and live trim rows and the five model edge and rejection rows are the project's own, in `signoff/preamp.toml`. The live rows trim the macro from power-up on one transient (see Gain trim). The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. The servo crosses over at 19 to 27 kHz and the replica loop at 0.67 to 0.92 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
+The replica, loop, sink, live trim and trim_step_mismatch rows and the five model edge and rejection rows are the project's own, in `signoff/preamp.toml`. The trim_step_mismatch row holds the largest step between adjacent codes under 0.3 dB in each of the 20 mismatch samples at tt, because the carry from code 7 to 8 moves 15 units on each side at once and adds their errors. The live rows trim the macro from power-up on one transient (see Gain trim). The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. The servo crosses over at 19 to 27 kHz and the replica loop at 0.67 to 0.92 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
 
 The noise figures leave out the drawn gate resistance, because the kit's MOSFET models carry none. At 0.87 ohm it adds about 0.005 nV/rtHz in quadrature to the worst figure.
 
 The stretch rows give 1.188 nV/rtHz of noise at tt against 1.1 (missed) and 62.0 dB of supply rejection at tt against 45 (met). Every open item is listed in `signoff/pending`, which CI prints.
 
-Two records were run once outside CI on the extracted core. `make supply-ends` chooses the code at 27 C at both supply ends of each process corner and holds it at 0, 27 and 85 C. The held gain lay between 23.77 dB (tt and ss, 85 C, 1.98 V) and 24.12 dB (ff, 27 C, 1.62 V). `signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20` gave a largest step between 0.297 and 0.339 dB over the mismatch samples, so the 0.3 dB step is met at the corners but not over mismatch. That item stays open in `signoff/pending` (review finding E2).
+One record was run once outside CI on the extracted core, before the load units became 2.8/3. `make supply-ends` chooses the code at 27 C at both supply ends of each process corner and holds it at 0, 27 and 85 C. The held gain lay between 23.77 dB (tt and ss, 85 C, 1.98 V) and 24.12 dB (ff, 27 C, 1.62 V).
 
 `make noise-sources` at tt on the schematic shows thermal noise from each of the eight poly resistors, so none of them is silent in `.noise`. Of the 19.2 nV/rtHz at the output there, the input device gives 14.6 nV/rtHz, the sink 4.4 nV/rtHz and its 180 ohm 6.0 nV/rtHz.
 

@@ -21,7 +21,7 @@ The macro is analog only. Besides the four inverters inside the trim array, it h
             vss ─────────────────────────────────────────────────────────────────────┘
 ```
 
-The input device is a pfet_01v8 of 240 fingers whose n-well is tied to its own source. Its signal current folds at `fold` into an nfet_01v8 cascode and is loaded at `mirror` by diode-connected PMOS units. The output units share the gate and source of the fed-back units, so they mirror the signal current into a pfet_01v8 diode at the input's current density. Midband gain is gm_in s m k / g_out, where s is the share of the signal current that the cascode takes at `fold`, m is the share of the cascode's current that reaches the enabled fed-back units at `mirror`, k is the ratio of enabled output units to enabled fed-back units and g_out is the output diode's conductance. The trim code c moves unit groups of 8, 4, 2 and 1 between the sides, so k = (52 + c) / (67 - c). A disabled unit's gate is held on `hold`, a 20 us low-pass copy of `mirror`, so every unit carries the same current at every code. A slow servo holds `mirror` at the level of an eight-unit reference diode through the gate of the current-source fingers.
+The input device is a pfet_01v8 of 240 fingers whose n-well is tied to its own source. Its signal current folds at `fold` into an nfet_01v8 cascode and is loaded at `mirror` by diode-connected PMOS units. The output units share the gate and source of the fed-back units, so they mirror the signal current into a pfet_01v8 diode at the input's current density. Midband gain is gm_in s m k / g_out, where s is the share of the signal current that the cascode takes at `fold`, m is the share of the cascode's current that reaches the enabled fed-back units at `mirror`, k is the ratio of enabled output units to enabled fed-back units and g_out is the output diode's conductance. The trim code c moves unit groups of 8, 4, 2 and 1 between the sides, so k = (55 + c) / (70 - c). A disabled unit's gate is held on `hold`, a 20 us low-pass copy of `mirror`, so every unit carries the same current at every code. A slow servo holds `mirror` at the level of an eight-unit reference diode through the gate of the current-source fingers.
 
 ## Pins
 
@@ -164,10 +164,10 @@ Return the bypass capacitor to vss, the SQUID's reference. Returned to vdd, it w
 
 ## Layout
 
-The core is drawn by `layout/scrim_core.tcl` from the kit's device generators and measures 342 by 309 um, 105,792 um2 as `signoff run signoff/core.toml` reports it (scrim_core.area_um2). It passes DRC in KLayout and Magic and matches its schematic in LVS. The 50 pF hold capacitor fills its upper part. The bias, cascode bias and servo blocks are not drawn yet.
+The core is drawn by `layout/scrim_core.tcl` from the kit's device generators and measures 342 by 338 um, 115,827 um2 as `signoff run signoff/core.toml` reports it (scrim_core.area_um2). It passes DRC in KLayout and Magic and matches its schematic in LVS. The 50 pF hold capacitor fills its upper part. The bias, cascode bias and servo blocks are not drawn yet.
 
 ![drawn core](scrim_core.png)
 
 ## Open items
 
-Two figures remain open, and both are listed in `signoff/pending`. The noise stretch target of 1.1 nV/rtHz at tt is missed (1.188 nV/rtHz). Over the mismatch run the largest trim step is 0.297 to 0.339 dB against 0.3 dB, although the nominal steps at every corner are at most 0.292 dB (`signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`, extracted core).
+One figure remains open, and it is listed in `signoff/pending`. The noise stretch target of 1.1 nV/rtHz at tt is missed (1.188 nV/rtHz).

@@ -97,3 +97,15 @@ With the leaf blocks alone the model's f_high was 4 to 10% above the transistors
 ## Good parts refused on the 7 to 8 step
 
 With the half-step check, `make calibration` refused 1 to 7 good model parts in 400 at each corner, each on a step check and most on the step between codes 7 and 8, where all four groups switch. One reading has a sigma of about 0.034 dB at 100 MS/s, so a step between two readings carries about 0.048 dB of noise, and the carry step's own mismatch adds to it against a margin of 0.145 dB. Every part that the procedure trimmed stayed within 24 +/- 0.5 dB. The tone is now 300 uV, so a reading has a third of the noise (0.011 dB), and `make calibration` of 2026-12-23 22:40 UTC refused none of 400 parts at each corner and none of 2000 at ss_cold_low_passives. A larger tone was not taken, because the gain expands with the tone (0.04 dB at 1 mV and 0.52 dB at 3 mV at tt) and the part would be trimmed to a gain that small signals do not see.
+
+## Trim steps above 0.3 dB over mismatch
+
+Over the 20 mismatch samples at tt on the extracted core the largest step between adjacent codes lay between 0.297 and 0.339 dB, although the corners without mismatch gave at most 0.292 dB (`signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`). The kit gives the units a threshold sigma of 10.9 mV/sqrt(W L), which is 11.9 mV and about 4% of gm for 0.84/1, and the step from code 7 to 8 moves 15 units on each side at once. That step had a sigma of 0.035 dB against a nominal margin of 0.015 dB. Three sizes were run on the schematic at tt over the same 20 seeds, and the table gives the largest step of the worst sample.
+
+| attempt | unit | fixed units a side | largest step over mismatch | f_high at ss_hot |
+| --- | --- | --- | --- | --- |
+| 1 | 1.68/2, four times the area | 52 | 0.315 dB | 24.8 MHz |
+| 2 | 2.52/3, nine times the area | 54 | 0.297 dB | 15.5 MHz |
+| 3 | 2.52/3 | 55 | 0.292 dB | 15.5 MHz |
+
+The first missed, because half the sigma was not enough and the longer units also widen the span, which raised the nominal step to 0.293 dB. The second met with only 0.003 dB to spare. Larger units alone would have put f_high near 10 MHz, since `mirror` carries the gate of every enabled unit. Larger switched groups beside small fixed ones were rejected too, because the kit's L 4 unit gives 0.69 to 0.83 times the gm of an L 1 unit at the same gate voltage, depending on the corner, and the steps would have moved with it. The units are now 2.8/3, wider than 2.52 so that `mirror` falls by only 28 mV at ss, 0 C, and 55 fixed units a side bring the nominal step to 0.277 to 0.280 dB. On the extracted core the largest step over the 20 samples is 0.279 to 0.292 dB, the span is at least 4.093 dB (ff) and f_high is at least 12.96 MHz (ff_hot_low_supply_high_passives), down from 32.8 MHz. The trim_step_mismatch row now holds it in CI.

@@ -25,7 +25,7 @@ The part must be at 27 C and at its own supply, because the code is chosen for t
 5. Measure the four codes that differ from the chosen code in one bit, where they have not been measured yet, the widest group first.
 6. Program the chosen code.
 
-Every gain is compared with the gain measured just before it, and every one-bit neighbour with the chosen code. The expected change is the code difference times 0.29 dB, and a change that departs from it by more than half of it, in sign or size, refuses the part at once. A good part has single steps between 0.287 and 0.292 dB at the corners and up to 0.339 dB over mismatch, inside the band of 0.145 to 0.435 dB.
+Every gain is compared with the gain measured just before it, and every one-bit neighbour with the chosen code. The expected change is the code difference times 0.29 dB, and a change that departs from it by more than half of it, in sign or size, refuses the part at once. A good part has single steps of 0.271 to 0.280 dB at the corners and 0.248 to 0.292 dB over mismatch, inside the band of 0.145 to 0.435 dB.
 
 A part needs six codes when the search brackets 24 dB with code 8 and one neighbour, and one more for each further code walked. The analog test time is 217 us to the first gain (1 us to write the code, 200 us to wait and 16 us to capture), 19 us for each further code (1 us, 2 us and 16 us) and 1 us to program the result, so 313 us for six codes. Handler time is not included.
 
