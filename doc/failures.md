@@ -136,3 +136,15 @@ Two sizes were drawn and run on the extracted core. The 12/2 row comes from the 
 | 18/3 | 356.70 | 4.00 | 1.1821 | 39.0, 29.4 | 75.1 | 4.53 | 0.128 |
 
 The sink is now 15/2.5, which takes 2.6 of the 361 at tt on the extracted core. 18/3 would take 1.7 more but leaves the model's f_high within 0.5% of its 5% limit. The model misses the larger sink because its fold block holds the sink gate at an ideal level, while in the macro the sink's gate-drain capacitance carries `fold` onto the filtered gate (0.069 V per volt of input with 18/3 against 0.034 with 12/2 at ss, 85 C on the schematic), and the cascode's signal current falls by 0.4%. The noise row stays missed at 1.184 nV/rtHz (see the noise target at tt above).
+
+## Trim steps above 0.3 dB over mismatch
+
+Over the 20 mismatch samples at tt on the extracted core the largest step between adjacent codes lay between 0.297 and 0.339 dB, although the corners without mismatch gave at most 0.292 dB (`signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20`). The kit gives the units a threshold sigma of 10.9 mV/sqrt(W L), which is 11.9 mV and about 4% of gm for 0.84/1, and the step from code 7 to 8 moves 15 units on each side at once. That step had a sigma of 0.035 dB against a nominal margin of 0.015 dB. Three sizes were run on the schematic at tt over the same 20 seeds, and the table gives the largest step of the worst sample.
+
+| attempt | unit | fixed units a side | largest step over mismatch | f_high at ss_hot |
+| --- | --- | --- | --- | --- |
+| 1 | 1.68/2, four times the area | 52 | 0.315 dB | 24.8 MHz |
+| 2 | 2.52/3, nine times the area | 54 | 0.297 dB | 15.5 MHz |
+| 3 | 2.52/3 | 55 | 0.292 dB | 15.5 MHz |
+
+The first missed, because half the sigma was not enough and the longer units also widen the span, which raised the nominal step to 0.293 dB. The second met with only 0.003 dB to spare. Larger units alone would have put f_high near 10 MHz, since `mirror` carries the gate of every enabled unit. Larger switched groups beside small fixed ones were rejected too, because the kit's L 4 unit gives 0.69 to 0.83 times the gm of an L 1 unit at the same gate voltage, depending on the corner, and the steps would have moved with it. The units are now 2.8/3, wider than 2.52 so that `mirror` falls by only 28 mV at ss, 0 C, and 55 fixed units a side bring the nominal step to 0.277 to 0.280 dB. On the extracted core the largest step over the 20 samples is 0.279 to 0.292 dB, the span is at least 4.093 dB (ff) and f_high is at least 12.96 MHz (ff_hot_low_supply_high_passives), down from 32.8 MHz. The trim_step_mismatch row now holds it in CI.
