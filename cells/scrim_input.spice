@@ -1,9 +1,9 @@
 * scrim-preamp input device
 
 .subckt scrim_input fold in source vss
-* 240 fingers of 12 um keep the poly gate resistance near 0.4 ohm, and L 0.5 halves gds against 0.35 at the same gm.
-* 1.36 mA at W/L 5760 sits near weak inversion with gm of 19 to 22 mS.
+* 240 fingers of 24/1 keep 24 squares of gate poly a finger, so the gate resistance of 12/0.5 fingers, with four times their area and a quarter of their flicker noise.
+* 1.36 mA at W/L 5760 sits near weak inversion with gm of 19 to 23.5 mS.
 * The n-well is tied to source so that vdd ripple has no body path.
 * vss only reaches the substrate ring around the well.
-xin fold in source source sky130_fd_pr__pfet_01v8 w=2880 l=0.5 nf=240 ad=417.6 as=421.1 pd=2950 ps=2974
+xin fold in source source sky130_fd_pr__pfet_01v8 w=5760 l=1 nf=240 ad=835.2 as=842.2 pd=5830 ps=5878
 .ends scrim_input
