@@ -171,13 +171,8 @@ proc draw_scrim_core {} {
     core::via3 $xgate_x1 [core::edge $load xgate y1] $xgate_x2 [core::edge $load xgate y2]
     paint_rect metal4 $xgate_x1 0 $xgate_x2 [core::edge $load xgate y2]
 
-    # bypass up from the input source and out to the left edge
-    set source_x1 [core::edge $input source x1]
-    set source_x2 [core::edge $input source x2]
-    set bypass_y1 [expr {[core::edge $input source y2] + 20.0}]
-    set bypass_y2 [expr {$bypass_y1 + 4.0}]
-    paint_rect metal3 $source_x1 [core::edge $input source y1] $source_x2 $bypass_y2
-    paint_rect metal3 0 $bypass_y1 $source_x2 $bypass_y2
+    # bypass on the input's own source plane, which reaches the left edge on metal4
+    set bypass [lrange [dict get $input source] 1 end]
 
     # vss rail in two metal4 pieces either side of xgate, joined by the fold's own vss strap
     set rail 4.0
@@ -209,7 +204,7 @@ proc draw_scrim_core {} {
     set index 0
     label_port in [incr index] metal3 {*}[lrange [dict get $input in] 1 end]
     label_port out [incr index] metal3 [expr {$right - 2.0}] [core::edge $load out y1] $right [core::edge $load out y2]
-    label_port bypass [incr index] metal3 0 $bypass_y1 2.0 $bypass_y2
+    label_port bypass [incr index] metal4 {*}$bypass
     label_port vdd [incr index] metal3 {*}[lrange [dict get $load vdd] 1 end]
     label_port vss [incr index] metal4 [core::edge $input vss x1] 0 $left_x2 $rail
     label_port casc [incr index] metal3 {*}[lrange [dict get $fold casc] 1 end]

@@ -3,11 +3,15 @@
 namespace eval input {
     variable rows 4
     variable fingers 60
-    variable pitch 0.79
-    variable row_pitch 16.0
+    variable width 24.0
+    variable length 1.0
+    variable pitch [expr {$length + 0.29}]
+    variable half_width [expr {$width / 2.0}]
+    variable row_pitch [expr {$width + 4.0}]
     variable outer_strap 2.0
     variable ends {top bottom}
     variable extra_contacts 2
+    variable plane_gap 5.0
 }
 
 # Stack metal from m1 to m3 with via arrays between
@@ -49,13 +53,16 @@ proc input::strip_via {x bottom top} {
 # Returns the extents of the row's n-well and of its ring contacts, in um from the row's centre.
 proc input::draw_row {y} {
     variable fingers
+    variable width
+    variable length
     variable pitch
+    variable half_width
     variable row_pitch
     variable ends
     variable extra_contacts
     set device [sky130::sky130_fd_pr__pfet_01v8_defaults]
-    dict set device w 12
-    dict set device l 0.5
+    dict set device w $width
+    dict set device l $length
     dict set device nf $fingers
     dict set device topc [expr {"top" in $ends}]
     dict set device botc [expr {"bottom" in $ends}]
@@ -65,15 +72,19 @@ proc input::draw_row {y} {
     property FIXED_BBOX {}
 
     # add poly contacts beyond each generated one
-    # One contact leaves about 190 ohm at each finger end, most of it in the contact, against the 109 ohm of the channel.
-    # mcon goes on every other contact only, because mcons on neighbouring ones would sit closer than 0.19 um.
+    # One row of contacts leaves most of a finger end's resistance in the contact, so two more rows are added.
+    # mcon goes on every other row only, because mcons on neighbouring rows would sit closer than 0.19 um.
+    set span [expr {$fingers * $pitch / 2.0 + 5.0}]
+    set search [expr {$half_width + 1.0}]
+    set poly_half [expr {$length / 2.0}]
+    set contact_half [expr {$poly_half - 0.08}]
     foreach end $ends {
         if {$end eq "top"} {
             set side 1
-            box values -30um 0um 30um 7um
+            box values -${span}um 0um ${span}um ${search}um
         } else {
             set side -1
-            box values -30um -7um 30um 0um
+            box values -${span}um -${search}um ${span}um 0um
         }
         select area polycont
         lassign [select bbox] -> pad_bottom -> pad_top
@@ -83,10 +94,10 @@ proc input::draw_row {y} {
         set poly_end [expr {$reach + $side * 0.08}]
         for {set finger 0} {$finger < $fingers} {incr finger} {
             set x [expr {($finger - ($fingers - 1) / 2.0) * $pitch}]
-            paint_rect poly [expr {$x - 0.25}] [expr {min($pad, $poly_end)}] \
-                [expr {$x + 0.25}] [expr {max($pad, $poly_end)}]
-            paint_rect li [expr {$x - 0.25}] [expr {min($pad, $reach)}] \
-                [expr {$x + 0.25}] [expr {max($pad, $reach)}]
+            paint_rect poly [expr {$x - $poly_half}] [expr {min($pad, $poly_end)}] \
+                [expr {$x + $poly_half}] [expr {max($pad, $poly_end)}]
+            paint_rect li [expr {$x - $poly_half}] [expr {min($pad, $reach)}] \
+                [expr {$x + $poly_half}] [expr {max($pad, $reach)}]
             for {set contact 1} {$contact <= $extra_contacts} {incr contact} {
                 set near [expr {$pad + $side * (0.34 * $contact - 0.17)}]
                 set far [expr {$near + $side * 0.17}]
@@ -95,8 +106,8 @@ proc input::draw_row {y} {
                     lappend layers mcon
                 }
                 foreach layer $layers {
-                    paint_rect $layer [expr {$x - 0.17}] [expr {min($near, $far)}] \
-                        [expr {$x + 0.17}] [expr {max($near, $far)}]
+                    paint_rect $layer [expr {$x - $contact_half}] [expr {min($near, $far)}] \
+                        [expr {$x + $contact_half}] [expr {max($near, $far)}]
                 }
             }
         }
@@ -104,15 +115,16 @@ proc input::draw_row {y} {
 
     set scale [cif scale out]
     set extents [dict create]
+    set search [expr {$half_width + 2.0}]
     foreach {name layer} {well nwell ring nsubdiffcont} {
-        box values -30um -8um 30um 8um
+        box values -${span}um -${search}um ${span}um ${search}um
         select area $layer
         dict set extents $name [lmap value [select bbox] {format %.3f [expr {$value * $scale}]}]
         select clear
     }
 
     set reach [expr {$row_pitch / 2.0}]
-    box values -30um -${reach}um 30um ${reach}um
+    box values -${span}um -${reach}um ${span}um ${reach}um
     select area
     move n ${y}um
     select clear
@@ -125,21 +137,24 @@ proc input::draw_row {y} {
 proc input::wire_row {y ring right_source right_drain} {
     variable fingers
     variable pitch
+    variable half_width
     set middle [expr {$fingers / 2}]
+    set via_end [expr {$half_width - 0.3}]
+    set strap_end [expr {$half_width - 0.15}]
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set x [expr {($strip - $middle) * $pitch}]
         if {$strip % 2 == 0} {
-            strip_via $x [expr {$y - 5.7}] [expr {$y - 0.3}]
+            strip_via $x [expr {$y - $via_end}] [expr {$y - 0.3}]
         } else {
-            strip_via $x [expr {$y + 0.3}] [expr {$y + 5.7}]
+            strip_via $x [expr {$y + 0.3}] [expr {$y + $via_end}]
         }
     }
     foreach x [list -$ring $ring] {
-        paint_rect mcon [expr {$x - 0.085}] [expr {$y - 5.7}] [expr {$x + 0.085}] [expr {$y - 0.3}]
-        strip_via $x [expr {$y - 5.7}] [expr {$y - 0.3}]
+        paint_rect mcon [expr {$x - 0.085}] [expr {$y - $via_end}] [expr {$x + 0.085}] [expr {$y - 0.3}]
+        strip_via $x [expr {$y - $via_end}] [expr {$y - 0.3}]
     }
-    paint_rect m2 [expr {-$ring - 0.3}] [expr {$y - 5.85}] $right_source [expr {$y - 0.15}]
-    paint_rect m2 [expr {-$middle * $pitch}] [expr {$y + 0.15}] $right_drain [expr {$y + 5.85}]
+    paint_rect m2 [expr {-$ring - 0.3}] [expr {$y - $strap_end}] $right_source [expr {$y - 0.15}]
+    paint_rect m2 [expr {-$middle * $pitch}] [expr {$y + 0.15}] $right_drain [expr {$y + $strap_end}]
 }
 
 proc draw_scrim_input {} {
@@ -147,6 +162,9 @@ proc draw_scrim_input {} {
     set row_pitch $input::row_pitch
     set outer $input::outer_strap
     set half [expr {$input::fingers / 2 * $input::pitch}]
+    set gate_edge [expr {$input::half_width + 0.205}]
+    set strap_end [expr {$input::half_width - 0.15}]
+    set via_end [expr {$input::half_width - 0.25}]
 
     # place the rows
     for {set row 0} {$row < $rows} {incr row} {
@@ -159,8 +177,8 @@ proc draw_scrim_input {} {
 
     # outline
     set ring_inner_x [expr {$well_x + 0.4}]
-    set ring_bottom [expr {$first - 6.205 - $outer - 0.3}]
-    set ring_top [expr {$last + 6.205 + $outer + 0.3}]
+    set ring_bottom [expr {$first - $gate_edge - $outer - 0.3}]
+    set ring_top [expr {$last + $gate_edge + $outer + 0.3}]
     set ring_width 0.5
     set outer_bottom [expr {$ring_bottom - $ring_width}]
     set outer_top [expr {$ring_top + $ring_width}]
@@ -181,12 +199,12 @@ proc draw_scrim_input {} {
 
     # gate straps at both ends of every row
     set strap_x [expr {$half + 0.2}]
-    set straps [list [list [expr {$first - 6.205 - $outer}] [expr {$first - 6.205}]]]
+    set straps [list [list [expr {$first - $gate_edge - $outer}] [expr {$first - $gate_edge}]]]
     for {set row 1} {$row < $rows} {incr row} {
         set below [expr {$row * $row_pitch}]
-        lappend straps [list [expr {$below + 6.205}] [expr {$below + $row_pitch - 6.205}]]
+        lappend straps [list [expr {$below + $gate_edge}] [expr {$below + $row_pitch - $gate_edge}]]
     }
-    lappend straps [list [expr {$last + 6.205}] [expr {$last + 6.205 + $outer}]]
+    lappend straps [list [expr {$last + $gate_edge}] [expr {$last + $gate_edge + $outer}]]
     foreach strap $straps {
         lassign $strap bottom top
         input::gate_strap -$strap_x $bottom $strap_x $top
@@ -199,15 +217,15 @@ proc draw_scrim_input {} {
     paint_rect m3 $gate_left $gate_bottom $strap_x $gate_top
 
     # source and drain buses
-    set source_bottom [expr {$first - 5.85}]
+    set source_bottom [expr {$first - $strap_end}]
     paint_rect m3 $source_left $source_bottom $source_right $outer_top
-    paint_rect m3 $drain_left [expr {$first + 0.15}] $drain_right [expr {$last + 5.85}]
+    paint_rect m3 $drain_left [expr {$first + 0.15}] $drain_right [expr {$last + $strap_end}]
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {($row + 1) * $row_pitch}]
-        paint_rect via2 [expr {$source_left + 0.1}] [expr {$y - 5.75}] \
+        paint_rect via2 [expr {$source_left + 0.1}] [expr {$y - $via_end}] \
             [expr {$source_right - 0.1}] [expr {$y - 0.25}]
         paint_rect via2 [expr {$drain_left + 0.1}] [expr {$y + 0.25}] \
-            [expr {$drain_right - 0.1}] [expr {$y + 5.75}]
+            [expr {$drain_right - 0.1}] [expr {$y + $via_end}]
     }
 
     # p+ substrate ring
@@ -236,6 +254,13 @@ proc draw_scrim_input {} {
     paint_rect m1 $left $rail_bottom $right [expr {$ring_bottom - 0.1}]
     input::stack $left $rail_bottom $right $outer_bottom
 
+    # source plane on m4 from the source bus to the left edge
+    # The bypass capacitor's current leaves here, so the sheet spans the whole block rather than a strip of a few um.
+    # Its bottom edge stays clear of the vss rail that the core draws on m4 over the block's own rail.
+    set plane_bottom [expr {$rail_bottom + $input::plane_gap}]
+    paint_rect m4 $left $plane_bottom $source_right $outer_top
+    paint_rect via3 $source_left [expr {max($plane_bottom + 0.5, $source_bottom)}] $source_right $outer_top
+
     # move the lower left corner to the origin
     box values [expr {$left - 1}]um [expr {$rail_bottom - 1}]um [expr {$right + 1}]um [expr {$outer_top + 1}]um
     select area
@@ -245,9 +270,9 @@ proc draw_scrim_input {} {
 
     # ports
     set ports [dict create \
-        fold [list metal3 $drain_left [expr {$first + 0.15}] $drain_right [expr {$last + 5.85}]] \
+        fold [list metal3 $drain_left [expr {$first + 0.15}] $drain_right [expr {$last + $strap_end}]] \
         in [list metal3 $gate_left $gate_bottom [expr {$gate_left + 4.0}] $gate_top] \
-        source [list metal3 $source_left [expr {$outer_top - 3.0}] $source_right $outer_top] \
+        source [list metal4 $left $plane_bottom [expr {$left + 4.0}] $outer_top] \
         vss [list metal3 $left $rail_bottom $right $outer_bottom]]
     set index 0
     foreach name {fold in source vss} {
