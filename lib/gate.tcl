@@ -5,6 +5,8 @@
 namespace eval gate {
     variable gate_types {nmos pmos nmoslvt pmoslvt pmosmvt pmoshvt nnmos mvnmos mvpmos mvnnmos}
     variable contact_type polycont
+    variable cut_size 0.17
+    variable cut_space 0.17
     variable poly_types {poly polycont}
     variable bucket 2.0
     variable epsilon 1e-6
@@ -193,8 +195,8 @@ proc gate::poly_at_side {buckets poly gate side} {
 }
 
 # Fingers of every gate, with the poly contacts that reach each end
-# Each finger is a dict: x and y of its centre, width and length in um, and contacts, the contact count at its
-# two ends (bottom and top, or left and right). An end counts every contact of the poly that it touches.
+# Each finger is a dict: x and y of its centre, width and length in um, and contacts, the contact cuts at its
+# two ends (bottom and top, or left and right). An end counts every cut of the poly that it touches.
 proc gate::fingers {layers} {
     variable gate_types
     variable poly_types
@@ -207,17 +209,26 @@ proc gate::fingers {layers} {
     set contact_count [llength [rects_of $layers $contact_type]]
     set first_contact [expr {[llength $poly] - $contact_count}]
 
-    # count the contacts of each poly net
+    # count the contact cuts of each poly net
+    # Magic reads an array of cuts back as one contact area, so each area is counted by the cuts that fit in it.
     set poly_group [groups $poly]
     set contact_group [groups [lrange $poly $first_contact end]]
-    set contacts [dict create]
-    set counted [dict create]
+    set areas [dict create]
     for {set offset 0} {$offset < $contact_count} {incr offset} {
         set number [lindex $contact_group $offset]
-        if {![dict exists $counted $number]} {
-            dict set counted $number 1
-            dict incr contacts [lindex $poly_group [expr {$first_contact + $offset}]]
+        lassign [lindex $poly [expr {$first_contact + $offset}]] x1 y1 x2 y2
+        if {[dict exists $areas $number]} {
+            lassign [dict get $areas $number] net bx1 by1 bx2 by2
+            dict set areas $number [list $net [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] \
+                [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
+        } else {
+            dict set areas $number [list [lindex $poly_group [expr {$first_contact + $offset}]] $x1 $y1 $x2 $y2]
         }
+    }
+    set contacts [dict create]
+    dict for {number area} $areas {
+        lassign $area net x1 y1 x2 y2
+        dict incr contacts $net [cuts [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     }
 
     set buckets [index $poly]
@@ -260,6 +271,17 @@ proc gate::fingers {layers} {
     return $fingers
 }
 
+# Contact cuts that fit in a contact area, at least one
+proc gate::cuts {width height} {
+    variable cut_size
+    variable cut_space
+    variable epsilon
+    set pitch [expr {$cut_size + $cut_space}]
+    set across [expr {max(1, int(floor(($width + $cut_space + $epsilon) / $pitch)))}]
+    set along [expr {max(1, int(floor(($height + $cut_space + $epsilon) / $pitch)))}]
+    return [expr {$across * $along}]
+}
+
 # Ends of a finger that reach a contact
 proc gate::contacted_ends {finger} {
     set ends 0
@@ -276,40 +298,66 @@ proc gate::size_key {width length} {
     return [format "%.3f/%.3f" $width $length]
 }
 
-# Low-frequency resistance of a distributed channel
-proc gate::channel_ohms {finger_ohms ends} {
-    measure::require_number $finger_ohms "finger resistance"
-    switch -- $ends {
-        2 {return [expr {$finger_ohms / 12.0}]}
-        1 {return [expr {$finger_ohms / 3.0}]}
-        default {error "a finger with $ends contacted ends has no gate resistance"}
+# Magic extraction style of a corner's resistor and capacitor ends
+# The kit's Magic technology gives its wiring, contact and poly resistances at each end in variants of the ngspice style.
+proc gate::extract_style {res cap} {
+    set ends {typ "" high h low l}
+    if {![dict exists $ends $res] || ![dict exists $ends $cap]} {
+        error "no extraction style for res \"$res\" and cap \"$cap\", expected typ, high or low"
     }
+    if {$res eq "typ" && $cap eq "typ"} {
+        return "ngspice()"
+    }
+    if {$res eq "typ" || $cap eq "typ"} {
+        error "no extraction style for res $res with cap $cap, since Magic has no variant with one end typical"
+    }
+    return "ngspice([dict get $ends $res]r[dict get $ends $cap]c)"
 }
 
-# Channel resistance that Magic's extraction already holds
-# Magic places the gate terminal at the centre of the finger with half the channel to each end, so that a finger
-# contacted at both ends holds a quarter of its resistance, and one contacted at one end holds half.
-proc gate::lumped_ohms {finger_ohms ends} {
-    measure::require_number $finger_ohms "finger resistance"
-    switch -- $ends {
-        2 {return [expr {$finger_ohms / 4.0}]}
-        1 {return [expr {$finger_ohms / 2.0}]}
-        default {error "a finger with $ends contacted ends has no gate resistance"}
+# Flat Magic layout with every gate region turned into the body of a poly resistor
+# The extraction then ends at the poly on both sides of each finger, so that the channel can be added on its own.
+proc gate::channel_layout {text} {
+    variable gate_types
+    set lines {}
+    set bodies {}
+    set marker -1
+    set inside 0
+    set ended 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} [string trim $line] -> layer]} {
+            if {$layer eq "rmp"} {
+                error "the layout already holds poly resistor bodies, which would merge with the channels"
+            }
+            if {$layer eq "end"} {
+                set ended 1
+            }
+            set inside [expr {$layer in $gate_types}]
+            if {$inside && $marker < 0} {
+                set marker [llength $lines]
+                lappend lines "<< rmp >>"
+            }
+            if {$inside} {
+                continue
+            }
+        } elseif {$inside && [string trim $line] ne ""} {
+            if {![regexp {^rect(\s+-?[0-9]+){4}\s*$} [string trim $line]]} {
+                error "unexpected line in a gate layer: \"$line\""
+            }
+            lappend bodies [string trim $line]
+            continue
+        }
+        lappend lines $line
     }
-}
-
-# Poly sheet resistance of Magic's default extraction style, in ohm
-proc gate::magic_poly_sheet {path} {
-    set text [measure::read_text $path "technology file"]
-    if {![regexp -line -indices {^\s*extract\s*$} $text section]} {
-        error "$path has no extract section"
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "not a Magic layout"
     }
-    set rest [string range $text [lindex $section 1] end]
-    if {![regexp -line {^\s*resist\s+\(allpolynonres\)/active\s+(\S+)} $rest -> milliohms]} {
-        error "$path gives no poly sheet resistance"
+    if {!$ended} {
+        error "the layout ends before << end >>"
     }
-    measure::require_number $milliohms "poly sheet resistance in $path"
-    return [expr {$milliohms / 1000.0}]
+    if {[llength $bodies] == 0} {
+        error "the layout holds no transistor gate"
+    }
+    return [join [linsert $lines [expr {$marker + 1}] {*}$bodies] \n]
 }
 
 # Element lines of one subcircuit, continuations joined
@@ -379,22 +427,42 @@ proc gate::mosfets {lines} {
 }
 
 # Net of an extracted node
-# The extraction names each piece of a net NET__PIECE.
+# signoff's extraction names each piece of a net NET__PIECE.
 proc gate::net_of {node} {
     set position [string first __ $node]
     return [expr {$position < 0 ? $node : [string range $node 0 [expr {$position - 1}]]}]
 }
 
-# Copy a subcircuit with each finger's distributed channel in series with its gate
-# fingers come from the layout, finger_ohms maps a size key to the finger's channel resistance at the corner,
-# and magic_sheet is the sheet resistance that the extraction used. The copy is named NAME_gate.
-# Drain, source and bulk of every finger go straight to the named node of their net, so that the copy holds the
-# resistance of the gate network alone. The well alone would otherwise add several ohm through the gate-bulk capacitance.
-proc gate::add_channel {text name gate_port fingers finger_ohms magic_sheet} {
-    set found [subckt_lines $text $name]
-    set lines [dict get $found lines]
+# Net of a node in Magic's own resistance extraction, which names the pieces NET.nN and NET.tN
+proc gate::magic_net_of {node} {
+    regexp {^(.*?)(\.[nt][0-9]+)?$} $node -> net
+    return $net
+}
+
+# Count of each finger size, from a list of width and length pairs
+proc gate::census {sizes} {
+    set counts [dict create]
+    foreach size $sizes {
+        dict incr counts [size_key {*}$size]
+    }
+    return $counts
+}
+
+# Compare two finger counts by size
+proc gate::same_census {first first_name second second_name} {
+    foreach key [lsort -unique [concat [dict keys $first] [dict keys $second]]] {
+        set one [expr {[dict exists $first $key] ? [dict get $first $key] : 0}]
+        set other [expr {[dict exists $second $key] ? [dict get $second $key] : 0}]
+        if {$one != $other} {
+            error "$first_name holds $one gate fingers of $key um, $second_name $other"
+        }
+    }
+}
+
+# MOSFETs of a subcircuit whose gate is on a port
+proc gate::gate_devices {text name gate_port} {
     set devices {}
-    foreach device [mosfets $lines] {
+    foreach device [mosfets [dict get [subckt_lines $text $name] lines]] {
         if {[net_of [lindex [dict get $device nodes] 1]] eq $gate_port} {
             lappend devices $device
         }
@@ -402,59 +470,138 @@ proc gate::add_channel {text name gate_port fingers finger_ohms magic_sheet} {
     if {[llength $devices] == 0} {
         error "no MOSFET of $name has its gate on $gate_port"
     }
+    return $devices
+}
 
-    # match sizes between the layout and the netlist
-    set layout_ends [dict create]
-    set layout_count [dict create]
-    foreach finger $fingers {
-        set key [size_key [dict get $finger width] [dict get $finger length]]
-        dict incr layout_count $key
-        dict lappend layout_ends $key [contacted_ends $finger]
+# Resistors and channel bodies of one net in Magic's resistance extraction
+# Returns a dict: resistors, each a list of name, two nodes and ohms, and channels, each a dict of the body's
+# two nodes and the finger's width and length in um. The body's length is the finger's width.
+proc gate::net_elements {text name port} {
+    set found [subckt_lines $text $name]
+    if {$port ni [dict get $found ports]} {
+        error "subcircuit $name has no port $port"
     }
-    set netlist_count [dict create]
-    foreach device $devices {
-        dict incr netlist_count [size_key [dict get $device width] [dict get $device length]]
-    }
-    dict for {key count} $netlist_count {
-        set drawn [expr {[dict exists $layout_count $key] ? [dict get $layout_count $key] : 0}]
-        if {$drawn != $count} {
-            error "the netlist holds $count gate fingers of $key um, the layout $drawn"
+    set resistors {}
+    set channels {}
+    set elsewhere [dict create]
+    foreach line [dict get $found lines] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [string index [lindex $words 0] 0]] in {r c x m}} {
+            foreach node [lrange $words 1 2] {
+                dict incr elsewhere [magic_net_of $node]
+            }
         }
     }
-    dict for {key count} $layout_count {
-        if {![dict exists $netlist_count $key]} {
-            error "the layout holds $count gate fingers of $key um, the netlist none"
-        }
-        set ends [lsort -unique [dict get $layout_ends $key]]
-        if {[llength $ends] != 1} {
-            error "fingers of $key um differ in their contacted ends ([join $ends {, }]), so the netlist's devices can't be told apart"
-        }
-        if {![dict exists $finger_ohms $key]} {
-            error "no finger resistance for $key um"
+    foreach line [dict get $found lines] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [string index [lindex $words 0] 0]]
+        if {$first eq "r"} {
+            if {[llength $words] < 4} {
+                error "resistor line with [llength $words] fields: \"$line\""
+            }
+            lassign $words element a b ohms
+            set on [lmap node [list $a $b] {expr {[magic_net_of $node] eq $port}}]
+            if {$on eq {0 1} || $on eq {1 0}} {
+                error "resistor $element joins $port to another net"
+            }
+            if {$on eq {1 1}} {
+                measure::require_number $ohms "resistance of $element"
+                lappend resistors [list $element $a $b $ohms]
+            }
+        } elseif {$first eq "x" && [lsearch -glob $words sky130_fd_pr__res_generic_po*] == 3} {
+            set sizes [dict create]
+            foreach word [lrange $words 4 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set sizes [string tolower $key] $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $sizes $key]} {
+                    error "channel body [lindex $words 0] has no $key"
+                }
+                measure::require_number [dict get $sizes $key] "$key of channel body [lindex $words 0]"
+            }
+            # An end on a net of its own is a finger end without a contact, and is left open.
+            lassign $words element a b
+            set nodes {}
+            foreach node [list $a $b] {
+                set net [magic_net_of $node]
+                if {$net eq $port} {
+                    lappend nodes $node
+                } elseif {[dict get $elsewhere $net] == 1} {
+                    lappend nodes ""
+                } else {
+                    error "channel body $element joins $port to net $net"
+                }
+            }
+            if {[lsearch -all -exact $nodes ""] eq {0 1}} {
+                error "channel body $element reaches $port at neither end"
+            }
+            lappend channels [dict create name $element nodes $nodes \
+                width [dict get $sizes l] length [dict get $sizes w]]
+        } elseif {$first in {x m} && [llength [mosfets [list $line]]] > 0} {
+            error "device [lindex $words 0] is still a transistor, so the gates were not all turned into channel bodies"
         }
     }
+    if {[llength $channels] == 0} {
+        error "the extraction holds no channel body on $port"
+    }
+    return [dict create resistors $resistors channels $channels]
+}
 
-    # insert the series resistors
-    set added {}
+# Gate network with every finger's channel as a distributed line
+# Each channel body becomes slices equal segments of the finger's resistance at the corner, with a slice of the
+# finger's gate capacitance to channel_node at the middle of each segment. Midpoint slices overstate the real part of
+# a line fed at both ends by 2/slices^2. finger_ohms and finger_farads map a size key to the finger's channel
+# resistance and gate capacitance.
+proc gate::network {elements finger_ohms finger_farads slices name port channel_node} {
+    if {![string is integer -strict $slices] || $slices < 1} {
+        error "slices must be a positive integer: $slices"
+    }
+    set lines [list ".subckt $name $port $channel_node"]
+    foreach resistor [dict get $elements resistors] {
+        lassign $resistor element a b ohms
+        if {$ohms <= 0} {
+            error "resistor $element of the extraction is $ohms ohm"
+        }
+        lappend lines "$element $a $b $ohms"
+    }
     set number 0
-    foreach device $devices {
-        set width [dict get $device width]
-        set length [dict get $device length]
-        set key [size_key $width $length]
-        set ends [lindex [dict get $layout_ends $key] 0]
-        set corner [channel_ohms [dict get $finger_ohms $key] $ends]
-        set lumped [lumped_ohms [expr {$magic_sheet * $width / $length}] $ends]
-        set words [regexp -all -inline {\S+} [lindex $lines [dict get $device line]]]
-        set node gate_channel_$number
-        lappend added "Rchannel$number $node [lindex $words 2] [format %.6g [expr {$corner - $lumped}]]"
-        lset words 2 $node
-        foreach terminal {1 3 4} {
-            lset words $terminal [net_of [lindex $words $terminal]]
+    foreach channel [dict get $elements channels] {
+        set key [size_key [dict get $channel width] [dict get $channel length]]
+        set values {}
+        foreach {map what} [list $finger_ohms "finger resistance" $finger_farads "finger capacitance"] {
+            if {![dict exists $map $key]} {
+                error "no $what for $key um"
+            }
+            set value [dict get $map $key]
+            measure::require_number $value "$what of $key um"
+            if {$value <= 0} {
+                error "$what of $key um is $value"
+            }
+            lappend values $value
         }
-        lset lines [dict get $device line] [join $words " "]
+        lassign $values ohms farads
+        set segment [expr {$ohms / $slices}]
+        lassign [dict get $channel nodes] from to
+        foreach end {from to} {
+            if {[set $end] eq ""} {
+                set $end channel_${number}_$end
+            }
+        }
+        set previous $from
+        for {set slice 0} {$slice < $slices} {incr slice} {
+            set node channel_${number}_$slice
+            set step [expr {$slice == 0 ? $segment / 2.0 : $segment}]
+            lappend lines [format "Rchannel_%d_%d %s %s %.6g" $number $slice $previous $node $step] \
+                [format "Cchannel_%d_%d %s %s %.6g" $number $slice $node $channel_node [expr {$farads / $slices}]]
+            set previous $node
+        }
+        lappend lines [format "Rchannel_%d_%d %s %s %.6g" $number $slices $previous $to [expr {$segment / 2.0}]]
         incr number
     }
-    return [join [list ".subckt ${name}_gate [join [dict get $found ports] { }]" {*}$lines {*}$added ".ends ${name}_gate"] \n]
+    lappend lines ".ends $name"
+    return [join $lines \n]
 }
 
 # One figure that ngspice printed as NAME = VALUE

@@ -117,90 +117,170 @@ case fingers_bad_layout {
     }} "*poly on its top*two opposite ends*" "poly at one side only"
 }
 
-# channel_ohms and lumped_ohms
-
-case channel_ohms_known_values {
-    check_near [gate::channel_ohms 1200.0 2] 100.0 1e-9 "both ends, R/12"
-    check_near [gate::channel_ohms 1200.0 1] 400.0 1e-9 "one end, R/3"
-    check_near [gate::lumped_ohms 1200.0 2] 300.0 1e-9 "Magic, both ends"
-    check_near [gate::lumped_ohms 1200.0 1] 600.0 1e-9 "Magic, one end"
-    # At Magic's own sheet resistance the correction is -R/6 for either end count.
-    foreach ends {1 2} {
-        check_near [expr {[gate::channel_ohms 1200.0 $ends] - [gate::lumped_ohms 1200.0 $ends]}] -200.0 1e-9 \
-            "correction with $ends ends"
-    }
+case fingers_count_cuts_of_an_area {
+    set fingers [layout_fingers array.mag {
+        pmos {{0 0 200 4800}}
+        poly {{0 -200 200 0} {0 4800 200 5000}}
+        polycont {{16 -170 50 0} {16 4830 118 5000}}
+    }]
+    check_equal [dict get [lindex $fingers 0] contacts] {3 6} "0.17 by 0.85 um holds three cuts, 0.51 by 0.85 um six"
+    check_equal [gate::cuts 0.17 0.17] 1 "one cut"
+    check_equal [gate::cuts 0.84 0.17] 2 "two cuts across a 1 um poly"
+    check_equal [gate::cuts 0.1 0.1] 1 "a small area still counts"
 }
 
-case channel_ohms_bad_input {
-    check_error {gate::channel_ohms 1200.0 0} "*0 contacted ends*" "floating finger"
-    check_error {gate::lumped_ohms 1200.0 3} "*3 contacted ends*" "three ends"
-    check_error {gate::channel_ohms ohm 2} "*not a finite number*" "text"
+# extract_style
+
+case extract_style_known_corners {
+    check_equal [gate::extract_style typ typ] "ngspice()" "typical"
+    check_equal [gate::extract_style high high] "ngspice(hrhc)" "slow corner"
+    check_equal [gate::extract_style low low] "ngspice(lrlc)" "fast corner"
+    check_equal [gate::extract_style high low] "ngspice(hrlc)" "high resistance, low capacitance"
 }
 
-# magic_poly_sheet
-
-case magic_poly_sheet_default_style {
-    check_near [gate::magic_poly_sheet [case_file gate_magic.tech]] 48.2 1e-9 "typical style, extract section"
+case extract_style_bad_input {
+    check_error {gate::extract_style typ high} "*one end typical*" "typical resistance with high capacitance"
+    check_error {gate::extract_style hi high} "*no extraction style*" "garbled resistance end"
+    check_error {gate::extract_style high ""} "*no extraction style*" "missing capacitance end"
 }
 
-case magic_poly_sheet_bad_input {
-    check_error {gate::magic_poly_sheet [file join $::temp_folder absent.tech]} "*not found*" "missing file"
-    check_error {gate::magic_poly_sheet [temp_file empty.tech "tech\nend\n"]} "*no extract section*" "no section"
-    check_error {gate::magic_poly_sheet [temp_file bare.tech "extract\n resist (allli)/locali 12800\nend\n"]} \
-        "*no poly sheet*" "no poly line"
+# channel_layout
+
+case channel_layout_turns_gates_into_bodies {
+    set text [measure::read_text [mag_file two_types.mag {
+        pmos {{0 0 100 2400}}
+        poly {{0 -200 100 0} {0 2400 100 2600}}
+        nmos {{500 0 600 2400}}
+    }] "test layout"]
+    set path [temp_file bodies.mag [gate::channel_layout $text]]
+    set layers [gate::read_mag $path $::mag_scale]
+    check_equal [lsort [dict keys $layers]] {poly rmp} "gate layers gone, poly kept"
+    check_equal [llength [dict get $layers rmp]] 2 "both gates in one body layer"
+    check_near [lindex [dict get $layers rmp] 1 3] 12.0 1e-9 "second body's top in um"
+    check_equal [llength [lsearch -all [split [gate::channel_layout $text] \n] "<< rmp >>"]] 1 "one body section"
 }
 
-# add_channel
-
-proc two_fingers {bottom top} {
-    set finger [dict create x 0 y 0 width 12.0 length 0.5 contacts [list $bottom $top]]
-    return [list $finger [dict replace $finger x 0.79]]
+case channel_layout_bad_input {
+    check_error {gate::channel_layout "magic\n<< poly >>\nrect 0 0 1 1\n<< end >>"} "*no transistor gate*" "no gate"
+    check_error {gate::channel_layout "magic\n<< rmp >>\nrect 0 0 1 1\n<< pmos >>\nrect 2 0 3 1\n<< end >>"} \
+        "*already holds poly resistor*" "resistor bodies already there"
+    check_error {gate::channel_layout "hello\n<< pmos >>\nrect 0 0 1 1\n<< end >>"} "*not a Magic layout*" "not a layout"
+    check_error {gate::channel_layout "magic\n<< pmos >>\nrect 0 0 1 1\n"} "*before << end >>*" "truncated"
+    check_error {gate::channel_layout "magic\n<< pmos >>\nrect 0 0 1\n<< end >>"} "*unexpected line*" "short rect"
 }
 
-proc netlist_text {} {
-    set channel [open [case_file gate_netlist.spice] r]
+# census and same_census
+
+case census_counts_sizes {
+    set counts [gate::census {{12 0.5} {12.0 0.50} {24 1}}]
+    check_equal [dict get $counts 12.000/0.500] 2 "same size written twice"
+    check_equal [dict get $counts 24.000/1.000] 1 "other size"
+    gate::same_census $counts layout [gate::census {{24 1} {12 0.5} {12 0.5}}] netlist
+    check_passed
+}
+
+case same_census_mismatch {
+    check_error {gate::same_census [gate::census {{12 0.5} {12 0.5}}] "the layout" [gate::census {{12 0.5}}] "the netlist"} \
+        "the layout holds 2 gate fingers of 12.000/0.500 um, the netlist 1" "count differs"
+    check_error {gate::same_census [gate::census {{12 0.5}}] "the layout" [gate::census {{12 1}}] "the netlist"} \
+        "*0*" "size missing on one side"
+}
+
+# gate_devices
+
+proc netlist_text {name} {
+    set channel [open [case_file $name] r]
     set text [read $channel]
     close $channel
     return $text
 }
 
-case add_channel_both_ends {
-    set copy [gate::add_channel [netlist_text] dut g [two_fingers 3 3] {12.000/0.500 1200.0} 48.2]
-    set lines [split $copy \n]
-    check_equal [lindex $lines 0] ".subckt dut_gate d g s b" "copy's name and ports"
-    check_equal [lindex $lines end] ".ends dut_gate" "copy's end"
-    check_true {[lsearch -exact $lines "Rchannel0 gate_channel_0 g__p1 -189.2"] >= 0} "R/12 less Magic's quarter"
-    check_true {[lsearch -exact $lines "Rchannel1 gate_channel_1 g__p2 -189.2"] >= 0} "second finger"
-    check_true {[lsearch -glob $lines "X0 d gate_channel_0 s b sky130_fd_pr__pfet_01v8 *"] >= 0} \
-        "gate through the channel, other terminals on their nets"
-    check_true {[lsearch -glob $lines "X1 d gate_channel_1 s b sky130_fd_pr__pfet_01v8 w=12 l=0.5"] >= 0} \
-        "continuation joined"
-    check_true {[lsearch -exact $lines "X2 d other s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"] >= 0} "other device kept"
-    check_equal [llength [lsearch -all -glob $lines Rchannel*]] 2 "one resistor a finger"
+case gate_devices_on_the_port {
+    set devices [gate::gate_devices [netlist_text gate_netlist.spice] dut g]
+    check_equal [llength $devices] 2 "two fingers on g, the other device left out"
+    check_equal [dict get [lindex $devices 1] model] sky130_fd_pr__pfet_01v8 "model"
+    check_near [dict get [lindex $devices 1] length] 0.5 1e-12 "length of the joined line"
 }
 
-case add_channel_one_end {
-    set copy [gate::add_channel [netlist_text] dut g [two_fingers 0 1] {12.000/0.500 1200.0} 48.2]
-    check_true {[lsearch -exact [split $copy \n] "Rchannel0 gate_channel_0 g__p1 -178.4"] >= 0} \
-        "R/3 less Magic's half"
+case gate_devices_bad_input {
+    set text [netlist_text gate_netlist.spice]
+    check_error {gate::gate_devices $text dut in} "*no MOSFET*gate on in*" "wrong port"
+    check_error {gate::gate_devices $text other g} "*no subcircuit other*" "wrong cell"
+    check_error {gate::gate_devices [string map {".ends dut" ""} $text] dut g} "*no .ends*" "truncated netlist"
+    check_error {gate::gate_devices [string map {"pfet_01v8 w=12 l=0.5" "pfet_01v8 w=12"} $text] dut g} \
+        "*X1 has no l*" "device without a length"
 }
 
-case add_channel_bad_input {
-    set text [netlist_text]
+# net_elements
+
+case net_elements_known_extraction {
+    set elements [gate::net_elements [netlist_text gate_channels.spice] gate_channels g]
+    check_equal [lmap resistor [dict get $elements resistors] {lindex $resistor 0}] {R0 R1 R2 R3} "gate net's resistors"
+    set channels [dict get $elements channels]
+    check_equal [llength $channels] 2 "channel bodies"
+    check_equal [dict get [lindex $channels 0] nodes] {g.t1 g.t2} "both ends on the gate net"
+    check_equal [dict get [lindex $channels 1] nodes] {g.t3 {}} "uncontacted end left open"
+    check_near [dict get [lindex $channels 1] width] 12.0 1e-12 "finger width from the body's length"
+    check_near [dict get [lindex $channels 1] length] 0.5 1e-12 "finger length from the body's width"
+}
+
+case net_elements_bad_input {
+    set text [netlist_text gate_channels.spice]
+    check_error {gate::net_elements $text gate_channels in} "*no port in*" "wrong port"
+    check_error {gate::net_elements [string map {"R4 s s.n1" "R4 g.n1 s.n1"} $text] gate_channels g} \
+        "*R4 joins g to another net*" "gate shorted to source"
+    check_error {gate::net_elements [string map {"R3 g g.t3 60" "R3 g g.t3 6O"} $text] gate_channels g} \
+        "*not a finite number*" "garbled resistance"
+    check_error {gate::net_elements [string map {"X0 g.t1 g.t2" "X0 s.n1 g.t2"} $text] gate_channels g} \
+        "*X0 joins g to net s*" "body reaching another net"
+    check_error {gate::net_elements [string map {"X1 g.t3" "X1 a_1_2#"} $text] gate_channels g} \
+        "*X1 reaches g at neither end*" "floating body"
+    check_error {gate::net_elements [string map {"R4 s s.n1 0.1" "X9 d g.n1 s b sky130_fd_pr__pfet_01v8 w=12 l=0.5"} $text] \
+        gate_channels g} "*X9 is still a transistor*" "gate left as a transistor"
+    check_error {gate::net_elements [string map {"w=0.5 l=12" "w=0.5"} $text] gate_channels g} "*X0 has no l*" \
+        "body without a length"
+    check_error {gate::net_elements [string map {"X0 " "* X0 " "X1 " "* X1 "} $text] gate_channels g} \
+        "*no channel body*" "no body"
+}
+
+# network
+
+proc known_network {slices} {
+    set elements [gate::net_elements [netlist_text gate_channels.spice] gate_channels g]
+    return [split [gate::network $elements {12.000/0.500 1200.0} {12.000/0.500 1e-13} $slices dut_gate g channel] \n]
+}
+
+case network_known_ladder {
+    set lines [known_network 4]
+    check_equal [lindex $lines 0] ".subckt dut_gate g channel" "ports"
+    check_equal [lindex $lines end] ".ends dut_gate" "end"
+    check_true {[lsearch -exact $lines "R1 g.n1 g.t1 40"] >= 0} "wiring kept"
+    check_true {[lsearch -exact $lines "Rchannel_0_0 g.t1 channel_0_0 150"] >= 0} "half a segment at the first end"
+    check_true {[lsearch -exact $lines "Rchannel_0_1 channel_0_0 channel_0_1 300"] >= 0} "a whole segment between slices"
+    check_true {[lsearch -exact $lines "Rchannel_0_4 channel_0_3 g.t2 150"] >= 0} "half a segment at the other end"
+    check_true {[lsearch -exact $lines "Cchannel_0_2 channel_0_2 channel 2.5e-14"] >= 0} "a quarter of the gate"
+    check_true {[lsearch -exact $lines "Rchannel_1_4 channel_1_3 channel_1_to 150"] >= 0} "open end on a node of its own"
+    set total 0.0
+    foreach line [lsearch -all -inline -glob $lines "Rchannel_0_*"] {
+        set total [expr {$total + [lindex $line 3]}]
+    }
+    check_near $total 1200.0 1e-9 "segments add up to the finger"
+    check_equal [llength [lsearch -all -glob [known_network 32] "Cchannel_1_*"]] 32 "slices of the second finger"
+}
+
+case network_bad_input {
+    set elements [gate::net_elements [netlist_text gate_channels.spice] gate_channels g]
     set ohms {12.000/0.500 1200.0}
-    check_error {gate::add_channel $text dut g [lrange [two_fingers 1 1] 0 0] $ohms 48.2} \
-        "*netlist holds 2 gate fingers of 12.000/0.500 um, the layout 1*" "finger missing from the layout"
-    set mixed [list [lindex [two_fingers 1 1] 0] [lindex [two_fingers 0 1] 1]]
-    check_error {gate::add_channel $text dut g $mixed $ohms 48.2} "*differ in their contacted ends*" "mixed ends"
-    check_error {gate::add_channel $text dut g [two_fingers 0 0] $ohms 48.2} "*0 contacted ends*" "floating gates"
-    check_error {gate::add_channel $text dut g [two_fingers 1 1] {12.000/0.150 1200.0} 48.2} \
-        "*no finger resistance*" "resistance of another size"
-    check_error {gate::add_channel $text other g [two_fingers 1 1] $ohms 48.2} "*no subcircuit other*" "wrong cell"
-    check_error {gate::add_channel $text dut in [two_fingers 1 1] $ohms 48.2} "*no MOSFET*gate on in*" "wrong port"
-    check_error {gate::add_channel [string map {".ends dut" ""} $text] dut g [two_fingers 1 1] $ohms 48.2} \
-        "*no .ends*" "truncated netlist"
-    set short [string map {"pfet_01v8 w=12 l=0.5" "pfet_01v8 w=12"} $text]
-    check_error {gate::add_channel $short dut g [two_fingers 1 1] $ohms 48.2} "*X1 has no l*" "device without a length"
+    set farads {12.000/0.500 1e-13}
+    check_error {gate::network $elements $ohms $farads 0 dut g channel} "*positive integer*" "no slices"
+    check_error {gate::network $elements {12.000/1.000 1200.0} $farads 4 dut g channel} \
+        "*no finger resistance for 12.000/0.500*" "resistance of another size"
+    check_error {gate::network $elements $ohms {} 4 dut g channel} "*no finger capacitance*" "no capacitance"
+    check_error {gate::network $elements {12.000/0.500 -1200} $farads 4 dut g channel} "*-1200*" "negative channel"
+    check_error {gate::network $elements $ohms {12.000/0.500 nan} 4 dut g channel} "*not a finite number*" "nan capacitance"
+    dict set elements resistors [list {R0 g g.n1 -180}]
+    check_error {gate::network $elements $ohms $farads 4 dut g channel} "*R0 of the extraction is -180 ohm*" \
+        "negative wiring resistor"
 }
 
 # printed_value
