@@ -27,11 +27,12 @@ proc input::stack {llx lly urx ury} {
 }
 
 # Strap a row of gate contacts on m1, m2 and m3
-# m1 is kept to two bands over the contacts, because m1 wider than 3 um needs 0.28 um to the source and drain strips.
-proc input::gate_strap {llx lly urx ury} {
+# m1 is kept to bands over the contacts, because m1 wider than 3 um needs 0.28 um to the source and drain strips.
+proc input::gate_strap {llx lly urx ury sides} {
     set inset 0.1
-    foreach band [list [list $lly [expr {$lly + 1.0}]] [list [expr {$ury - 1.0}] $ury]] {
-        lassign $band bottom top
+    set bands [dict create bottom [list $lly [expr {$lly + 1.0}]] top [list [expr {$ury - 1.0}] $ury]]
+    foreach side $sides {
+        lassign [dict get $bands $side] bottom top
         paint_rect m1 $llx $bottom $urx $top
         paint_rect via1 [expr {$llx + $inset}] [expr {$bottom + $inset}] \
             [expr {$urx - $inset}] [expr {$top - $inset}]
@@ -133,8 +134,8 @@ proc input::draw_row {y} {
 
 # Tie a row's sources, drains and n-tap ring to its m2 straps
 # Even strips are sources and odd strips drains, so both outer strips are sources.
-# ring is the centre line of the ring's sides.
-proc input::wire_row {y ring right_source right_drain} {
+# ring is the centre line of the ring's sides, ring_ends those of its bottom and top from the row's centre.
+proc input::wire_row {y ring ring_ends right_source right_drain} {
     variable fingers
     variable pitch
     variable half_width
@@ -149,9 +150,20 @@ proc input::wire_row {y ring right_source right_drain} {
             strip_via $x [expr {$y + 0.3}] [expr {$y + $via_end}]
         }
     }
+    lassign $ring_ends ring_bottom ring_top
     foreach x [list -$ring $ring] {
-        paint_rect mcon [expr {$x - 0.085}] [expr {$y - $via_end}] [expr {$x + 0.085}] [expr {$y - 0.3}]
+        paint_rect mcon [expr {$x - 0.085}] [expr {$y + $ring_bottom + 0.4}] [expr {$x + 0.085}] [expr {$y + $ring_top - 0.4}]
+        paint_rect m1 [expr {$x - 0.18}] [expr {$y + $ring_bottom - 0.115}] [expr {$x + 0.18}] [expr {$y + $ring_top + 0.115}]
         strip_via $x [expr {$y - $via_end}] [expr {$y - 0.3}]
+    }
+
+    # strap the ring's top and bottom on m1 as well
+    # Its local interconnect alone is about 6 kohm end to end, which left the well under the fingers fed from the
+    # ring's sides only, and the well's noise reached the drains through the body effect.
+    foreach end $ring_ends {
+        set centre [expr {$y + $end}]
+        paint_rect mcon [expr {-$ring + 0.4}] [expr {$centre - 0.085}] [expr {$ring - 0.4}] [expr {$centre + 0.085}]
+        paint_rect m1 [expr {-$ring - 0.18}] [expr {$centre - 0.115}] [expr {$ring + 0.18}] [expr {$centre + 0.115}]
     }
     paint_rect m2 [expr {-$ring - 0.3}] [expr {$y - $strap_end}] $right_source [expr {$y - 0.15}]
     paint_rect m2 [expr {-$middle * $pitch}] [expr {$y + 0.15}] $right_drain [expr {$y + $strap_end}]
@@ -174,6 +186,8 @@ proc draw_scrim_input {} {
     set last [expr {$rows * $row_pitch}]
     lassign [dict get $extents well] -> well_bottom well_x well_top
     set ring_x [expr {[lindex [dict get $extents ring] 2] - 0.085}]
+    lassign [dict get $extents ring] -> ring_low -> ring_high
+    set ring_ends [list [expr {$ring_low + 0.085}] [expr {$ring_high - 0.085}]]
 
     # outline
     set ring_inner_x [expr {$well_x + 0.4}]
@@ -194,20 +208,21 @@ proc draw_scrim_input {} {
 
     # sources, drains and n-tap rings
     for {set row 0} {$row < $rows} {incr row} {
-        input::wire_row [expr {($row + 1) * $row_pitch}] $ring_x $source_right $drain_right
+        input::wire_row [expr {($row + 1) * $row_pitch}] $ring_x $ring_ends $source_right $drain_right
     }
 
     # gate straps at both ends of every row
     set strap_x [expr {$half + 0.2}]
-    set straps [list [list [expr {$first - $gate_edge - $outer}] [expr {$first - $gate_edge}]]]
+    # The outer straps carry m1 on their contact side only, so that the ring's m1 strap fits beside it.
+    set straps [list [list [expr {$first - $gate_edge - $outer}] [expr {$first - $gate_edge}] top]]
     for {set row 1} {$row < $rows} {incr row} {
         set below [expr {$row * $row_pitch}]
-        lappend straps [list [expr {$below + $gate_edge}] [expr {$below + $row_pitch - $gate_edge}]]
+        lappend straps [list [expr {$below + $gate_edge}] [expr {$below + $row_pitch - $gate_edge}] {bottom top}]
     }
-    lappend straps [list [expr {$last + $gate_edge}] [expr {$last + $gate_edge + $outer}]]
+    lappend straps [list [expr {$last + $gate_edge}] [expr {$last + $gate_edge + $outer}] bottom]
     foreach strap $straps {
-        lassign $strap bottom top
-        input::gate_strap -$strap_x $bottom $strap_x $top
+        lassign $strap bottom top sides
+        input::gate_strap -$strap_x $bottom $strap_x $top $sides
     }
 
     # gate plane on m3
