@@ -549,6 +549,109 @@ proc gate::net_elements {text name port} {
     return [dict create resistors $resistors channels $channels]
 }
 
+# Source network and transistors of the gate's fingers in Magic's resistance extraction of one net
+# Returns a dict: resistors of the source net as in net_elements, and devices, each a dict of the finger's width
+# and length in um and its source and bulk nodes. The bulk must lie on the source net, as a well tied to it does.
+proc gate::source_elements {text name port gate_port} {
+    set found [subckt_lines $text $name]
+    if {$port ni [dict get $found ports]} {
+        error "subcircuit $name has no port $port"
+    }
+    set resistors {}
+    foreach line [dict get $found lines] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [string index [lindex $words 0] 0]] ne "r"} {
+            continue
+        }
+        if {[llength $words] < 4} {
+            error "resistor line with [llength $words] fields: \"$line\""
+        }
+        lassign $words element a b ohms
+        set on [lmap node [list $a $b] {expr {[magic_net_of $node] eq $port}}]
+        if {$on eq {0 1} || $on eq {1 0}} {
+            error "resistor $element joins $port to another net"
+        }
+        if {$on eq {1 1}} {
+            measure::require_number $ohms "resistance of $element"
+            lappend resistors [list $element $a $b $ohms]
+        }
+    }
+    set devices {}
+    foreach device [mosfets [dict get $found lines]] {
+        lassign [dict get $device nodes] drain gate source bulk
+        if {[magic_net_of $gate] ne $gate_port} {
+            continue
+        }
+        set ends [lmap node [list $drain $source] {expr {[magic_net_of $node] eq $port}}]
+        switch -- $ends {
+            {1 0} {set terminal $drain}
+            {0 1} {set terminal $source}
+            default {error "device [dict get $device name] has [expr {[lindex $ends 0] + [lindex $ends 1]}] ends on $port, expected 1"}
+        }
+        if {[magic_net_of $bulk] ne $port} {
+            error "device [dict get $device name] has its bulk on [magic_net_of $bulk], off $port"
+        }
+        lappend devices [dict create width [dict get $device width] length [dict get $device length] \
+            source $terminal bulk $bulk]
+    }
+    if {[llength $devices] == 0} {
+        error "no MOSFET of $name has its gate on $gate_port"
+    }
+    return [dict create resistors $resistors devices $devices]
+}
+
+# Deck that gives the source network's resistance in series with the input, printed as minus weighted_drop
+# Each finger draws (gm + gmbs + gds) / G from its source node and gives gmbs / G back at its bulk node, where G is
+# the fingers' total gm, and the port is held at 0 V. The weighted sum of the node voltages is then the power that
+# the network dissipates, which is the series resistance whose noise equals the network's at the fingers' drains.
+# values maps a size key to a dict that holds the finger's gm, gmbs and gds.
+proc gate::injection_deck {elements values port} {
+    set total 0.0
+    set weights {}
+    foreach device [dict get $elements devices] {
+        set key [size_key [dict get $device width] [dict get $device length]]
+        if {![dict exists $values $key]} {
+            error "no operating point for fingers of $key um"
+        }
+        set point [dict get $values $key]
+        foreach part {gm gmbs gds} {
+            if {![dict exists $point $part]} {
+                error "no $part for fingers of $key um"
+            }
+            measure::require_number [dict get $point $part] "$part of $key um"
+        }
+        if {[dict get $point gm] <= 0} {
+            error "gm of $key um is [dict get $point gm]"
+        }
+        set total [expr {$total + [dict get $point gm]}]
+        lappend weights [list [dict get $device source] [expr {[dict get $point gm] + [dict get $point gmbs] + [dict get $point gds]}]] \
+            [list [dict get $device bulk] [expr {-[dict get $point gmbs]}]]
+    }
+    set lines [list "* scrim-preamp source network" "vport $port 0 dc 0"]
+    foreach resistor [dict get $elements resistors] {
+        lassign $resistor element a b ohms
+        if {$ohms <= 0} {
+            error "resistor $element of the extraction is $ohms ohm"
+        }
+        lappend lines "$element $a $b $ohms"
+    }
+    set terms {}
+    set number 0
+    foreach weight $weights {
+        lassign $weight node current
+        set share [format %.8g [expr {$current / $total}]]
+        lappend lines "iinject$number $node 0 dc $share"
+        lappend terms "$share*v($node)"
+        incr number
+    }
+    lappend lines ".control" "set num_threads=1" "op" "let weighted_drop = 0"
+    for {set first 0} {$first < [llength $terms]} {incr first 40} {
+        lappend lines "let weighted_drop = weighted_drop + [join [lrange $terms $first [expr {$first + 39}]] { + }]"
+    }
+    lappend lines "print weighted_drop" ".endc" ".end"
+    return $lines
+}
+
 # Gate network with every finger's channel as a distributed line
 # Each channel body becomes slices equal segments of the finger's resistance at the corner, with a slice of the
 # finger's gate capacitance to channel_node at the middle of each segment. Midpoint slices overstate the real part of

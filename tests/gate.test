@@ -1,6 +1,7 @@
 # Gate resistance cases
 
 source [file join $root_folder lib gate.tcl]
+source [file join $root_folder lib drawn.tcl]
 
 # Database units of the test layouts, 200 to the um as Magic writes sky130A
 set mag_scale 0.005
@@ -281,6 +282,74 @@ case network_bad_input {
     dict set elements resistors [list {R0 g g.n1 -180}]
     check_error {gate::network $elements $ohms $farads 4 dut g channel} "*R0 of the extraction is -180 ohm*" \
         "negative wiring resistor"
+}
+
+# source_elements and injection_deck
+
+case source_elements_known_extraction {
+    set elements [gate::source_elements [netlist_text gate_source.spice] flat source in]
+    check_equal [lmap resistor [dict get $elements resistors] {lindex $resistor 0}] {R0 R1 R2 R3 R4} "source net's resistors"
+    set devices [dict get $elements devices]
+    check_equal [llength $devices] 2 "fingers on the gate net, the other device left out"
+    check_equal [dict get [lindex $devices 0] source] source.t1 "source terminal of a finger"
+    check_equal [dict get [lindex $devices 1] source] source.t3 "drain-side terminal of a flipped finger"
+    check_equal [dict get [lindex $devices 1] bulk] source.t4 "bulk on the well"
+    check_near [dict get [lindex $devices 1] width] 24.0 1e-12 "width"
+}
+
+case source_elements_bad_input {
+    set text [netlist_text gate_source.spice]
+    check_error {gate::source_elements $text flat bypass in} "*no port bypass*" "wrong port"
+    check_error {gate::source_elements $text flat source g} "*no MOSFET*gate on g*" "wrong gate port"
+    check_error {gate::source_elements [string map {"X0 fold in" "X0 source.t9 in"} $text] flat source in} \
+        "*X0 has 2 ends on source*" "finger with both ends on the source"
+    check_error {gate::source_elements [string map {"source.t4 sky130" "vss sky130"} $text] flat source in} \
+        "*X1 has its bulk on vss*" "well off the source"
+    check_error {gate::source_elements [string map {"R5 fold.n1 fold" "R5 fold.n1 source"} $text] flat source in} \
+        "*R5 joins source to another net*" "source shorted to the drain"
+    check_error {gate::source_elements [string map {"R1 source.n1 source.t1 1" "R1 source.n1 source.t1 l"} $text] \
+        flat source in} "*not a finite number*" "garbled resistance"
+}
+
+proc source_deck {values} {
+    set elements [gate::source_elements [netlist_text gate_source.spice] flat source in]
+    return [gate::injection_deck $elements $values source]
+}
+
+case injection_deck_known_weights {
+    # Each finger has gm 1 mS and gmbs 0.25 mS, so each source draws 0.625 and each bulk gives back 0.125 of 1 A.
+    set lines [source_deck {24.000/1.000 {gm 1e-3 gmbs 2.5e-4 gds 0}}]
+    check_true {[lsearch -exact $lines "vport source 0 dc 0"] >= 0} "port held at 0 V"
+    check_true {[lsearch -exact $lines "R3 source.n1 source.t2 100"] >= 0} "well resistor kept"
+    check_true {[lsearch -exact $lines "iinject0 source.t1 0 dc 0.625"] >= 0} "source sink of the first finger"
+    check_true {[lsearch -exact $lines "iinject1 source.t2 0 dc -0.125"] >= 0} "bulk of the first finger gives current back"
+    check_true {[lsearch -exact $lines "iinject2 source.t3 0 dc 0.625"] >= 0} "source sink of the flipped finger"
+    check_true {[lsearch -glob $lines "let weighted_drop = weighted_drop + 0.625*v(source.t1) + -0.125*v(source.t2) *"] >= 0} \
+        "weighted sum of the node voltages"
+    check_equal [lindex $lines end] ".end" "deck end"
+    set plain [source_deck {24.000/1.000 {gm 1e-3 gmbs 0 gds 1e-5}}]
+    check_true {[lsearch -exact $plain "iinject0 source.t1 0 dc 0.505"] >= 0} "gds adds to the source's weight"
+}
+
+case injection_deck_bad_input {
+    check_error {source_deck {24.000/0.500 {gm 1e-3 gmbs 2.5e-4 gds 0}}} "*no operating point for fingers of 24.000/1.000*" \
+        "operating point of another size"
+    check_error {source_deck {24.000/1.000 {gm 1e-3 gds 0}}} "*no gmbs*" "missing gmbs"
+    check_error {source_deck {24.000/1.000 {gm 0 gmbs 0 gds 0}}} "*gm of 24.000/1.000 um is 0*" "no gm"
+    check_error {source_deck {24.000/1.000 {gm nan gmbs 0 gds 0}}} "*not a finite number*" "nan gm"
+    set elements [gate::source_elements [netlist_text gate_source.spice] flat source in]
+    dict set elements resistors {{R0 source source.n1 -0.1}}
+    check_error {gate::injection_deck $elements {24.000/1.000 {gm 1e-3 gmbs 0 gds 0}} source} "*R0 of the extraction is -0.1 ohm*" \
+        "negative resistor"
+}
+
+# drawn
+
+case drawn_missing_input {
+    check_error {drawn::flatten [file join $::temp_folder absent.gds] scrim_input $::temp_folder flat} \
+        "*layout not found*make layout*" "layout not drawn"
+    check_error {drawn::run_ngspice [file join $::temp_folder absent.sp] [file join $::temp_folder absent.log]} \
+        "*ngspice*" "deck that ngspice can't read"
 }
 
 # printed_value
