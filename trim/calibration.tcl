@@ -685,7 +685,7 @@ proc calibration::main {runs_folder count worst_count record_path table_path} {
         set folder [run_folder $model_folder $name $procedure::temperature]
         set pole [expr {[log_figure [file join $folder command.log] transistor_f_high_mhz] * 1e6}]
         set noise_folder [run_folder [file join $runs_folder noise_$name spec noise] $name $procedure::temperature]
-        set figures [noise_figures [file join $noise_folder run.log]]
+        set figures [noise_figures [file join $noise_folder command.log]]
         set density [expr {hypot([dict get $figures output], $source_noise * [dict get $figures gain])}]
         dict set run_data $name [dict merge $run [dict create counts $counts bases $bases \
             supply [dict get $bases $procedure::temperature vdd_level] model_errors $errors \
