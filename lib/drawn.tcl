@@ -1,8 +1,4 @@
-# Wiring of the drawn input device, measured in Magic and ngspice
-
-# The kit's Magic technology gives wiring, contact and poly resistance at each corner in its extraction styles.
-# The gate is measured with its channel as a distributed line, the source and well as the weighted drop that the
-# fingers' currents see, so that both come out as one resistance in series with the input.
+# Wiring of the drawn input device
 
 namespace eval drawn {
     variable slices 32
@@ -153,6 +149,7 @@ proc drawn::finger_values {sizes folder {bias {}}} {
 }
 
 # Extract the resistance of one net of a flat layout in the corner's own style, without capacitance
+# The kit's Magic technology gives the wiring, contact and poly resistance of each corner in a variant of its style.
 proc drawn::extract_net {mag folder style net} {
     set name [file rootname [file tail $mag]]
     set text [run_magic extract_$name [list \
