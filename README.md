@@ -37,16 +37,16 @@ The core (input device, fold sink and cascode, load array and trim switches) is 
 
 ![drawn core](doc/scrim_core.png)
 
-The picture is made by `make layout-image` from the drawn GDS. The core is 342 by 309 um (105,792 um2 as `signoff run signoff/core.toml` measures it), and the 50 pF hold capacitor fills its upper part.
+The picture is made by `make layout-image` from the drawn GDS. The core is 372 by 309 um (115,059 um2 as `signoff run signoff/core.toml` measures it), and the 50 pF hold capacitor fills its upper part.
 
 | block | size (um) | contents |
 |---|---|---|
-| input | 64 x 69 | four rows of 60 fingers of 12/0.5, gates contacted at both ends, n-well on `source`, p+ ring on vss |
+| input | 94 x 117 | four rows of 60 fingers of 24/1, gates contacted at both ends, n-well on `source` with each n-tap ring strapped on metal1, metal4 source plane out to the core's edge as `bypass`, p+ ring on vss |
 | fold | 128 x 123 | sink of 192 fingers of 12/2 in two rings, 48 high-poly units with dummies, cascode of 16 fingers of 20/0.5 |
 | load | 224 x 182 | 134 units of 0.84/1 in two interleaved rows with dummies, 34 current-source fingers, output diode in its own well, hold resistor and 40 MIM units |
 | trim | 30 x 15 | four bits of two transmission gates per group gate and one inverter |
 
-The gate resistance of the drawn input device is 0.80 ohm at tt, 0.87 ohm at ss and 0.75 ohm at ff (rg bench of `signoff/core.toml`, from the drawn fingers, their contacted ends, the kit's poly at the corner and the extracted gate wiring). With the gates contacted at one end only, the planted layout fault gives 2.64 ohm at ss.
+The gate resistance of the drawn input device is 0.68 ohm at tt, 0.82 ohm at ss and 0.57 ohm at ff (rg testbench of `signoff/core.toml`). The testbench extracts the gate net of the drawn input in the corner's own Magic style (ngspice(hrhc) at ss, ngspice(lrlc) at ff) with every gate region made the body of a poly resistor, and adds each finger's channel at the kit's poly of the corner as a distributed line. With the gates contacted at one end only, the planted layout fault gives 2.61 ohm at ss.
 
 ## Results
 
@@ -89,13 +89,13 @@ From `signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC (verdict PASS)
 
 The replica, loop, sink and live trim rows and the five model edge and rejection rows are the project's own, in `signoff/preamp.toml`. The live rows trim the macro from power-up on one transient (see Gain trim). The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. The servo crosses over at 19 to 27 kHz and the replica loop at 0.67 to 0.92 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
 
-The noise figures leave out the drawn gate resistance, because the kit's MOSFET models carry none. At 0.87 ohm it adds about 0.005 nV/rtHz in quadrature to the worst figure.
+The core is extracted with capacitance only, and the kit's MOSFET models carry no gate resistance, so the noise testbench adds the drawn input's wiring in series with the source. The gate network is measured as in the rg testbench, and the source and well networks as the resistance whose noise gives the same drain current through gm and the body effect, both extracted in the corner's own Magic style. At tt they are 0.68 and 0.49 ohm, and they raise the noise from 1.129 to 1.137 nV/rtHz. The whole core extracted with resistance would make a noise run about 20 times and a trim search more than 30 times as long (see the design failures).
 
 The stretch rows give 1.188 nV/rtHz of noise at tt against 1.1 (missed) and 62.0 dB of supply rejection at tt against 45 (met). Every open item is listed in `signoff/pending`, which CI prints.
 
 Two records were run once outside CI on the extracted core. `make supply-ends` chooses the code at 27 C at both supply ends of each process corner and holds it at 0, 27 and 85 C. The held gain lay between 23.77 dB (tt and ss, 85 C, 1.98 V) and 24.12 dB (ff, 27 C, 1.62 V). `signoff sim signoff/preamp.toml trimsweep --corner tt --samples 20` gave a largest step between 0.297 and 0.339 dB over the mismatch samples, so the 0.3 dB step is met at the corners but not over mismatch. That item stays open in `signoff/pending` (review finding E2).
 
-`make noise-sources` at tt on the schematic shows thermal noise from each of the eight poly resistors, so none of them is silent in `.noise`. Of the 19.2 nV/rtHz at the output there, the input device gives 14.6 nV/rtHz, the sink 4.4 nV/rtHz and its 180 ohm 6.0 nV/rtHz.
+`make noise-sources` at tt on the schematic shows thermal noise from each of the eight poly resistors, so none of them is silent in `.noise`. Of the 18.8 nV/rtHz at the output there, the input device gives 14.0 nV/rtHz, the sink 4.6 nV/rtHz and its 180 ohm 6.2 nV/rtHz. That run takes the core's schematic, so it holds no drawn wiring.
 
 ## Real-number model
 
@@ -119,7 +119,7 @@ The tone is 300 uV because the gain expands with the tone, by 0.04 dB at 1 mV an
 
 ## Using the testbenches
 
-The testbenches are plain ngspice decks in `benches/`, except the trim search, the live trim, the trim sweep, the model testbench and the gate-resistance bench, which are Tcl command benches. Each holds the whole macro with the bench board of `benches/board.spice`: the SQUID behind 10 ohm, the 47 nF capacitor with its ESR and ESL, `iref` from a current source with 1 Mohm and 1 pF, the trim pins through 1 kohm and 2 pF on `out`. The loop and sink testbenches wire the macro's blocks themselves, so that they can open a loop at a gate.
+The testbenches are plain ngspice decks in `benches/`, except the noise testbench, the trim search, the live trim, the trim sweep, the model testbench and the gate-resistance bench, which are Tcl command benches. Each holds the whole macro with the bench board of `benches/board.spice`: the SQUID behind 10 ohm, the 47 nF capacitor with its ESR and ESL, `iref` from a current source with 1 Mohm and 1 pF, the trim pins through 1 kohm and 2 pF on `out`. The loop and sink testbenches wire the macro's blocks themselves, so that they can open a loop at a gate.
 
 | command | what it does |
 |---|---|

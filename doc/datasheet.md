@@ -89,7 +89,7 @@ From `signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC (verdict PASS)
 
 <!-- end results -->
 
-The noise figures leave out the drawn gate resistance of the input device, because the kit's MOSFET models carry none. It is 0.75 to 0.87 ohm over the corners (`signoff run signoff/core.toml`, drawn layout) and adds about 0.005 nV/rtHz in quadrature.
+The noise figures hold the drawn wiring of the input device in series with the source: its gate network, 0.54 to 0.86 ohm over the corners, and its source and well networks, 0.36 to 0.64 ohm, both extracted from the drawn layout at the corner. At tt they add about 0.008 nV/rtHz.
 
 ## Input range
 
@@ -164,7 +164,7 @@ Return the bypass capacitor to vss, the SQUID's reference. Returned to vdd, it w
 
 ## Layout
 
-The core is drawn by `layout/scrim_core.tcl` from the kit's device generators and measures 342 by 309 um, 105,792 um2 as `signoff run signoff/core.toml` reports it (scrim_core.area_um2). It passes DRC in KLayout and Magic and matches its schematic in LVS. The 50 pF hold capacitor fills its upper part. The bias, cascode bias and servo blocks are not drawn yet.
+The core is drawn by `layout/scrim_core.tcl` from the kit's device generators and measures 372 by 309 um, 115,059 um2 as `signoff run signoff/core.toml` reports it (scrim_core.area_um2). It passes DRC in KLayout and Magic and matches its schematic in LVS. The 50 pF hold capacitor fills its upper part. The bias, cascode bias and servo blocks are not drawn yet.
 
 ![drawn core](scrim_core.png)
 

@@ -42,6 +42,28 @@ The trim bench set the temperature once and then called `reset` for each code, w
 
 The noise at tt is 1.26 nV/rtHz on the schematic, above the 1.2 nV/rtHz aimed for at typical, though within the specification's 1.5 nV/rtHz at every corner (1.42 nV/rtHz at ff). The input device (0.8 nV/rtHz thermal, 0.4 nV/rtHz flicker) and the degenerated sink dominate. More input current would raise gm but also f_low, which is 79 kHz at ff, 0 C. This stays open.
 
+## Noise stretch target of 1.1 nV/rtHz at tt
+
+The stretch row asks for 1.1 nV/rtHz at tt, and the extracted core gave 1.188 nV/rtHz (1.383 at ff_hot_low_supply). In a `.noise` at tt on the schematic the input device gave 213.5 of the 369 e-18 V^2/Hz at the output at 500 kHz, 39.1 of it flicker, so nearly all of the excess above the white floor has to go.
+
+1. The input device became 240 fingers of 24/1 in place of 12/0.5, four times the gate area at the same W/L. Its flicker at the output fell from 39.1 to 15.1 e-18 V^2/Hz (schematic, tt), less than the quarter that the area alone gives, and gm stayed within 0.5% at tt, ff_cold and ff_hot_low_supply. The noise on the extracted core (capacitance only) fell to 1.129 nV/rtHz at tt and 1.325 at ff_hot_low_supply (`signoff sim signoff/preamp.toml noise`), so the target stayed missed.
+2. With the drawn wiring of the input now in the noise testbench (see below), the well under each row was fed only from the sides of its n-tap ring, whose top and bottom were local interconnect alone. Its noise reached the drains through the body effect and gave 2.73 ohm in series with the input at tt, and the noise was 1.154 nV/rtHz. The rings are now strapped on metal1 all round, which leaves 0.49 ohm for the source and well and 0.68 ohm for the gate, and the noise is 1.137 nV/rtHz at tt and 1.332 at ff_hot_low_supply on the extracted core with the wiring.
+3. On a copy, 320 fingers of 24/1 (W/L 7680 at the same current) raised gm to 24.7 mS at ff_cold and gave 1.090 nV/rtHz at tt and 1.277 at ff_hot_low_supply, with the wiring, f_low at 88.3 kHz at ff_cold and 0.67 ohm of gate resistance at ss. It is not taken in this design, because the output diode must follow the input's current density and the tail replica's copy must keep 1/48 of its W/L, and both sit in other cells.
+
+The target stays missed at 1.137 nV/rtHz. After the input, the largest shares at tt on the schematic are the 10 ohm source (45.1 e-18 V^2/Hz), the sink's 180 ohm (37.9), the sink device (20.8, 8.3 of it flicker), the output diode (13.7) and the current-source fingers (10.8).
+
+## Replica source offset after the input's new length
+
+With the input device at L 1 its source sits 30 to 50 mV higher than at L 0.5, and the tail replica's copy of the input, still five fingers of 12/0.5, left its source 37.8 mV from the input's at tt (replica testbench, schematic) against 20 mV. The copy is now five fingers of 24/1, and the offset is at most 0.27 mV over the corners.
+
+## Gate resistance read in the default extraction style
+
+The rg testbench took the gate's end poly, contacts and local interconnect from Magic's default extraction style at every corner and subtracted Magic's lumped channel with negative resistors of about 190 ohm a finger. Extracted in Magic's ngspice(hrhc) style, the slow corner's own, the same deck gave 0.964 ohm at ss against 0.874 and the limit of 1.0. The testbench now extracts the gate net alone in the corner's style (ngspice(hrhc) at ss, ngspice(lrlc) at ff), with every gate region made the body of a poly resistor, and adds each finger's channel at the kit's poly of the corner as a line of 32 slices. The drawn 24/1 fingers give 0.68 ohm at tt, 0.82 at ss and 0.57 at ff (`signoff run signoff/core.toml`), and the fault with one contacted end 2.61 ohm at ss.
+
+## Source wiring unseen by the noise runs
+
+`bypass` left the input's source bus on 80 um of 4 um metal3, about 1.1 ohm in the source path, and no run saw it because the core is extracted with capacitance only. The input block now carries a metal4 source plane over its whole area, and `bypass` is labelled on it at the core's left edge. With the whole core extracted with resistance (`parasitics = "rc"`), `signoff sim` at tt took 56 s of CPU time for the extraction against 12 s, 365 s for the noise testbench against 17 s and 260 s for the ac testbench against 14 s, each with its extraction. The trim search at 27 C had not finished the first of its six codes after 9 minutes, against 16 s for the whole search. CI would then run far past 90 CPU minutes, so the core stays extracted with capacitance only, and the noise testbench measures the input's gate, source and well networks in the corner's own extraction style and puts their sum in series with the source. That adds about 15 s of CPU time a run. At tt the noise is 1.137 nV/rtHz with the wiring and 1.129 without it. The whole core extracted with resistance gives 1.144, because Magic lumps each finger's channel at its centre, which holds a quarter of the channel's resistance where the distributed channel gives a twelfth.
+
 ## Servo tail out of saturation at ss
 
 With a 1/8 input pair, the servo's tail sat 0.07 V above vss at ss, 0 C, 1.62 V, under its 0.17 V saturation voltage, and carried half its 5 uA. The pair is now 8/8, and `make headroom` shows the tail 0.06 V above saturation there.
