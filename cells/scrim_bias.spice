@@ -48,7 +48,7 @@ xtail source tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1152 l=1 nf=96 ad=167 a
 * tail replica, one tail unit into a 5-finger copy of the input device
 * The copy holds the replica drain at the input's source level, so channel-length modulation and supply cancel.
 xtail_replica rsource tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xinput_copy rfold vss rsource rsource sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
+xinput_copy rfold vss rsource rsource sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5 ad=20.88 as=20.88 pd=145.74 ps=145.74
 
 * cascode reference, 5 uA from one pmos unit through a 1:48 cascode replica
 xcref gref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
