@@ -1,7 +1,7 @@
 * scrim-preamp input device
 
 .subckt scrim_input fold in source vss
-* 240 fingers of 24/1 keep 24 squares of gate poly a finger, so the gate resistance of 12/0.5 fingers, with four times their area and a quarter of their flicker noise.
+* 240 fingers of 24/1 keep the 24 squares of gate poly of a 12/0.5 finger, and so its gate resistance, with four times the gate area against flicker noise.
 * 1.36 mA at W/L 5760 sits near weak inversion with gm of 19 to 23.5 mS.
 * The n-well is tied to source so that vdd ripple has no body path.
 * vss only reaches the substrate ring around the well.
