@@ -57,6 +57,25 @@ case procedure_trims_a_part {
     check_near $frequency 500e3 1e-6 "tone frequency"
 }
 
+case procedure_longest_test {
+    # parts with even steps of 0.25 to 0.29 dB and every gain at code 8 that the trim can reach, 0.01 dB apart
+    set longest 0
+    foreach step {0.25 0.27 0.28 0.29} {
+        for {set hundredths 2000} {$hundredths <= 2800} {incr hundredths} {
+            new_part
+            set offset [expr {$hundredths / 100.0 - 8 * $step}]
+            set result [procedure::trim part_apply [list part_measure $offset $step] quiet]
+            if {[dict get $result status] ne "trimmed"} {
+                continue
+            }
+            set longest [expr {max($longest, [llength [dict get $result codes]])}]
+            check_true {[dict get $result tester_s] <= [expected_tester_s 7 1] + 1e-12} "test time at $hundredths hundredths, $step dB"
+        }
+    }
+    check_equal $longest 7 "most codes for a part that the trim reaches"
+    check_near [expected_tester_s 7 1] 432e-6 1e-12 "longest test, 317 us and 6 x 19 us and 1 us"
+}
+
 case procedure_trims_both_ways {
     new_part
     check_equal [dict get [procedure::trim part_apply {part_measure 23.0 0.29} quiet] code] 3 "high part, 23.87 dB at code 3 against 24.16 at 4"
