@@ -23,6 +23,10 @@ proc spice::write_deck {path title body} {
     puts $channel ".include cells/scrim_core.spice"
     puts $channel ".include cells/scrim_preamp.spice"
     puts $channel ".include benches/fixture.spice"
+    foreach line [parameter_overrides benches/board.spice] {
+        puts $channel $line
+        puts "board parameter from the run: [string range $line 7 end]"
+    }
     puts $channel $body
     puts $channel ".end"
     close $channel
@@ -120,6 +124,24 @@ proc spice::board_parameter {path name} {
         error "$path: no .param $name"
     }
     return [number [lindex $found 1]]
+}
+
+# .param lines that give the board's parameters the values that the bench run sets
+# A command bench writes its own deck, so a row's parameter reaches it only as SIGNOFF_<NAME>. The last .param wins in ngspice.
+proc spice::parameter_overrides {path} {
+    global env
+    set text [measure::read_text $path "board file"]
+    set lines {}
+    foreach {-> names} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
+        foreach {-> name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $names] {
+            set variable SIGNOFF_[string toupper $name]
+            if {[info exists env($variable)]} {
+                number $env($variable)
+                lappend lines ".param $name=$env($variable)"
+            }
+        }
+    }
+    return $lines
 }
 
 # Value of a two-terminal element on a board file, such as "cbypass bypass bypass_esr 47n" or "{bypass_c}"

@@ -36,3 +36,16 @@ case spice_board_parameters {
     check_error {spice::element_value $board rwire} "*no .param wire_r*" "parameter without a default"
     check_error {spice::board_parameter $board bypass} "*no .param bypass*" "name that only starts a parameter"
 }
+
+case spice_parameter_overrides {
+    set board [temp_file board_overrides.spice "* board\n.param code=8\n.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}\n.param bypass_c=47n bypass_esr=50m\n.param iref_scale=1\n"]
+    unset -nocomplain ::env(SIGNOFF_BYPASS_C) ::env(SIGNOFF_BYPASS_ESR) ::env(SIGNOFF_IREF_SCALE) ::env(SIGNOFF_CODE)
+    check_equal [spice::parameter_overrides $board] {} "no parameter set by the run"
+    set ::env(SIGNOFF_IREF_SCALE) 0.9
+    set ::env(SIGNOFF_BYPASS_ESR) 0.5
+    check_equal [spice::parameter_overrides $board] {{.param bypass_esr=0.5} {.param iref_scale=0.9}} "the run's values, in board order"
+    set ::env(SIGNOFF_IREF_SCALE) low
+    check_error {spice::parameter_overrides $board} "*not a SPICE number*" "garbled value from the run"
+    unset ::env(SIGNOFF_IREF_SCALE) ::env(SIGNOFF_BYPASS_ESR)
+    check_error {spice::parameter_overrides [file join $::temp_folder absent.spice]} "*not found*" "absent board"
+}
