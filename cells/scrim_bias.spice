@@ -18,9 +18,10 @@ xxl nxl iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.1
 xul_cas unitref ncas nul vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xul nul iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* servo tail leg, one 2.5 uA finger, without a cascode to leave the pair its headroom
-* Half the earlier 5 uA lowers the pair's gm, and the servo's crossover at ff, 0 C falls from 25 to 15 kHz. The servo's high-pass edge adds to the bypass's, and f_low falls from 83.6 to 79.3 kHz there.
-xsl servo_tail iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* servo tail leg, 2.25 uA from 0.9 of a reference finger, without a cascode to leave the pair its headroom
+* Less than half the earlier 5 uA lowers the pair's gm, and the servo's crossover at ff, 0 C falls from 25 to 14 kHz, because its high-pass edge adds to the bypass's.
+* At 42.3 nF and code 15 f_low is then 89.5 kHz there. Less current still would slew the 600 pF too slowly for the start-up row.
+xsl servo_tail iref vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=4 nf=1 ad=0.522 as=0.522 pd=4.38 ps=4.38
 
 * pmos bias leg, 10 uA
 * Left without a cascode so that it conducts before ncas exists, which starts the mirror.
@@ -69,7 +70,7 @@ xsink_res gref sinkg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xsink_cap vss sinkg vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=18 m=18 ad=14.5 as=14.5 pd=205.8 ps=205.8
 
 * current-source gate, a 1:17 copy of the load's current-source fingers
-* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain of 82 to 87 with the halved pair current. The 600 pF sets its crossover near 15 kHz.
+* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 80 with the smaller pair current. The 600 pF sets its crossover near 14 kHz.
 xxdiode xref xref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xx_res xref xgate vss sky130_fd_pr__res_high_po w=0.35 l=3230
 xx_cap vdd xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 mult=36 m=36 ad=14.5 as=14.5 pd=205.8 ps=205.8

@@ -4,7 +4,7 @@
 * reference diode, 8 load units at 10 uA, so a unit runs at 1.25 uA and the output near 88 uA
 xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=3 nf=8 ad=3.248 as=4.06 pd=24.72 ps=30.9
 
-* input pair, 8/8 at 1.25 uA a side
+* input pair, 8/8 at 1.1 uA a side
 * mirror falls to 0.83 V at ss, 0 C, 1.62 V, so the pair is wide enough to leave its tail saturated there (68 mV of margin).
 xpair_sense sense mirror servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpair_ref xgate unitref servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -170,3 +170,11 @@ Over the 20 mismatch samples at tt on the extracted core the largest step betwee
 | 3 | 2.52/3 | 55 | 0.292 dB | 15.5 MHz |
 
 The first missed, because half the sigma was not enough and the longer units also widen the span, which raised the nominal step to 0.293 dB. The second met with only 0.003 dB to spare. Larger units alone would have put f_high near 10 MHz, since `mirror` carries the gate of every enabled unit. Larger switched groups beside small fixed ones were rejected too, because the kit's L 4 unit gives 0.69 to 0.83 times the gm of an L 1 unit at the same gate voltage, depending on the corner, and the steps would have moved with it. The units are now 2.8/3, wider than 2.52 so that `mirror` falls by only 28 mV at ss, 0 C, and 55 fixed units a side bring the nominal step to 0.277 to 0.280 dB. On the extracted core the largest step over the 20 samples is 0.279 to 0.292 dB, the span is at least 4.093 dB (ff) and f_high is at least 12.96 MHz (ff_hot_low_supply_high_passives), down from 32.8 MHz. The trim_step_mismatch row now holds it in CI.
+
+## Lower edge at code 15 on the edge of its aim
+
+With the input at 24/1 and the new load units, the f_low row at 42.3 nF gave 89.99 kHz at ff_cold at code 15 (`signoff run signoff/preamp.toml`, extracted core with schematic bias blocks), against 90, because code 15 leaves fewer fed-back units on `mirror` and the servo's loop gain and crossover rise. A pair tail of 1.67 uA with 4.5 Mohm gave 88.6 kHz but left the output 0.80% from its final value 200 us after the supply ramp at ss_hot, against the start-up row's 1%. The tail is now 2.25 uA with 3 Mohm: 89.5 kHz there, 95.9 kHz with iref 10% high, and 0.32% at ss_hot (0.36% with iref 10% low), on the same netlists at those corners alone.
+
+## Noise rows at the tolerance ends read the nominal part
+
+After the noise testbench became a command bench, the rows noise_iref_low and noise_bypass_esr gave exactly the noise row's figures at every corner, 1.3188 nV/rtHz at ff_hot_low_supply among them. A command bench writes its own deck, and signoff passes a row's parameters to it only as SIGNOFF_<NAME>, which the deck never read. The deck writer now appends a `.param` for every board parameter that the run sets (the last `.param` wins in ngspice) and prints it, and the rows read 1.3745 and 1.3258 nV/rtHz there.
