@@ -70,7 +70,7 @@ xsink_res gref sinkg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xsink_cap vss sinkg vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=18 m=18 ad=14.5 as=14.5 pd=205.8 ps=205.8
 
 * current-source gate, a 1:17 copy of the load's current-source fingers
-* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 80 with the smaller pair current. The 600 pF sets its crossover near 14 kHz.
+* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 75 at ff, 0 C with the smaller pair current. The 600 pF sets its crossover near 14 kHz.
 xxdiode xref xref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xx_res xref xgate vss sky130_fd_pr__res_high_po w=0.35 l=3230
 xx_cap vdd xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 mult=36 m=36 ad=14.5 as=14.5 pd=205.8 ps=205.8
