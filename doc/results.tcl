@@ -9,7 +9,7 @@ namespace eval results {
     variable decimals {dB 2 nV/rtHz 3 kHz 1 MHz 1 % 3 mV 2 degrees 1 mA 2 {} 3}
 
     # Print these dB rows to 3 decimals, because their values are small fractions of a dB.
-    variable row_decimals {stability 3 trim_span 3 trim_step 3 model 3 live_code 0 live_settle 4 tone_error 4}
+    variable row_decimals {stability 3 trim_span 3 trim_step 3 trim_step_mismatch 3 model 3 live_code 0 live_settle 4 tone_error 4}
 
     # row, parameter, condition, typical value, source
     variable rows {
@@ -25,23 +25,31 @@ namespace eval results {
             "extracted core"
         f_low "Lower -3 dB edge" "47 nF tail bypass" tt
             "extracted core"
-        f_low_bypass_low "Lower -3 dB edge, bypass low" "42.3 nF tail bypass (47 nF less 10%)" "tt bypass_c=42.3n"
+        f_low_bypass_low "Lower -3 dB edge, bypass low" "42.3 nF tail bypass (47 nF less 10%), codes 0, 8 and 15, typ at code 8" "tt bypass_c=42.3n code=8"
             "extracted core"
-        f_low_tolerance "Lower -3 dB edge, bypass low and iref high" "42.3 nF, 22 uA into iref" "tt bypass_c=42.3n iref_scale=1.1"
+        f_low_tolerance "Lower -3 dB edge, bypass low and iref high" "42.3 nF, 22 uA into iref, codes 0, 8 and 15, typ at code 8" "tt bypass_c=42.3n code=8 iref_scale=1.1"
             "extracted core"
         f_high "Upper -3 dB edge" "into 2 pF" tt
+            "extracted core"
+        f_high_tolerance "Upper -3 dB edge, iref low" "into 2 pF, 18 uA into iref, codes 0 and 15, typ at code 15" "tt code=15 iref_scale=0.9"
             "extracted core"
         stability "Peaking above the 500 kHz gain" "1 kHz to 1 GHz" tt
             "extracted core"
         psrr "Input-referred supply rejection" "1 MHz" tt
             "extracted core"
+        psrr_tolerance "Supply rejection at the tolerance ends" "1 MHz, 42.3 nF, 0.5 ohm ESR, 18 and 22 uA into iref, typ at 18 uA" "tt bypass_c=42.3n bypass_esr=0.5 iref_scale=0.9"
+            "extracted core"
         idd "Supply current" "1.8 V, 27 C" tt
             "extracted core"
         startup "Output error after power-up" "200 us after a 10 us supply ramp" tt
             "extracted core"
+        startup_iref_low "Output error after power-up, iref low" "200 us after a 10 us supply ramp, 18 uA into iref" "tt iref_scale=0.9"
+            "extracted core"
         trim_span "Trim span" "over the 16 codes" tt
             "extracted core"
         trim_step "Largest trim step" "between adjacent codes" tt
+            "extracted core"
+        trim_step_mismatch "Largest trim step over mismatch" "each of 20 samples at tt, typ is their mean" mean
             "extracted core"
         function "Untrimmed gain" "500 kHz, code 8" tt
             "extracted core"

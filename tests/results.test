@@ -159,8 +159,9 @@ case results_tables {
         "| Gain after trim | 500 kHz, code chosen at 27 C, held at 0, 27 and 85 C | 23.60 (ff) | 24.00 | 24.30 (ss) | dB | 23.5 to 24.5 | extracted core | met |"
         "| Gain after trim over mismatch | 20 samples at tt, 0 and 85 C, typ is their mean | 23.70 | 23.90 | 24.10 | dB | 23.5 to 24.5 | extracted core | met |"
         "| Lower -3 dB edge | 47 nF tail bypass | 70.0 (ff) | 80.0 | 110.0 (ss) | kHz | at most 100 | extracted core | missed |"
-        "| Lower -3 dB edge, bypass low | 42.3 nF tail bypass (47 nF less 10%) | 85.0 (ss) | 88.0 | 89.5 (ff_cold) | kHz | at most 90 | extracted core | met |"
+        "| Lower -3 dB edge, bypass low | 42.3 nF tail bypass (47 nF less 10%), codes 0, 8 and 15, typ at code 8 | 85.0 (ss) | 88.0 | 89.5 (ff_cold) | kHz | at most 90 | extracted core | met |"
         "| Input noise density, iref low | 500 kHz, 18 uA into iref | 1.250 | 1.250 | 1.460 (ff) | nV/rtHz | at most 1.45 | extracted core | missed |"
+        "| Largest trim step over mismatch | each of 20 samples at tt, typ is their mean | 0.285 | 0.289 | 0.293 | dB | at most 0.3 | extracted core | met |"
         "| Largest trim step | between adjacent codes | 0.290 | 0.290 | 0.290 | dB | at most 0.3 | extracted core | met |"
         "| Model gain error | 500 kHz, same corner and code | 0.037 | 0.037 | 0.060 (ff) | dB | at most 0.5 | model against extracted core | met |"
         "| Fold sink Gm over input gm | 500 kHz | 0.180 | 0.180 | 0.180 | - | at most 0.5 | extracted core with schematic bias blocks | met |"
@@ -170,7 +171,7 @@ case results_tables {
     } {
         check_true {$expected in $lines} "line \"$expected\""
     }
-    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 24 "rows met"
+    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 28 "rows met"
 
     # model table, tt, ss and ff first
     set corners [lmap line [lsearch -all -inline -regexp $lines {^\| [a-z_]+ \| [0-9]}] {lindex $line 1}]

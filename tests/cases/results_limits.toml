@@ -166,3 +166,27 @@ name = "noise_bypass_esr"
 figure = "noise.en_500k"
 max = 1.5
 unit = "nV/rtHz"
+
+[[spec]]
+name = "f_high_tolerance"
+figure = "ac.f_high_mhz"
+min = 10
+unit = "MHz"
+
+[[spec]]
+name = "psrr_tolerance"
+figure = "psrr.psrr_1m_db"
+min = 34
+unit = "dB"
+
+[[spec]]
+name = "startup_iref_low"
+figure = "startup.error_pct"
+max = 1.0
+unit = "%"
+
+[[spec]]
+name = "trim_step_mismatch"
+figure = "trimsweep.step_db"
+max = 0.3
+unit = "dB"

@@ -19,7 +19,7 @@ The part must be at 27 C and at its own supply, because the code is chosen for t
 ## Sequence
 
 1. Power the part with the tone already applied, or apply it together with vdd and iref. The clock of the procedure starts when vdd and iref are in range.
-2. Write code 8 and wait 200 us. This is the start-up time of the specification's start-up row, and it also covers the settling of the bypass capacitor after the tone starts (about 8 us). The live testbench reads code 8 there within 0.012 dB of its settled gain at every corner.
+2. Write code 8 and wait 300 us. This is longer than the 200 us of the specification's start-up row, because the slow servo that holds the unit current still moves the gain by up to 0.06 dB at 200 us at ss and at ff, 85 C, 1.62 V with high passives. The wait also covers the settling of the bypass capacitor after the tone starts (about 8 us).
 3. Capture the output over 8 cycles (16 us). The amplitude is taken from a least-squares fit of a sine, a cosine and an offset at exactly 500 kHz, so the output's DC level and the noise outside the fit's bandwidth drop out. The gain is the output amplitude over the 300 uV tone.
 4. Choose the second code from the first gain with the nominal step of 0.29 dB. From there the search moves one code at a time until two measured codes lie on either side of 24 dB, and keeps the one nearer to 24 dB (the lower code on a tie). Wait 2 us after every code change before the capture. A code change settles at once, because every finger carries its current at every code, and the live testbench reads every code within 0.007 dB of its settled gain after those 2 us.
 5. Measure the four codes that differ from the chosen code in one bit, where they have not been measured yet, the widest group first.
@@ -27,7 +27,7 @@ The part must be at 27 C and at its own supply, because the code is chosen for t
 
 Every gain is compared with the gain measured just before it, and every one-bit neighbour with the chosen code. The expected change is the code difference times 0.29 dB, and a change that departs from it by more than half of it, in sign or size, refuses the part at once. A good part has single steps of 0.271 to 0.280 dB at the corners and 0.248 to 0.292 dB over mismatch, inside the band of 0.145 to 0.435 dB.
 
-A part needs six codes when the search brackets 24 dB with code 8 and one neighbour, and one more for each further code walked. The analog test time is 217 us to the first gain (1 us to write the code, 200 us to wait and 16 us to capture), 19 us for each further code (1 us, 2 us and 16 us) and 1 us to program the result, so 313 us for six codes. Handler time is not included.
+A part needs six codes when the search brackets 24 dB with code 8 and one neighbour, and one more for each further code walked. The analog test time is 317 us to the first gain (1 us to write the code, 300 us to wait and 16 us to capture), 19 us for each further code (1 us, 2 us and 16 us) and 1 us to program the result, so 413 us for six codes. A part with even steps of 0.25 to 0.29 dB needs at most seven codes, 432 us (`tests/procedure.test`, over every gain at code 8 that the trim can reach). Handler time is not included.
 
 ## Tone amplitude
 
@@ -37,8 +37,8 @@ The tone is 300 uV. The gain of the signal path rises with the tone, by about th
 
 | codes measured | analog test time |
 |---|---|
-| 6 (the search brackets 24 dB with code 8 and one neighbour) | 313 us |
-| 7 | 332 us |
+| 6 (the search brackets 24 dB with code 8 and one neighbour) | 413 us |
+| 7 (the most for a part with even steps) | 432 us |
 | each further code | 19 us more |
 
 The time counts from vdd and iref in range to the programmed code, with 1 us for each pin write. Handler time and the tester's own set-up are not included.
@@ -67,7 +67,7 @@ code  0  amplitude 0.0036827 V  gain 21.7809 dB
 code 12  amplitude 0.0054761 V  gain 25.2270 dB
 code 10  amplitude 0.0051274 V  gain 24.6556 dB
 code  9  amplitude 0.0049618 V  gain 24.3703 dB
-chosen code 8  gain 24.0812 dB  codes tried 8 7 0 12 10 9  tester time 313 us
+chosen code 8  gain 24.0812 dB  codes tried 8 7 0 12 10 9  tester time 413 us
 ```
 
 A refused part ends in a line such as `refused: trim step from code 8 to code 0 is +3.909 dB, expected -2.320 dB  codes tried 8 0  tester time 50 us`.
@@ -95,7 +95,7 @@ Without an anti-alias filter, the part's output noise folds into the samples fro
 | MEASURE | `MEASURE settle window frequency` | wait `settle` seconds, capture `window` seconds of out and return its amplitude at `frequency` in volts |
 | LOG | `LOG line` | print or store a line (default `puts`) |
 
-The first MEASURE of a part is asked to wait 200 us, counted from vdd and iref in range, and every later one 2 us.
+The first MEASURE of a part is asked to wait 300 us, counted from vdd and iref in range, and every later one 2 us.
 
 The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V: the supply ramps in 10 us, the tone starts at the end of the ramp, APPLY changes the trim pin drivers where the transient has stopped, and MEASURE runs the transient on by the wait and the window. The trim testbench (`benches/trim.tcl`) starts the macro from its operating point, discards its own 14 us of tone start in place of the power-up wait, and then changes the codes where its transient stops, with the procedure's 2 us wait. The calibration run (`trim/calibration.tcl`) runs the procedure on the model. A tester implements the commands with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
 
