@@ -266,3 +266,100 @@ CI ran on a clean clone with an empty HOME, and the live testbench and the model
      - moderate
      - math::complexnumbers, math::linearalgebra (solveGauss for the tone fit, leastSquaresSVD with a check of its singular values for the group-weight fit) and math::statistics (random-normal, seeded by srand, mean and stdev) replace them. The input checks stay.
      - ``tests/model.test``, ``tests/measure.test`` and ``tests/calibration.test``: known answers, garbled and singular inputs, and a seeded draw that repeats. The model testbench printed the same figures before and after at tt.
+
+Review of margin for the application
+------------------------------------
+
+The whole macro was run on its extracted core with the external parts off nominal, and the noise was swept over frequency, on scratch copies outside CI. The findings A1 to A4 and L1 to L3 below come from that review. The figures in the last column come from ``signoff run signoff/preamp.toml`` of 2026-12-24 01:49 UTC and ``signoff run signoff/core.toml`` of 2026-12-24 01:18 UTC, with the core extracted from its layout and the bias, cascode bias and servo blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At 37.6 nF (47 nF less 20%) f_low was 100.01 kHz at ff_cold, and at 42.3 nF (less 10%) 90.97 kHz there. gm_in against 47 nF gives only 79.5 kHz at ff_cold. The rest came from the servo, whose crossover of 25 kHz is a second high-pass edge on ``mirror``, and code 15 raises it further.
+     - serious
+     - The bypass capacitance and ESR are board parameters (``bypass_c``, ``bypass_esr``), and the datasheet states at least 42.3 nF effective and at most 0.5 ohm. The servo's pair runs on 2.25 uA instead of 5 uA into 3 Mohm instead of 1.5 Mohm, so its crossover falls to 10.8 to 13.7 kHz with a loop gain near 75. gm_in itself was left: a PTAT share of the tail current made on chip from a thermal voltage over a poly resistor follows the resistor corner (+/-14%), which lands on the same cold, low-resistance crossing.
+     - f_low_bypass_low row at codes 0, 8 and 15, at most 90 kHz: 69.3 to 89.5 kHz (ff_cold, code 15). noise_bypass_esr row, at most 1.5 nV/rtHz at 0.5 ohm: 1.326 at worst.
+   * - A2
+     - At iref less 20% the noise was 1.508 nV/rtHz at ff_hot_low_supply, and at iref plus 20% f_low was 94.4 kHz at ff_cold. Every current follows iref.
+     - serious
+     - The reference scale is a board parameter (``iref_scale``), and the datasheet states 20 uA +/- 10%. The rows combine the low reference with the noise and the high reference with the minimum bypass.
+     - noise_iref_low row, at most 1.45 nV/rtHz at 18 uA: 1.084 to 1.374. f_low_tolerance row, at most 100 kHz at 42.3 nF and 22 uA: 74.6 to 95.9 kHz.
+   * - A3
+     - The input's own flicker corner was near 120 kHz, so at 500 kHz its 1/f part was 19% of its noise power, and the stretch row (1.1 nV/rtHz at tt) stood at 1.188.
+     - serious
+     - The input device is 240 fingers of 24/1 instead of 12/0.5, four times the gate area at the same W/L, so gm, f_low and the gate's squares are kept. The output diode follows to 14 fingers of 24/1 at the input's current density, and the tail replica's copy to five. The input capacitance is 28.4 pF at tt (7.8 before), a pole of 549 to 580 MHz against the 10 ohm source (schematic), far above f_high. The sink went to 15/2.5 fingers at the same W/L. The stretch row stays missed after three recorded attempts in the design failures, because the white floor at 5 MHz is about 1.08 nV/rtHz.
+     - noise row: 1.045 to 1.319 nV/rtHz (ff_hot_low_supply), so at most 1.35 at every corner and crossing. noise_stretch row, 1.125 at tt, missed and listed in ``signoff/pending`` with its analysis.
+   * - A4
+     - The largest step over the 20 mismatch samples at tt was 0.297 to 0.339 dB against 0.3, because the groups of 0.84/1 units carried 1.1 to 2.9% of current error, which adds at the carry from code 7 to 8.
+     - serious
+     - The units are 2.8/3 (ten times the area, W/L 0.93 to keep ``mirror`` up at ss), with 55 fixed units a side for a largest nominal step of 0.28 dB, placed about a common centroid in four rows of the load array. The servo's reference diode is eight of the new units. The cost is f_high, whose dominant pole is ``mirror``.
+     - trim_step_mismatch row, at most 0.3 dB in each sample: 0.280 to 0.293 dB. trim_span 4.10 to 4.14 dB, trim_step 0.278 to 0.280 dB. f_high 12.8 to 15.3 MHz, and the f_high_tolerance row (codes 0 and 15, 18 uA) 10.73 MHz at worst against 10.
+   * - L1
+     - The fold sink's two rings and the cascode's ring reached vss only through about 1 kohm of local interconnect. No run saw it, because the extraction merges the substrate into one node.
+     - serious
+     - Every fold ring carries metal1 with contacts along all four sides, joined by a metal1 vss bus on each side of the block to the vss port.
+     - A metal-only trace of the drawn GDS, run outside the repository, reached all 30 points on the ring sides from the core's vss pin (1 of 24 before). ``signoff run signoff/core.toml``: DRC and LVS pass.
+   * - L2
+     - The rg testbench took the end poly, poly contacts and local interconnect from Magic's default extraction style at every corner and subtracted 180 to 206 ohm a finger with negative resistors. Extracted in ``ngspice(hrhc)`` the gate was 0.964 ohm at ss against 1.0.
+     - serious
+     - The gate net is extracted in the corner's own style (``ngspice()`` at tt, ``ngspice(hrhc)`` at ss, ``ngspice(lrlc)`` at ff) with every gate region made the body of a poly resistor, and each finger's channel is added at the kit's poly of the corner as a distributed line. The testbench refuses any negative resistor.
+     - gate_resistance row of ``signoff/core.toml``: 0.68 ohm at tt, 0.82 at ss and 0.57 at ff. The planted fault ``input_gate_one_end`` gives 2.61 ohm at ss and fails it. ``tests/gate.test``.
+   * - L3
+     - ``bypass`` left the input's source bus on 4 um of metal3 for about 80 um, about 1.1 ohm in the source path, and the n-well under each input row was fed only from its ring's sides. No run saw either, because the core is extracted with capacitance only.
+     - moderate
+     - The input block has a metal4 source plane over its whole area, labelled ``bypass`` at the core's edge, and each n-tap ring is strapped on metal1 all round. The noise testbench measures the drawn input's gate, source and well networks in the corner's style and puts them in series with the input. The whole core extracted with resistance was tried and made a noise run about 20 times as long.
+     - noise rows, with 0.68 ohm of gate and 0.49 ohm of source and well wiring at tt.
+
+The changed plan (A1 to A4) was then reviewed by a reviewer who had only the specification and the changed plan. Its findings and what was done with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim law was read as leaving out g_out, on the assumption that the output diode carries only the enabled output units, which would give a span of 2.1 to 3.1 dB.
+     - serious, as raised
+     - No change. Every output unit conducts into ``out`` at every code, a disabled one from ``hold``, so the diode's current and g_out do not follow the code.
+     - trimsweep over all 16 codes on transistors at every corner: span 4.10 to 4.14 dB, largest step 0.278 to 0.280 dB.
+   * - R2
+     - f_low of 87 kHz at 42.3 nF could not follow from 88.3 kHz of gm_in alone with a second high-pass edge added, and the code behind each figure was not given. Code 15 raises the servo's edge.
+     - serious
+     - The figures are from the ac testbench, whose edge is not a product of two first-order edges (the hold filter shifts the units between fed-back and current-source behaviour below about 8 kHz). The f_low rows now run at codes 0, 8 and 15, and the servo was slowed once more for code 15.
+     - f_low_bypass_low: 89.5 kHz at ff_cold, code 15. f_low_tolerance: 95.9 kHz there.
+   * - R3
+     - f_high was stated at code 8 only, and at code 15 with iref 10% low it falls further.
+     - serious
+     - A row judges f_high at codes 0 and 15 with 18 uA into iref. The margin stays thin, because a smaller unit would lose the step over mismatch and a larger unit current would move the gain.
+     - f_high_tolerance row: 10.73 MHz at ff_hot_low_supply, code 15, against 10.
+   * - R4
+     - Only the first capture after power-up was checked, so a code change could leave the servo and ``hold`` settling.
+     - moderate
+     - No change. The code moves no current, because every unit carries its current at every code, so the servo does not move at a code change.
+     - live_settle row, which takes the largest error over every live capture and not only the first: 0.0008 to 0.0047 dB.
+   * - R5
+     - Only f_low and noise were judged at the tolerance ends. Supply rejection rises with the bypass impedance, start-up is slowest with the low reference, and the gain moves with the ESR after trim.
+     - moderate
+     - Rows judge the supply rejection at 42.3 nF, 0.5 ohm and both ends of iref, and the start-up with iref 10% low. The gain after trim at other external parts than the tester's was not made a row, because it would rerun the trim search at every end. gm_in times 0.5 ohm is about 0.012, about 0.1 dB of the 0.33 dB left to the gain row's limit at worst.
+     - psrr_tolerance row: 59.5 dB at worst against 34. startup_iref_low row: 0.36% at worst against 1%.
+   * - R6
+     - The procedure's nominal step of 0.29 dB is the old one (now 0.28), and its window of half a step accepts steps up to 0.43 dB.
+     - minor
+     - Left. The window is a screen for crossed, stuck and inverted pins, not for the step row, which the design meets over mismatch. Steps of 0.25 to 0.29 dB lie well inside it, and a tighter screen would refuse good parts on reading noise.
+     - ``tests/procedure.test`` and the calibration record.
+   * - R7
+     - The stated test time of six codes is not the longest.
+     - minor
+     - The trim procedure states the longest test for a part with even steps, seven codes and 432 us.
+     - ``tests/procedure.test``, case procedure_longest_test.
