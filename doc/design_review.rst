@@ -336,7 +336,7 @@ The changed plan (A1 to A4) was then reviewed by a reviewer who had only the spe
    * - R2
      - f_low of 87 kHz at 42.3 nF could not follow from 88.3 kHz of gm_in alone with a second high-pass edge added, and the code behind each figure was not given. Code 15 raises the servo's edge.
      - serious
-     - The figures are from the ac testbench, whose edge is not a product of two first-order edges (the hold filter shifts the units between fed-back and current-source behaviour below about 8 kHz). The f_low rows now run at codes 0, 8 and 15, and the servo was slowed once more for code 15.
+     - The figures are from the ac testbench on transistors, not from first-order edges. The response below the band also carries the hold filter and the tail and sink filters, and the difference was not traced further. The figure behind each row now names its code and corner, the f_low rows run at codes 0, 8 and 15, and the servo was slowed once more for code 15.
      - f_low_bypass_low: 89.5 kHz at ff_cold, code 15. f_low_tolerance: 95.9 kHz there.
    * - R3
      - f_high was stated at code 8 only, and at code 15 with iref 10% low it falls further.
