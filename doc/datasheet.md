@@ -103,7 +103,9 @@ The noise figures hold the drawn wiring of the input device in series with the s
 
 ## Input range
 
-The gain expands with the input amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction, and it stays within 0.1 dB of its small-signal value up to 1.41 mV of input amplitude (ss_cold_low_passives), 1.52 mV at tt and 1.88 mV at ff (linearity testbench in `signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC, extracted core with schematic bias blocks). Above that the gain keeps rising, by 0.52 dB at 3 mV at tt, until the units' current reaches zero on one half cycle and the gain falls (0.43 dB below its small-signal value at 10 mV). Keep the SQUID's open-loop swing below this range where the demodulator relies on the small-signal gain, or close the flux-locked loop so that the swing at `in` stays small. The trim tone of 300 uV reads the gain within 0.0072 dB of its small-signal value at every corner (tone_error row).
+The gain expands with the input amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction, and it stays within 0.1 dB of its small-signal value up to 1.29 mV of input amplitude (ff_cold), 1.38 mV at tt and 1.64 mV at ff_hot_low_supply_high_passives (linearity testbench in `signoff run signoff/preamp.toml` of 2026-12-24 01:49 UTC, extracted core with schematic bias blocks). At tt the gain is 0.05 dB above its small-signal value at 1 mV and 0.12 dB above at 1.5 mV. Keep the SQUID's open-loop swing below this range where the demodulator relies on the small-signal gain, or close the flux-locked loop so that the swing at `in` stays small. The trim tone of 300 uV reads the gain within 0.0053 dB of its small-signal value at every corner (tone_error row).
+
+The input presents 28.4 pF at tt (an ac run of the schematic outside CI), so with the 10 ohm source it makes a pole of 549 to 580 MHz over the corners, far above the upper edge of 12.8 MHz at worst. The upper edge is set by `mirror`, which carries the gates of every load unit.
 
 ## Gain before and after trim
 

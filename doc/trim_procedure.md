@@ -31,7 +31,7 @@ A part needs six codes when the search brackets 24 dB with code 8 and one neighb
 
 ## Tone amplitude
 
-The tone is 300 uV. The gain of the signal path rises with the tone, by about the square of its amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction (at tt 0.004 dB at 300 uV, 0.04 dB at 1 mV, 0.18 dB at 2 mV and 0.52 dB at 3 mV, beyond which the units' current reaches zero and the gain falls). A larger tone would therefore trim the part to a gain that small SQUID signals do not see, and a smaller one would give every reading more noise, which the step checks below must tolerate. At 300 uV the tone reads the gain within 0.0072 dB of the small-signal gain at every corner (tone_error row, at most 0.02 dB), and a reading has a sigma of about 0.011 dB on the model with the digitizer below.
+The tone is 300 uV. The gain of the signal path rises with the tone, by about the square of its amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction (at tt 0.005 dB at 300 uV, 0.05 dB at 1 mV and 0.12 dB at 1.5 mV in the linearity testbench, and beyond a few mV the units' current reaches zero and the gain falls). A larger tone would therefore trim the part to a gain that small SQUID signals do not see, and a smaller one would give every reading more noise, which the step checks below must tolerate. At 300 uV the tone reads the gain within 0.0053 dB of the small-signal gain at every corner (tone_error row, at most 0.02 dB), and a reading has a sigma of about 0.011 dB on the model with the digitizer below.
 
 ## Test time
 
@@ -99,7 +99,7 @@ The first MEASURE of a part is asked to wait 300 us, counted from vdd and iref i
 
 The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V: the supply ramps in 10 us, the tone starts at the end of the ramp, APPLY changes the trim pin drivers where the transient has stopped, and MEASURE runs the transient on by the wait and the window. The trim testbench (`benches/trim.tcl`) starts the macro from its operating point, discards its own 14 us of tone start in place of the power-up wait, and then changes the codes where its transient stops, with the procedure's 2 us wait. The calibration run (`trim/calibration.tcl`) runs the procedure on the model. A tester implements the commands with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
 
-The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 24.026 and 24.126 dB and every live gain within 0.012 dB of the same code from the operating point (`signoff run signoff/preamp.toml` of 2026-12-23 23:05 UTC, extracted core with schematic bias blocks).
+The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 23.89 and 24.02 dB and every live gain within 0.0047 dB of the same code from the operating point (`signoff run signoff/preamp.toml` of 2026-12-24 01:49 UTC, extracted core with schematic bias blocks).
 
 ## Calibration record
 
