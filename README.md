@@ -97,6 +97,8 @@ From `signoff run signoff/preamp.toml` of 2026-12-24 01:49 UTC (verdict PASS)
 
 The replica, loop, sink, live trim and trim_step_mismatch rows and the five model edge and rejection rows are the project's own, in `signoff/preamp.toml`. The trim_step_mismatch row holds the largest step between adjacent codes under 0.3 dB in each of the 20 mismatch samples at tt, because the carry from code 7 to 8 moves 15 units on each side at once and adds their errors. The live rows trim the macro from power-up on one transient (see Gain trim). The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. The servo crosses over at 10.8 to 13.7 kHz and the replica loop at 0.67 to 0.92 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
 
+The tolerance rows hold the macro at the ends of the external parts that the datasheet's operating conditions allow: at least 42.3 nF of effective bypass with at most 0.5 ohm of ESR, and 20 uA +/- 10% into iref. `benches/board.spice` gives them as the parameters bypass_c, bypass_esr and iref_scale, which a row's `at` sets at every corner, and the command testbenches pass them on to their own decks. The lower edge at 42.3 nF is judged at codes 0, 8 and 15, because code 15 leaves fewer fed-back units on `mirror` and raises the servo's loop gain. The servo's own crossover is a second high-pass edge beside the bypass's, so it is kept at 10.8 to 13.7 kHz, and the trim procedure waits 300 us for it after power-up.
+
 The core is extracted with capacitance only, and the kit's MOSFET models carry no gate resistance, so the noise testbench adds the drawn input's wiring in series with the source. The gate network is measured as in the rg testbench, and the source and well networks as the resistance whose noise gives the same drain current through gm and the body effect, both extracted in the corner's own Magic style. At tt they are 0.68 and 0.49 ohm, and they raised the noise from 1.129 to 1.137 nV/rtHz when the input was drawn (before the servo, sink and load changes that followed). The whole core extracted with resistance would make a noise run about 20 times and a trim search more than 30 times as long (see the design failures).
 
 The stretch rows give 1.125 nV/rtHz of noise at tt against 1.1 (missed) and 62.7 dB of supply rejection at tt against 45 (met). Every open item is listed in `signoff/pending`, which CI prints.
