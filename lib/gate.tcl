@@ -496,18 +496,7 @@ proc gate::net_elements {text name port} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [string index [lindex $words 0] 0]]
         if {$first eq "r"} {
-            if {[llength $words] < 4} {
-                error "resistor line with [llength $words] fields: \"$line\""
-            }
-            lassign $words element a b ohms
-            set on [lmap node [list $a $b] {expr {[magic_net_of $node] eq $port}}]
-            if {$on eq {0 1} || $on eq {1 0}} {
-                error "resistor $element joins $port to another net"
-            }
-            if {$on eq {1 1}} {
-                measure::require_number $ohms "resistance of $element"
-                lappend resistors [list $element $a $b $ohms]
-            }
+            lappend resistors {*}[port_resistor $words $line $port]
         } elseif {$first eq "x" && [lsearch -glob $words sky130_fd_pr__res_generic_po*] == 3} {
             set sizes [dict create]
             foreach word [lrange $words 4 end] {
@@ -549,6 +538,24 @@ proc gate::net_elements {text name port} {
     return [dict create resistors $resistors channels $channels]
 }
 
+# A resistor line of the port's net as a list of one element, name and nodes and ohms, or an empty list
+# A resistor from the port to another net means the extraction did not keep the net apart.
+proc gate::port_resistor {words line port} {
+    if {[llength $words] < 4} {
+        error "resistor line with [llength $words] fields: \"$line\""
+    }
+    lassign $words element a b ohms
+    set on [lmap node [list $a $b] {expr {[magic_net_of $node] eq $port}}]
+    if {$on eq {0 1} || $on eq {1 0}} {
+        error "resistor $element joins $port to another net"
+    }
+    if {$on eq {1 1}} {
+        measure::require_number $ohms "resistance of $element"
+        return [list [list $element $a $b $ohms]]
+    }
+    return {}
+}
+
 # Source network and transistors of the gate's fingers in Magic's resistance extraction of one net
 # Returns a dict: resistors of the source net as in net_elements, and devices, each a dict of the finger's width
 # and length in um and its source and bulk nodes. The bulk must lie on the source net, as a well tied to it does.
@@ -563,18 +570,7 @@ proc gate::source_elements {text name port gate_port} {
         if {[string tolower [string index [lindex $words 0] 0]] ne "r"} {
             continue
         }
-        if {[llength $words] < 4} {
-            error "resistor line with [llength $words] fields: \"$line\""
-        }
-        lassign $words element a b ohms
-        set on [lmap node [list $a $b] {expr {[magic_net_of $node] eq $port}}]
-        if {$on eq {0 1} || $on eq {1 0}} {
-            error "resistor $element joins $port to another net"
-        }
-        if {$on eq {1 1}} {
-            measure::require_number $ohms "resistance of $element"
-            lappend resistors [list $element $a $b $ohms]
-        }
+        lappend resistors {*}[port_resistor $words $line $port]
     }
     set devices {}
     foreach device [mosfets [dict get $found lines]] {
