@@ -125,7 +125,7 @@ The planted fault `no_powerup_wait` shortens the procedure's first wait to 14 us
 
 The tone is 300 uV because the gain expands with the tone, by 0.05 dB at 1 mV and 0.12 dB at 1.5 mV at tt (linearity testbench). The tone_error row holds the gain that the tone reads within 0.02 dB of the small-signal gain at every corner, and the linearity testbench also prints the input amplitude at which the gain departs from its small-signal value by 0.1 dB. A reading at 300 uV has a third of the noise that 100 uV gave.
 
-`make calibration` trims 400 virtual parts on the model at each corner, and 2000 at the corner with the most refusals or, on a tie, the noisiest reading, and holds each code at 0, 27 and 85 C. Its record is `doc/calibration.md`. The run of 2026-12-23 22:40 UTC refused no part at any corner, so the refusal rate's 95% upper bound is 0.19% at ss_cold_low_passives (2000 parts) and 0.95% elsewhere (400 parts). Every trimmed part stayed within 23.68 to 24.20 dB at every corner and temperature. One reading has a sigma of 0.011 dB there, against 0.034 dB with the former 100 uV tone.
+`make calibration` trims 400 virtual parts on the model at each corner, and 2000 at the corner with the most refusals or, on a tie, the noisiest reading, and holds each code at 0, 27 and 85 C. Its record is `doc/calibration.md`. The run of 2026-12-24 02:31 UTC, on the present design, refused no part at any corner, so the refusal rate's 95% upper bound is 0.19% at ss_cold_low_passives (2000 parts) and 0.95% elsewhere (400 parts). Every trimmed part stayed within 23.75 to 24.28 dB at every corner and temperature. One reading has a sigma of 0.009 to 0.010 dB, and the larger load units bring the part-to-part sigma at code 8 from 0.21 to 0.24 dB down to 0.12 to 0.14 dB.
 
 ## Using the testbenches
 

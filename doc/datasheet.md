@@ -113,20 +113,20 @@ Untrimmed, at code 8, the gain lies between 23.91 and 24.24 dB over the corners 
 
 ![gain before and after trim](plots/gain_trim.png)
 
-The trim procedure applies a 300 uV tone, waits 300 us after power-up and measures the codes of its search and the four one-bit neighbours of the chosen code, 5.5 to 6.2 codes and 304 to 316 us of analog test time a part on average in the calibration record (313 us for six codes). The live testbench runs it on the macro from 0 V and chose the trim testbench's code at every corner (live rows above).
+The trim procedure applies a 300 uV tone, waits 300 us after power-up and measures the codes of its search and the four one-bit neighbours of the chosen code, 5.3 to 5.9 codes and 399 to 412 us of analog test time a part on average in the calibration record (413 us for six codes, 432 us at most). The live testbench runs it on the macro from 0 V and chose the trim testbench's code at every corner (live rows above).
 
-`make calibration` repeats the trim on 400 virtual parts of the real-number model at every corner, and on 2000 at ss_cold_low_passives, with the part-to-part spread of the transistor mismatch run at 0, 27 and 85 C (a code 8 sigma of 0.21 to 0.24 dB and trim group weight errors of 1.0 to 3.1%), and with the output noise of the noise testbench and the tester's own noise added to every capture as a 100 MS/s digitizer with no anti-alias filter would see it. The run of 2026-12-23 22:40 UTC gave the figures below. Every part was trimmed and ended within 24 +/- 0.5 dB at 0, 27 and 85 C. No part was refused, so the 95% upper bound of the refusal rate is 0.19% at ss_cold_low_passives and 0.95% at the corners of 400 parts. The whole record, with its inputs, the uncertainty of each figure and the chosen codes, is in [the calibration record](calibration.md).
+`make calibration` repeats the trim on 400 virtual parts of the real-number model at every corner, and on 2000 at ss_cold_low_passives, with the part-to-part spread of the transistor mismatch run at 0, 27 and 85 C (a code 8 sigma of 0.12 to 0.14 dB and trim group weight errors of 0.29 to 0.98%), and with the output noise of the noise testbench and the tester's own noise added to every capture as a 100 MS/s digitizer with no anti-alias filter would see it. The run of 2026-12-24 02:31 UTC, on the design of this datasheet, gave the figures below. Every part was trimmed and ended within 24 +/- 0.5 dB at 0, 27 and 85 C. No part was refused, so the 95% upper bound of the refusal rate is 0.19% at ss_cold_low_passives and 0.95% at the corners of 400 parts. The whole record, with its inputs, the uncertainty of each figure and the chosen codes, is in [the calibration record](calibration.md).
 
 | corner | model parts | before trim, sigma (dB) | after trim, sigma (dB) | after trim, min to max over 0, 27, 85 C (dB) | refused | yield |
 |---|---|---|---|---|---|---|
-| tt | 400 | 0.219 | 0.081 to 0.084 | 23.729 to 24.168 | 0 | 100% |
-| ss, ss_hot | 400 | 0.228 | 0.080 to 0.085 | 23.751 to 24.173 | 0 | 100% |
-| ff, ff_cold | 400 | 0.231 | 0.083 to 0.086 | 23.705 to 24.171 | 0 | 100% |
-| ff_hot_low_supply | 400 | 0.229 | 0.084 to 0.086 | 23.751 to 24.154 | 0 | 100% |
-| ss_cold_low_passives | 2000 | 0.229 | 0.083 to 0.087 | 23.769 to 24.201 | 0 | 100% |
-| ff_hot_low_supply_high_passives | 400 | 0.212 | 0.085 to 0.087 | 23.677 to 24.168 | 0 | 100% |
+| tt | 400 | 0.132 | 0.082 to 0.085 | 23.790 to 24.212 | 0 | 100% |
+| ss, ss_hot | 400 | 0.138 | 0.080 to 0.081 | 23.751 to 24.267 | 0 | 100% |
+| ff, ff_cold | 400 | 0.138 | 0.080 to 0.081 | 23.792 to 24.174 | 0 | 100% |
+| ff_hot_low_supply | 400 | 0.136 | 0.080 to 0.081 | 23.754 to 24.239 | 0 | 100% |
+| ss_cold_low_passives | 2000 | 0.133 | 0.081 to 0.082 | 23.759 to 24.276 | 0 | 100% |
+| ff_hot_low_supply_high_passives | 400 | 0.130 | 0.081 to 0.083 | 23.763 to 24.209 | 0 | 100% |
 
-Note that the model's gain at code 8 is 0.034 to 0.093 dB above the transistors' in the calibration's model runs, and that the mismatch terms come from tt and are applied at every corner.
+Note that the model's gain at code 8 differs from the transistors' by 0.030 to 0.110 dB in the calibration's model runs, and that the mismatch terms come from tt and are applied at every corner.
 
 ## Real-number model
 

@@ -31,7 +31,7 @@ A part needs six codes when the search brackets 24 dB with code 8 and one neighb
 
 ## Tone amplitude
 
-The tone is 300 uV. The gain of the signal path rises with the tone, by about the square of its amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction (at tt 0.005 dB at 300 uV, 0.05 dB at 1 mV and 0.12 dB at 1.5 mV in the linearity testbench, and beyond a few mV the units' current reaches zero and the gain falls). A larger tone would therefore trim the part to a gain that small SQUID signals do not see, and a smaller one would give every reading more noise, which the step checks below must tolerate. At 300 uV the tone reads the gain within 0.0053 dB of the small-signal gain at every corner (tone_error row, at most 0.02 dB), and a reading has a sigma of about 0.011 dB on the model with the digitizer below.
+The tone is 300 uV. The gain of the signal path rises with the tone, by about the square of its amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction (at tt 0.005 dB at 300 uV, 0.05 dB at 1 mV and 0.12 dB at 1.5 mV in the linearity testbench, and beyond a few mV the units' current reaches zero and the gain falls). A larger tone would therefore trim the part to a gain that small SQUID signals do not see, and a smaller one would give every reading more noise, which the step checks below must tolerate. At 300 uV the tone reads the gain within 0.0053 dB of the small-signal gain at every corner (tone_error row, at most 0.02 dB), and a reading has a sigma of about 0.01 dB on the model with the digitizer below.
 
 ## Test time
 
@@ -103,4 +103,4 @@ The live testbench at every corner and crossing chose the same code as the trim 
 
 ## Calibration record
 
-`make calibration` trims 400 virtual parts of the model with this procedure at every corner, and 2000 at the corner with the most refusals or the noisiest reading, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. In the run of 2026-12-23 22:40 UTC every part was trimmed and stayed within 24 +/- 0.5 dB, and no part was refused, which bounds the refusal rate below 0.19% (95%) at ss_cold_low_passives, where 2000 parts were trimmed.
+`make calibration` trims 400 virtual parts of the model with this procedure at every corner, and 2000 at the corner with the most refusals or the noisiest reading, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. In the run of 2026-12-24 02:31 UTC every part was trimmed and stayed within 24 +/- 0.5 dB, and no part was refused, which bounds the refusal rate below 0.19% (95%) at ss_cold_low_passives, where 2000 parts were trimmed.
