@@ -300,7 +300,7 @@ The whole macro was run on its extracted core with the external parts off nomina
      - The largest step over the 20 mismatch samples at tt was 0.297 to 0.339 dB against 0.3, because the groups of 0.84/1 units carried 1.1 to 2.9% of current error, which adds at the carry from code 7 to 8.
      - serious
      - The units are 2.8/3 (ten times the area, W/L 0.93 to keep ``mirror`` up at ss), with 55 fixed units a side for a largest nominal step of 0.28 dB, placed about a common centroid in four rows of the load array. The servo's reference diode is eight of the new units. The cost is f_high, whose dominant pole is ``mirror``.
-     - trim_step_mismatch row, at most 0.3 dB in each sample: 0.280 to 0.293 dB. trim_span 4.10 to 4.14 dB, trim_step 0.278 to 0.280 dB. f_high 12.8 to 15.3 MHz, and the f_high_tolerance row (codes 0 and 15, 18 uA) 10.73 MHz at worst against 10.
+     - trim_step_mismatch row, at most 0.3 dB in each sample: 0.280 to 0.293 dB. trim_span 4.10 to 4.14 dB, trim_step 0.278 to 0.280 dB. f_high 12.8 to 15.3 MHz, and the f_high_tolerance row (codes 0 and 15, 18 uA) 10.73 MHz at worst against 10. ``make calibration`` of 2026-12-24 02:31 UTC on the model: group weight errors of 0.29 to 0.98% (1.0 to 3.1% before), no part refused, every part within 23.75 to 24.28 dB.
    * - L1
      - The fold sink's two rings and the cascode's ring reached vss only through about 1 kohm of local interconnect. No run saw it, because the extraction merges the substrate into one node.
      - serious
