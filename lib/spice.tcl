@@ -110,35 +110,52 @@ proc spice::number {text} {
     return [expr {$mantissa * $scale}]
 }
 
-# Default of a .param on a board file, or the value that the bench run sets
-# signoff passes a row's parameter to a command bench as SIGNOFF_<NAME>, and the deck's .param then loses.
-proc spice::board_parameter {path name} {
-    global env
-    set variable SIGNOFF_[string toupper $name]
-    if {[info exists env($variable)]} {
-        return [number $env($variable)]
-    }
+# The .param defaults of a board file, a dict of each name in lower case and its value as written
+proc spice::board_parameters {path} {
     set text [measure::read_text $path "board file"]
-    set found [regexp -inline -line -nocase "^\\.param\\s.*\\m$name\\s*=\\s*(\\S+)" $text]
-    if {[llength $found] != 2} {
+    set defaults [dict create]
+    foreach {-> names} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
+        foreach {-> name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^\}]*\}|\S+)} $names] {
+            dict set defaults [string tolower $name] $value
+        }
+    }
+    return $defaults
+}
+
+# The value that the bench run sets for a parameter, or nothing
+# signoff passes a row's parameter to a command bench as SIGNOFF_<NAME>.
+proc spice::run_parameter {name value_name} {
+    global env
+    upvar 1 $value_name value
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists env($variable)]} {
+        return 0
+    }
+    set value $env($variable)
+    number $value
+    return 1
+}
+
+# Default of a .param on a board file, or the value that the bench run sets
+proc spice::board_parameter {path name} {
+    if {[run_parameter $name value]} {
+        return [number $value]
+    }
+    set defaults [board_parameters $path]
+    set key [string tolower $name]
+    if {![dict exists $defaults $key]} {
         error "$path: no .param $name"
     }
-    return [number [lindex $found 1]]
+    return [number [dict get $defaults $key]]
 }
 
 # .param lines that give the board's parameters the values that the bench run sets
 # A command bench writes its own deck, so a row's parameter reaches it only as SIGNOFF_<NAME>. The last .param wins in ngspice.
 proc spice::parameter_overrides {path} {
-    global env
-    set text [measure::read_text $path "board file"]
     set lines {}
-    foreach {-> names} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
-        foreach {-> name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $names] {
-            set variable SIGNOFF_[string toupper $name]
-            if {[info exists env($variable)]} {
-                number $env($variable)
-                lappend lines ".param $name=$env($variable)"
-            }
+    foreach name [dict keys [board_parameters $path]] {
+        if {[run_parameter $name value]} {
+            lappend lines ".param $name=$value"
         }
     }
     return $lines
