@@ -402,18 +402,7 @@ proc gate::mosfets {lines} {
             set model [lindex $words [expr {$position < 0 ? "end" : $position - 1}]]
             if {[regexp {^sky130_fd_pr__[np]fet} $model]} {
                 set nodes [lrange $words 1 4]
-                set sizes [dict create]
-                foreach word [lrange $words $position end] {
-                    if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                        dict set sizes [string tolower $key] $value
-                    }
-                }
-                foreach key {w l} {
-                    if {![dict exists $sizes $key]} {
-                        error "device [lindex $words 0] has no $key"
-                    }
-                    measure::require_number [dict get $sizes $key] "$key of device [lindex $words 0]"
-                }
+                set sizes [instance_sizes $words $position device]
                 if {$position != 6} {
                     error "device [lindex $words 0] has [expr {$position - 2}] nodes, expected 4"
                 }
@@ -424,6 +413,23 @@ proc gate::mosfets {lines} {
         incr number
     }
     return $devices
+}
+
+# The name=value sizes of an instance line from word first on, in lower case, with w and l required as numbers
+proc gate::instance_sizes {words first what} {
+    set sizes [dict create]
+    foreach word [lrange $words $first end] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set sizes [string tolower $key] $value
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $sizes $key]} {
+            error "$what [lindex $words 0] has no $key"
+        }
+        measure::require_number [dict get $sizes $key] "$key of $what [lindex $words 0]"
+    }
+    return $sizes
 }
 
 # Net of an extracted node
@@ -498,18 +504,7 @@ proc gate::net_elements {text name port} {
         if {$first eq "r"} {
             lappend resistors {*}[port_resistor $words $line $port]
         } elseif {$first eq "x" && [lsearch -glob $words sky130_fd_pr__res_generic_po*] == 3} {
-            set sizes [dict create]
-            foreach word [lrange $words 4 end] {
-                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    dict set sizes [string tolower $key] $value
-                }
-            }
-            foreach key {w l} {
-                if {![dict exists $sizes $key]} {
-                    error "channel body [lindex $words 0] has no $key"
-                }
-                measure::require_number [dict get $sizes $key] "$key of channel body [lindex $words 0]"
-            }
+            set sizes [instance_sizes $words 4 "channel body"]
             # An end on a net of its own is a finger end without a contact, and is left open.
             lassign $words element a b
             set nodes {}
