@@ -9,7 +9,7 @@ PACKAGES := tcl tcllib patch iverilog time
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR ?= build/layout
-BLOCKS ?= input fold load trim core
+BLOCKS ?= input fold load trim core bias cascode_bias servo preamp
 
 .PHONY: all tools results test unit signoff ci-profile layout layout-image headroom supply-ends noise-sources plots calibration clean
 

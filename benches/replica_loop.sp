@@ -2,9 +2,9 @@ scrim-preamp replica loop gain
 .include cells/scrim_core.spice
 .include benches/board.spice
 
-* macro blocks, with the replica loop opened at the reference sink's gate
-xcore in out bypass vdd 0 casc sinkg xgate mirror trim3 trim2 trim1 trim0 scrim_core
-xbias vdd 0 iref bypass casc sinkg xgate pbias unitref servo_tail gref sink_gate scrim_bias
+* macro blocks, with the replica loop opened at the reference sink's gate in the fold
+xcore in out bypass vdd 0 casc sinkg xgate mirror trim3 trim2 trim1 trim0 unitref rfold sink_gate scrim_core
+xbias vdd 0 iref bypass casc sinkg xgate pbias unitref servo_tail gref rfold scrim_bias
 xservo vdd 0 mirror unitref servo_tail xgate scrim_servo
 xcascode_bias vdd 0 pbias casc scrim_cascode_bias
 vbreak sink_gate gref dc 0 ac 1

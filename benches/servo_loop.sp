@@ -4,8 +4,8 @@ scrim-preamp servo loop gain
 
 * macro blocks, with the servo opened between mirror and its sense input
 * The sense input is a gate, so the series source breaks the loop without loading either side.
-xcore in out bypass vdd 0 casc sinkg xgate mirror trim3 trim2 trim1 trim0 scrim_core
-xbias vdd 0 iref bypass casc sinkg xgate pbias unitref servo_tail gref gref scrim_bias
+xcore in out bypass vdd 0 casc sinkg xgate mirror trim3 trim2 trim1 trim0 unitref rfold gref scrim_core
+xbias vdd 0 iref bypass casc sinkg xgate pbias unitref servo_tail gref rfold scrim_bias
 xservo vdd 0 sense unitref servo_tail xgate scrim_servo
 xcascode_bias vdd 0 pbias casc scrim_cascode_bias
 vbreak sense mirror dc 0 ac 1

@@ -3,8 +3,8 @@ scrim-preamp fold sink transconductance against the input's
 .include benches/board.spice
 
 * macro blocks, with a series source in the sink gate line
-xcore in out bypass vdd 0 casc sinkg_core xgate mirror trim3 trim2 trim1 trim0 scrim_core
-xbias vdd 0 iref bypass casc sinkg xgate pbias unitref servo_tail gref gref scrim_bias
+xcore in out bypass vdd 0 casc sinkg_core xgate mirror trim3 trim2 trim1 trim0 unitref rfold gref scrim_core
+xbias vdd 0 iref bypass casc sinkg xgate pbias unitref servo_tail gref rfold scrim_bias
 xservo vdd 0 mirror unitref servo_tail xgate scrim_servo
 xcascode_bias vdd 0 pbias casc scrim_cascode_bias
 vsink sinkg_core sinkg dc 0 ac 0

@@ -1,6 +1,6 @@
 * scrim-preamp bias
 
-.subckt scrim_bias vdd vss iref source casc sinkg xgate pbias unitref servo_tail gref sink_gate
+.subckt scrim_bias vdd vss iref source casc sinkg xgate pbias unitref servo_tail gref rfold
 * reference mirror, 2.5 uA fingers of 2/4
 * Low-voltage cascode: the mirror gates hang on the iref pin and every lower drain sits near 0.3 V.
 xref_cas iref ncas nref vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
@@ -56,11 +56,9 @@ xinput_copy rfold vss rsource rsource sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5 ad=
 xcref gref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcasc_replica gref casc rfold vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.5 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
 
-* reference sink, four sink fingers and one resistor unit (ratio 48), its gate taken from the replica cascode drain
-* rfold then sits at the fold level, and the sink copies tail plus cascode reference.
-* The gate is a port of its own so that a loop bench can open the replica loop there. The macro ties it to gref.
-xsink_ref rfold sink_gate rsink_source vss sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xsink_ref_res rsink_source vss vss sky130_fd_pr__res_high_po w=1.41 l=38
+* The reference sink (four sink fingers and one resistor unit, ratio 48) is drawn inside the fold's arrays, so that it
+* shares their centroid. It takes rfold and gref as ports of the core, and sits at the fold level while the sink copies
+* tail plus cascode reference.
 * loop pole of the replica, also a first filter for the sink gate
 xgref_cap vss gref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=1 m=1 ad=14.5 as=14.5 pd=205.8 ps=205.8
 

@@ -1,6 +1,6 @@
 * scrim-preamp load array and output diode
 
-.subckt scrim_load vdd mirror hold xgate out vss fb3 fb2 fb1 fb0 og3 og2 og1 og0
+.subckt scrim_load vdd mirror hold xgate out vss fb3 fb2 fb1 fb0 og3 og2 og1 og0 unitref
 * fixed fed-back fingers, A = 55 units of 2.8/3 near 1.25 uA each
 * A unit of 8.4 um2 has a third of the threshold mismatch of the former 0.84/1, which put the 7 to 8 step at up to 0.34 dB.
 * W/L is 0.93, because at 0.84 the kit's weaker L 3 device would lower mirror by 40 mV at ss, 0 C instead of 28 mV, where the servo tail has little margin.
@@ -28,6 +28,10 @@ xog3 out og3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3 nf=1 mult=8 m=8 ad=0.
 xog2 out og2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3 nf=1 mult=4 m=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xog1 out og1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3 nf=1 mult=2 m=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xog0 out og0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3 nf=1 mult=1 m=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+
+* servo reference diode, 8 units at 10 uA, so a unit runs at 1.25 uA like the fed-back units
+* Drawn as one more interleaved group of the unit array, so that it shares the centroid of the units whose level it sets.
+xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3 nf=1 mult=8 m=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * output diode, 14 fingers of the input's 24/1 at its current density, so gm_in/g_out is the current ratio
 * L 1 as on the input, which quarters the diode's flicker noise against 12/0.5 fingers.

@@ -1,8 +1,7 @@
 * scrim-preamp load servo
 
 .subckt scrim_servo vdd vss mirror unitref servo_tail xgate
-* reference diode, 8 load units at 10 uA, so a unit runs at 1.25 uA and the output near 88 uA
-xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=3 nf=8 ad=3.248 as=4.06 pd=24.72 ps=30.9
+* The reference diode at unitref, 8 load units at 10 uA, is drawn inside the load array (scrim_load).
 
 * input pair, 8/8 at 1.1 uA a side
 * mirror falls to 0.83 V at ss, 0 C, 1.62 V, so the pair is wide enough to leave its tail saturated there (68 mV of margin).

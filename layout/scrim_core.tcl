@@ -5,7 +5,7 @@ set layout_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {
     set layout_dir $env(LAYOUT_DIR)
 }
-set blocks {input fold load trim core}
+set blocks {input fold load trim core bias cascode_bias servo preamp}
 if {[info exists env(LAYOUT_BLOCKS)]} {
     set blocks $env(LAYOUT_BLOCKS)
 }
@@ -201,19 +201,24 @@ proc draw_scrim_core {} {
     paint_rect metal4 $vdd_x1 [core::edge $trim vdd y1] $vdd_x2 [core::edge $load vdd y2]
 
     # core ports
+    set core_ports [dict create]
     set index 0
-    label_port in [incr index] metal3 {*}[lrange [dict get $input in] 1 end]
-    label_port out [incr index] metal3 [expr {$right - 2.0}] [core::edge $load out y1] $right [core::edge $load out y2]
-    label_port bypass [incr index] metal4 {*}$bypass
-    label_port vdd [incr index] metal3 {*}[lrange [dict get $load vdd] 1 end]
-    label_port vss [incr index] metal4 [core::edge $input vss x1] 0 $left_x2 $rail
-    label_port casc [incr index] metal3 {*}[lrange [dict get $fold casc] 1 end]
-    label_port sinkg [incr index] metal3 {*}[lrange [dict get $fold sinkg] 1 end]
-    label_port xgate [incr index] metal4 $xgate_x1 0 $xgate_x2 2.0
-    label_port mirror [incr index] metal3 0 $gap_y1 2.0 $gap_y2
-    foreach name {trim3 trim2 trim1 trim0} {
-        label_port $name [incr index] metal3 [core::edge $trim $name x1] 0 [core::edge $trim $name x2] 2.0
+    foreach {name layer x1 y1 x2 y2} [list \
+        in metal3 {*}[lrange [dict get $input in] 1 end] \
+        out metal3 [expr {$right - 2.0}] [core::edge $load out y1] $right [core::edge $load out y2] \
+        bypass metal4 {*}$bypass \
+        vdd metal3 {*}[lrange [dict get $load vdd] 1 end] \
+        vss metal4 [core::edge $input vss x1] 0 $left_x2 $rail \
+        casc metal3 {*}[lrange [dict get $fold casc] 1 end] \
+        sinkg metal3 {*}[lrange [dict get $fold sinkg] 1 end] \
+        xgate metal4 $xgate_x1 0 $xgate_x2 2.0 \
+        mirror metal3 0 $gap_y1 2.0 $gap_y2] {
+        dict set core_ports $name [label_port $name [incr index] $layer $x1 $y1 $x2 $y2]
     }
+    foreach name {trim3 trim2 trim1 trim0} {
+        dict set core_ports $name [label_port $name [incr index] metal3 [core::edge $trim $name x1] 0 [core::edge $trim $name x2] 2.0]
+    }
+    return $core_ports
 }
 
 # Write the GDS of one drawn cell from a fresh Magic run
@@ -234,7 +239,7 @@ if {[info exists env(LAYOUT_GDS)]} {
 if {[catch {
     file mkdir $layout_dir
     cd $layout_dir
-    foreach block {input fold load trim core} {
+    foreach block {input fold load trim core bias cascode_bias servo preamp} {
         if {$block ni $blocks} {
             continue
         }
