@@ -16,9 +16,10 @@ lbypass bypass_esl 0 1n
 
 * reference current from a bench source with 1 Mohm and 1 pF
 * It follows vdd so that the pin is never driven while the macro is unpowered.
-* iref_scale moves it to the ends of its tolerance.
-.param iref_scale=1
-giref 0 iref vdd 0 {iref_scale*20u/vdd}
+* iref_scale moves it to the ends of its tolerance. iref_follows=0 holds it instead, for a supply step.
+.param iref_scale=1 iref_follows=1
+giref 0 iref vdd 0 {iref_follows*iref_scale*20u/vdd}
+iiref 0 iref dc {(1-iref_follows)*iref_scale*20u}
 riref iref 0 1meg
 ciref iref 0 1p
 

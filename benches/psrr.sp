@@ -1,4 +1,4 @@
-scrim-preamp supply rejection at 1 MHz
+scrim-preamp supply rejection at 1 MHz and over frequency
 .include cells/scrim_core.spice
 .include cells/scrim_preamp.spice
 .include benches/fixture.spice
@@ -32,5 +32,10 @@ alter vdd acmag=1
 ac dec 20 1k 1g
 let psrr_sweep = db(ac3.signal_sweep) - db(v(out))
 wrdata psrr_sweep.txt psrr_sweep
+
+* in-band rejection, where the tail path dominates
+meas ac psrr_100k find psrr_sweep at=100k
+echo "psrr_100k_db = $&psrr_100k"
+
 .endc
 .end

@@ -409,3 +409,48 @@ proc measure::linear_range {amplitudes deviations limit} {
     }
     error "the gain stays within $limit dB up to the largest amplitude [lindex $amplitudes end]"
 }
+
+# Time from a disturbance until the trace stays within band of its final value
+# The final value is the last sample. A trace still outside the band in the last fifth of the window after start is
+# taken as unsettled, so a drift that the window cuts short never reads as a fast recovery.
+proc measure::recovery_time {times values start band} {
+    require_same_length $times $values "times and values"
+    if {[llength $times] < 3} {
+        error "a recovery needs at least 3 samples, got [llength $times]"
+    }
+    require_numbers $times "times"
+    require_numbers $values "values"
+    require_number $start "start"
+    require_number $band "band"
+    require_increasing $times "times"
+    if {$band <= 0} {
+        error "the band must be positive, got $band"
+    }
+    if {$start < [lindex $times 0] || $start >= [lindex $times end]} {
+        error "start $start outside the window [lindex $times 0] .. [lindex $times end]"
+    }
+
+    # find the last sample outside the band
+    set final [lindex $values end]
+    set last -1
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] > $start && abs([lindex $values $index] - $final) > $band} {
+            set last $index
+        }
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+
+    # interpolate its way back into the band
+    set next [expr {$last + 1}]
+    set outside [expr {abs([lindex $values $last] - $final)}]
+    set inside [expr {abs([lindex $values $next] - $final)}]
+    set fraction [expr {($outside - $band) / ($outside - $inside)}]
+    set time [expr {[lindex $times $last] + $fraction * ([lindex $times $next] - [lindex $times $last])}]
+    set recovery [expr {$time - $start}]
+    if {$recovery > 0.8 * ([lindex $times end] - $start)} {
+        error "the trace leaves the band at [format %.4g $time], in the last fifth of the window, so it has not settled"
+    }
+    return $recovery
+}

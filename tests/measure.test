@@ -421,3 +421,66 @@ case linear_range_bad_input {
     check_error {measure::linear_range {1e-3 2e-3} {0.2 0.3} 0.1} "*already at the lowest*" "range below the sweep"
     check_error {measure::linear_range {-1e-3 2e-3} {0.01 0.3} 0.1} "*positive*" "negative amplitude"
 }
+
+# Trace that is flat until start, then leaves its final value and decays back
+proc decay_samples {start excursion tau stop step} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop + 1e-12} {set time [expr {$time + $step}]} {
+        lappend times $time
+        if {$time <= $start} {
+            lappend values 1.0
+        } else {
+            lappend values [expr {1.0 + $excursion * exp(-($time - $start) / $tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+case recovery_time_exponential {
+    # 5 mV decaying with 2 us reaches 1 mV after 2 us times ln 5
+    lassign [decay_samples 10e-6 5e-3 2e-6 60e-6 10e-9] times values
+    set recovery [measure::recovery_time $times $values 10e-6 1e-3]
+    check_relative $recovery [expr {2e-6 * log(5.0)}] 0.01 "rise of 5 mV"
+    lassign [decay_samples 10e-6 -5e-3 2e-6 60e-6 10e-9] times values
+    check_relative [measure::recovery_time $times $values 10e-6 1e-3] [expr {2e-6 * log(5.0)}] 0.01 "dip of 5 mV"
+    lassign [decay_samples 10e-6 5e-3 4e-6 60e-6 10e-9] times values
+    check_relative [measure::recovery_time $times $values 10e-6 1e-3] [expr {4e-6 * log(5.0)}] 0.01 "twice the time constant"
+}
+
+case recovery_time_last_exit {
+    # out at 2, back in at 2.8, out again at 4 and in for good at 4.5
+    set times {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
+    set values {0 0 3e-3 0.5e-3 2e-3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    check_near [measure::recovery_time $times $values 1 1e-3] 3.5 1e-9 "last exit, not the first"
+    set values {0 0 2e-3 0.5e-3 -3e-3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    check_near [measure::recovery_time $times $values 1 1e-3] [expr {4 + 2.0 / 3 - 1}] 1e-9 "larger excursion last, below the final value"
+}
+
+case recovery_time_ignores_before_start {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set values {5e-3 0 0 0 2e-3 0 0 0 0 0 0}
+    check_near [measure::recovery_time $times $values 3 1e-3] 1.5 1e-9 "excursion before start ignored"
+    set values {5e-3 0 0 0 0 0 0 0 0 0 0}
+    check_near [measure::recovery_time $times $values 3 1e-3] 0.0 1e-12 "no excursion after start"
+}
+
+case recovery_time_unsettled {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 100} {incr index} {
+        lappend times $index
+        lappend values [expr {$index < 10 ? 0.0 : 1e-3 * ($index - 10)}]
+    }
+    check_error {measure::recovery_time $times $values 10 1e-3} "*not settled*" "drift to the end of the window"
+}
+
+case recovery_time_bad_input {
+    check_error {measure::recovery_time {0 1 2} {0 1} 0.5 1e-3} "*unequal lengths*" "lengths"
+    check_error {measure::recovery_time {0 1} {0 1} 0.5 1e-3} "*at least 3*" "two samples"
+    check_error {measure::recovery_time {0 1 2} {0 x 1} 0.5 1e-3} "*not a finite number*" "garbled value"
+    check_error {measure::recovery_time {0 2 1} {0 1 1} 0.5 1e-3} "*not increasing*" "times out of order"
+    check_error {measure::recovery_time {0 1 2} {0 1 1} 0.5 0} "*positive*" "zero band"
+    check_error {measure::recovery_time {0 1 2} {0 1 1} 3 1e-3} "*outside the window*" "start after the window"
+    check_error {measure::recovery_time {} {} 0 1e-3} "*at least 3*" "empty trace"
+}
