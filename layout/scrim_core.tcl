@@ -229,6 +229,12 @@ if {[info exists env(LAYOUT_GDS)]} {
         load $env(LAYOUT_GDS) -silent
         gds write $env(LAYOUT_GDS).gds
         puts "wrote $env(LAYOUT_GDS).gds in $layout_dir"
+
+        # write the macro's abstract, every metal but the pins hidden under obstructions
+        if {$env(LAYOUT_GDS) eq "scrim_preamp"} {
+            lef write scrim_preamp.lef -hide
+            puts "wrote scrim_preamp.lef in $layout_dir"
+        }
     } message]} {
         puts stderr "gds failed: $message"
         exit 1
