@@ -155,23 +155,25 @@ case results_tables {
     check_true {[regexp {\nFrom `signoff run signoff/preamp.toml` of \d{4}-\d\d-\d\d \d\d:\d\d UTC \(verdict OPEN\)\n\n\| parameter \|} $text]} "run line"
     set lines [split $text \n]
     foreach expected {
-        "| Input noise density | 500 kHz, 10 ohm source | 1.100 (ss) | 1.200 | 1.400 (ff) | nV/rtHz | at most 1.5 | extracted core | met |"
-        "| Gain after trim | 500 kHz, code chosen at 27 C, held at 0, 27 and 85 C | 23.60 (ff) | 24.00 | 24.30 (ss) | dB | 23.5 to 24.5 | extracted core | met |"
-        "| Gain after trim over mismatch | 20 samples at tt, 0 and 85 C, typ is their mean | 23.70 | 23.90 | 24.10 | dB | 23.5 to 24.5 | extracted core | met |"
-        "| Lower -3 dB edge | 47 nF tail bypass | 70.0 (ff) | 80.0 | 110.0 (ss) | kHz | at most 100 | extracted core | missed |"
-        "| Lower -3 dB edge, bypass low | 42.3 nF tail bypass (47 nF less 10%), codes 0, 8 and 15, typ at code 8 | 85.0 (ss) | 88.0 | 89.5 (ff_cold) | kHz | at most 90 | extracted core | met |"
-        "| Input noise density, iref low | 500 kHz, 18 uA into iref | 1.250 | 1.250 | 1.460 (ff) | nV/rtHz | at most 1.45 | extracted core | missed |"
-        "| Largest trim step over mismatch | each of 20 samples at tt, typ is their mean | 0.285 | 0.289 | 0.293 | dB | at most 0.3 | extracted core | met |"
-        "| Largest trim step | between adjacent codes | 0.290 | 0.290 | 0.290 | dB | at most 0.3 | extracted core | met |"
-        "| Model gain error | 500 kHz, same corner and code | 0.037 | 0.037 | 0.060 (ff) | dB | at most 0.5 | model against extracted core | met |"
-        "| Fold sink Gm over input gm | 500 kHz | 0.180 | 0.180 | 0.180 | - | at most 0.5 | extracted core with schematic bias blocks | met |"
-        "| Trim tone gain error | 300 uV at 500 kHz, against the small-signal gain, code 8 | 0.0047 | 0.0047 | 0.0071 (ss) | dB | at most 0.02 | extracted core with schematic bias blocks | met |"
+        "| Input noise density | 500 kHz, 10 ohm source | 1.100 (ss) | 1.200 | 1.400 (ff) | nV/rtHz | at most 1.5 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Gain after trim | 500 kHz, code chosen at 27 C, held at 0, 27 and 85 C | 23.60 (ff) | 24.00 | 24.30 (ss) | dB | 23.5 to 24.5 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Gain after trim over mismatch | 20 samples at tt, 0 and 85 C, typ is their mean | 23.70 | 23.90 | 24.10 | dB | 23.5 to 24.5 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Lower -3 dB edge | 47 nF tail bypass | 70.0 (ff) | 80.0 | 110.0 (ss) | kHz | at most 100 | extracted core with schematic bias, cascode bias and servo | missed |"
+        "| Lower -3 dB edge, bypass low | 42.3 nF tail bypass (47 nF less 10%), codes 0, 8 and 15, typ at code 8 | 85.0 (ss) | 88.0 | 89.5 (ff_cold) | kHz | at most 90 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Input noise density, iref low | 500 kHz, 18 uA into iref | 1.250 | 1.250 | 1.460 (ff) | nV/rtHz | at most 1.45 | extracted core with schematic bias, cascode bias and servo | missed |"
+        "| Largest trim step over mismatch | each of 20 samples at tt, typ is their mean | 0.285 | 0.289 | 0.293 | dB | at most 0.3 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Largest trim step | between adjacent codes | 0.290 | 0.290 | 0.290 | dB | at most 0.3 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Model gain error | 500 kHz, same corner and code | 0.037 | 0.037 | 0.060 (ff) | dB | at most 0.5 | model against extracted core with schematic bias, cascode bias and servo | met |"
+        "| Fold sink Gm over input gm | 500 kHz | 0.180 | 0.180 | 0.180 | - | at most 0.5 | extracted core with schematic bias, cascode bias and servo | met |"
+        "| Trim tone gain error | 300 uV at 500 kHz, against the small-signal gain, code 8 | 0.0047 | 0.0047 | 0.0071 (ss) | dB | at most 0.02 | extracted core with schematic bias, cascode bias and servo | met |"
         "| Input noise density | 500 kHz, 10 ohm source | 1.190 | nV/rtHz | at most 1.1 | missed |"
         "| Input-referred supply rejection | 1 MHz | 62.00 | dB | at least 45 | met |"
     } {
         check_true {$expected in $lines} "line \"$expected\""
     }
-    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 28 "rows met"
+    check_true {"| Recovery from a supply step | 50 mV step with a 1 ns edge, iref held, to within 1 mV | 12.4 | 12.4 | 12.6 (ff) | us | at most 20 | extracted core with schematic bias, cascode bias and servo | met |" in $lines} "recovery line"
+    check_true {"| Input-referred supply rejection, every corner | 1 MHz, against 60 dB | 50.00 (ss) | 60.00 | 60.00 | dB | at least 60 | extracted core with schematic bias, cascode bias and servo | missed |" in $lines} "every-corner line"
+    check_equal [llength [lsearch -all -glob $lines "| * | * | * | * | * | * | * | * | met |"]] 30 "rows met"
 
     # model table, tt, ss and ff first
     set corners [lmap line [lsearch -all -inline -regexp $lines {^\| [a-z_]+ \| [0-9]}] {lindex $line 1}]
@@ -182,6 +184,31 @@ case results_tables {
     # second run
     results::write_documents [file join $::case_folder results_run] [list $document] [results_limits]
     check_equal [results_read $document] $text "same tables on a second run"
+}
+
+case results_source_from_report {
+    set report {{"verdict": "PASS", "checks": {"spec": {"notes": []}}, "inputs": ["build/layout/scrim_preamp.gds", "build/layout/scrim_core.gds"]}}
+    set run [results_scratch_run results_source_run [list report.json $report]]
+    check_equal [results::run_source $run] "extracted macro" "macro drawn, nothing from schematics"
+
+    set report {{"verdict": "PASS", "checks": {"spec": {"notes": ["scrim_servo: simulated from the SPICE netlist, with no layout extracted"]}}, "inputs": ["build/layout/scrim_core.gds"]}}
+    set run [results_scratch_run results_source_run [list report.json $report]]
+    check_equal [results::run_source $run] "extracted core with schematic servo" "one schematic cell"
+
+    set report {{"verdict": "PASS", "checks": {"spec": {"notes": ["scrim_bias, scrim_servo: simulated from the SPICE netlist, with no layout extracted"]}}, "inputs": ["cells/scrim_core.spice"]}}
+    set run [results_scratch_run results_source_run [list report.json $report]]
+    check_equal [results::run_source $run] "schematic" "nothing drawn"
+}
+
+case results_source_refused {
+    foreach {report pattern} {
+        {{"verdict": "PASS", "inputs": []}} "*no notes of the spec check*"
+        {{"verdict": "PASS", "checks": {"spec": {"notes": []}}}} "*no inputs*"
+        {{"verdict" "PASS"}} "*not JSON*"
+    } {
+        set run [results_scratch_run results_source_run [list report.json $report]]
+        check_error {results::run_source $run} $pattern $pattern
+    }
 }
 
 case results_markers_refused {

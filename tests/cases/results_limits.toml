@@ -190,3 +190,22 @@ name = "trim_step_mismatch"
 figure = "trimsweep.step_db"
 max = 0.3
 unit = "dB"
+
+[[spec]]
+name = "psrr_every_corner"
+figure = "psrr.psrr_1m_db"
+min = 60
+unit = "dB"
+
+[[spec]]
+name = "psrr_100k"
+figure = "psrr.psrr_100k_db"
+min = 50
+unit = "dB"
+corners = ["tt", "ss"]
+
+[[spec]]
+name = "supply_step_recovery"
+figure = "supply_step.recovery_us"
+max = 20
+unit = "us"
