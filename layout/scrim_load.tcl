@@ -1,24 +1,26 @@
 # scrim-preamp load array layout
 
 namespace eval scrim_load {
-    # Row 0 of the unit array, left to right (A and F fed back, B and O output, C the centre column).
+    # Row 0 of the unit array, left to right (A and F fed back, B and O output, R the servo's reference diode,
+    # C the centre column).
     # Row 1 is row 0 with the sides exchanged, row 3 is row 0 reversed and row 2 is row 3 with the sides exchanged,
     # so every group but the single units has its centroid at the centre of the array.
     # The centre column holds the single units between rows 1 and 2, with a fixed unit of each side above and below.
     variable row0 {
-        B A O3 A B A B A B A O3 A F2 A B A B
+        B A O3 A B A B A R B A O3 A F2 A B A B
         C
-        B A F3 A B A B A F1 A F3 A O2 A B A B
+        B A F3 A B R A B A F1 A F3 A O2 A B A B
     }
     variable centre {A F0 O0 B}
-    variable exchange {A B B A F3 O3 F2 O2 F1 O1 F0 O0 O3 F3 O2 F2 O1 F1 O0 F0 C C}
+    variable exchange {A B B A F3 O3 F2 O2 F1 O1 F0 O0 O3 F3 O2 F2 O1 F1 O0 F0 R R C C}
     variable nets {
         A {mirror mirror} B {mirror out}
         F3 {fb3 mirror} F2 {fb2 mirror} F1 {fb1 mirror} F0 {fb0 mirror}
         O3 {og3 out} O2 {og2 out} O1 {og1 out} O0 {og0 out}
+        R {unitref unitref}
     }
     variable pitch 3.94
-    variable ports {vdd mirror hold xgate out vss fb3 fb2 fb1 fb0 og3 og2 og1 og0}
+    variable ports {vdd mirror hold xgate out vss fb3 fb2 fb1 fb0 og3 og2 og1 og0 unitref}
 }
 
 # Stack wires upwards from y, each a name and a height, a gap apart
@@ -97,26 +99,29 @@ proc scrim_load::draw {} {
     device_cell scrim_load_cap sky130_fd_pr__cap_mim_m3_1 {w 25 l 25 nx 8 ny 5} scrim_load
 
     # Set the columns
+    # The array grows to the left only, over the hold resistor, because the output diode sits close on its right.
     set width 224.5
     set xs 93.575
     set xd 193.5
     set xr 5.2
     set xm 112.14
-    set mirror_left {10.8 13.8}
-    set vdd_left {14.8 17.8}
+    set xu [expr {$xs + 1.8}]
+    set mirror_left {2.92 5.92}
+    set vdd_left {6.92 9.92}
     set mirror_right {169.1 172.1}
     set out_right {173.1 176.1}
     set vdd_right {177.1 180.1}
-    set well_left 18.8
+    set well_left 10.92
     set well_right [expr {$xs + 74.525}]
+    set tap_left [expr {$well_left + 0.5}]
     set columns [expr {[llength $row0] + 2}]
-    set xa [expr {$xs - ($columns - 1) / 2.0 * $pitch}]
+    set xa [expr {$well_left + 3.855}]
 
     # Stack the current source, the two pairs of unit rows and their channels
     # The mirror wires keep 0.8 um from their neighbours, against the 0.3 um of the others.
     # Rows 1 and 2 share the mirror wire between the pairs, because their stubs reach it from opposite sides.
     set ys 10.1
-    set gate_wires {og0 0.5 og1 0.5 og2 0.5 og3 0.5 mirror 0.5 fb0 0.5 fb1 0.5 fb2 0.5 fb3 0.5}
+    set gate_wires {og0 0.5 og1 0.5 og2 0.5 og3 0.5 mirror 0.5 fb0 0.5 fb1 0.5 fb2 0.5 fb3 0.5 unitref 0.5}
     set first [stack [expr {$ys + 6.68}] 0.3 {vdd_b 2.0 space 0.2 mirror 1.2 space 0.2 out 1.0 vdd 1.5}]
     set bottoms [list $first]
     set rows_y {}
@@ -160,15 +165,22 @@ proc scrim_load::draw {} {
             set x [expr {$xa + $j * $pitch}]
             set token [lindex $tokens $j]
             place_cell scrim_load_unit $x $y $orient
+            set strips [list vdd 1.515]
             if {$token eq "D"} {
                 # Tie a dummy's gate to its source
                 set gate ""
-                set drain vdd
+                lappend strips vdd -1.775
                 paint_rect metal1 [expr {$x + 1.0}] [expr {$y + $side * 1.0}] [expr {$x + 1.76}] [expr {$y + $side * 1.655}]
             } else {
                 lassign [dict get $nets $token] gate drain
+                if {$drain eq $gate} {
+                    # Tie a diode unit's drain to its gate
+                    paint_rect metal1 [expr {$x - 1.76}] [expr {$y + $side * 1.0}] [expr {$x - 1.0}] [expr {$y + $side * 1.655}]
+                } else {
+                    lappend strips $drain -1.775
+                }
             }
-            foreach net [list $drain vdd] x1 {-1.775 1.515} {
+            foreach {net x1} $strips {
                 lassign [dict get $sd $net] b1 b2
                 set yv [expr {($b1 + $b2) / 2.0}]
                 if {$net eq "mirror" && $side == 1 && $pair == 0} {
@@ -220,6 +232,11 @@ proc scrim_load::draw {} {
             if {$net eq "mirror"} {
                 paint_rect metal2 [lindex $mirror_left 0] $b1 [lindex $mirror_right 1] $b2
                 dict lappend buses mirror $span
+            } elseif {$net eq "unitref"} {
+                set ends [list $xu {*}[dict get $reach [list $pair $net]]]
+                paint_rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.5}] $b1 \
+                    [expr {[tcl::mathfunc::max {*}$ends] + 0.5}] $b2
+                paint_rect via2 [expr {$xu - 0.2}] [expr {$b1 + 0.05}] [expr {$xu + 0.2}] [expr {$b2 - 0.05}]
             } else {
                 # A wire with no unit of its own in this channel still carries the net to the joining strips.
                 set xg [expr {$width - 10.5}]
@@ -248,23 +265,23 @@ proc scrim_load::draw {} {
 
     # Tie the well at both ends and along the top
     paint_rect nwell $well_left 2.5 $well_right [expr {$yn + 1.0}]
-    foreach x [list 19.3 [expr {$xs + 73.725}]] {
+    foreach x [list $tap_left [expr {$xs + 73.725}]] {
         tap n $x 2.9 [expr {$x + 0.17}] [expr {$yn + 0.17}]
         foreach span [dict get $buses vdd] {
             lassign $span b1 b2
             paint_rect via1 [expr {$x - 0.045}] [expr {$b1 + 0.1}] [expr {$x + 0.215}] [expr {$b2 - 0.1}]
         }
     }
-    tap n 19.3 $yn [expr {$xs + 73.895}] [expr {$yn + 0.17}]
+    tap n $tap_left $yn [expr {$xs + 73.895}] [expr {$yn + 0.17}]
 
     # Tie the well in each gate channel and below the current source too
     # These strips are local interconnect only, so that the stubs and the gate bar cross them.
     # Without them the middle of a pair is more than 15 um from a tap (LU.3).
     foreach block $pairs {
         set yt [expr {[lindex [dict get $block gates mirror] 0] + 0.165}]
-        tap n 19.3 $yt [expr {$xs + 73.895}] [expr {$yt + 0.17}] 0
+        tap n $tap_left $yt [expr {$xs + 73.895}] [expr {$yt + 0.17}] 0
     }
-    tap n 19.3 2.9 [expr {$xs + 73.895}] 3.07 0
+    tap n $tap_left 2.9 [expr {$xs + 73.895}] 3.07 0
 
     # Draw the straps
     set first_mirror [lindex [dict get $first mirror] 0]
@@ -312,7 +329,7 @@ proc scrim_load::draw {} {
     set yt [expr {$yb - 0.7}]
     paint_rect metal1 [expr {$xt - 0.25}] [expr {$yt - 0.25}] [expr {$xt + 0.25}] [expr {$yt + 0.25}]
     paint_rect via1 [expr {$xt - 0.13}] [expr {$yt - 0.13}] [expr {$xt + 0.13}] [expr {$yt + 0.13}]
-    paint_rect metal2 [expr {$xt - 0.25}] [expr {$yt - 0.25}] [lindex $mirror_left 1] [expr {$yt + 0.25}]
+    paint_rect metal2 [lindex $mirror_left 0] [expr {$yt - 0.25}] [expr {$xt + 0.25}] [expr {$yt + 0.25}]
     cross {*}$mirror_left [expr {$yt - 0.25}] [expr {$yt + 0.25}]
 
     # Place the hold capacitor, join its bottom plates and bring its top plates down to the bar
@@ -330,6 +347,10 @@ proc scrim_load::draw {} {
     paint_rect via2 [expr {$xs - 0.14}] [expr {$ys - 6.45}] [expr {$xs + 0.14}] [expr {$ys - 6.17}]
     paint_rect metal3 [expr {$xs - 0.5}] 0 [expr {$xs + 0.5}] [expr {$ys - 6.025}]
 
+    # Bring unitref down from the upper gate channel, beside xgate
+    set unitref_top [lindex [dict get [lindex $pairs 1] gates unitref] 1]
+    paint_rect metal3 [expr {$xu - 0.3}] 0 [expr {$xu + 0.3}] $unitref_top
+
     # Bring hold down from the bar and vss up from the substrate strip
     set yh [expr {$yb - 1.5}]
     paint_rect metal4 [expr {$width - 2.5}] $yh [expr {$width - 0.5}] [expr {$yb + 1.0}]
@@ -345,7 +366,8 @@ proc scrim_load::draw {} {
         hold [list [expr {$width - 2.5}] $yh $width [expr {$yh + 1.0}]] \
         xgate [list [expr {$xs - 0.5}] 0 [expr {$xs + 0.5}] 1.0] \
         out [list [expr {$width - 3.0}] 2.5 $width 5.5] \
-        vss [list 183.6 0 196.4 1.6]]
+        vss [list 183.6 0 196.4 1.6] \
+        unitref [list [expr {$xu - 0.5}] 0 [expr {$xu + 0.5}] 1.0]]
     foreach net {fb3 fb2 fb1 fb0 og3 og2 og1 og0} {
         lassign [dict get [lindex $pairs 0] gates $net] b1 b2
         dict set pins $net [list [expr {$width - 2.5}] $b1 $width $b2]
