@@ -165,19 +165,34 @@ proc draw_scrim_core {} {
         paint_rect metal3 $x1 0 $x2 6.6
     }
 
-    # xgate down over the fold to the bottom edge
+    # xgate and unitref down over the fold to the bottom edge
+    foreach name {xgate unitref} {
+        set x1 [core::edge $load $name x1]
+        set x2 [core::edge $load $name x2]
+        core::via3 $x1 [core::edge $load $name y1] $x2 [core::edge $load $name y2]
+        paint_rect metal4 $x1 0 $x2 [core::edge $load $name y2]
+    }
     set xgate_x1 [core::edge $load xgate x1]
     set xgate_x2 [core::edge $load xgate x2]
-    core::via3 $xgate_x1 [core::edge $load xgate y1] $xgate_x2 [core::edge $load xgate y2]
-    paint_rect metal4 $xgate_x1 0 $xgate_x2 [core::edge $load xgate y2]
+    set unitref_x1 [core::edge $load unitref x1]
+    set unitref_x2 [core::edge $load unitref x2]
+
+    # mirror down from the gap right of the fold's vss pad, the last steps on metal3 under the vss rail
+    # The pad is vss on metal3 all along the resistor array, so a drop over it could not change layers.
+    set drop_x1 [expr {[core::edge $fold vss x2] + 3.0}]
+    set drop_x2 [expr {$drop_x1 + 1.0}]
+    core::via3 $drop_x1 $gap_y1 $drop_x2 $gap_y2
+    paint_rect metal4 $drop_x1 6.0 $drop_x2 $gap_y2
+    core::via3 $drop_x1 6.0 $drop_x2 6.6
+    paint_rect metal3 $drop_x1 0 $drop_x2 6.6
 
     # bypass on the input's own source plane, which reaches the left edge on metal4
     set bypass [lrange [dict get $input source] 1 end]
 
-    # vss rail in two metal4 pieces either side of xgate, joined by the fold's own vss strap
+    # vss rail in two metal4 pieces either side of xgate and unitref, joined by the fold's own vss strap
     set rail 4.0
     set left_x2 [expr {$xgate_x1 - 1.0}]
-    set right_x1 [expr {$xgate_x2 + 1.0}]
+    set right_x1 [expr {$unitref_x2 + 1.0}]
     paint_rect metal4 [core::edge $input vss x1] 0 $left_x2 $rail
     paint_rect metal4 $right_x1 0 $right $rail
     core::via3 [expr {[core::edge $input vss x1] + 2.0}] [core::edge $input vss y1] \
@@ -212,11 +227,17 @@ proc draw_scrim_core {} {
         casc metal3 {*}[lrange [dict get $fold casc] 1 end] \
         sinkg metal3 {*}[lrange [dict get $fold sinkg] 1 end] \
         xgate metal4 $xgate_x1 0 $xgate_x2 2.0 \
-        mirror metal3 0 $gap_y1 2.0 $gap_y2] {
+        mirror metal3 $drop_x1 0 $drop_x2 2.0] {
         dict set core_ports $name [label_port $name [incr index] $layer $x1 $y1 $x2 $y2]
     }
     foreach name {trim3 trim2 trim1 trim0} {
         dict set core_ports $name [label_port $name [incr index] metal3 [core::edge $trim $name x1] 0 [core::edge $trim $name x2] 2.0]
+    }
+    foreach {name layer x1 y1 x2 y2} [list \
+        unitref metal4 $unitref_x1 0 $unitref_x2 2.0 \
+        rfold metal3 {*}[lrange [dict get $fold rfold] 1 end] \
+        refg metal3 {*}[lrange [dict get $fold refg] 1 end]] {
+        dict set core_ports $name [label_port $name [incr index] $layer $x1 $y1 $x2 $y2]
     }
     return $core_ports
 }

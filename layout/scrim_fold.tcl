@@ -242,8 +242,11 @@ proc draw_scrim_fold {} {
             fold_gate_exit $y $last_pad $sinkg_line
         }
         if {[llength $parts] > 2} {
-            fold_gate_exit [expr {$yc - $sink_gate_y}] $bridge_from \
-                [list [expr {$first_pad - 0.13}] [expr {$first_pad + 0.13}]]
+            set y [expr {$yc - $sink_gate_y}]
+            foreach x [list $bridge_from $first_pad] {
+                paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            }
+            paint_rect metal2 [expr {$bridge_from - 0.13}] [expr {$y - 0.13}] [expr {$first_pad + 0.13}] [expr {$y + 0.13}]
         }
     }
     paint_rect metal1 [lindex $sinkg_line 0] 0.5 [lindex $sinkg_line 1] \
@@ -251,19 +254,20 @@ proc draw_scrim_fold {} {
 
     # strap the reference pairs
     # Sources on a metal2 island under the straps, drain on one above them, gate from the top pads
+    # Their via1 runs are 2.35 um long, because a run of 2.55 um leaves its end cuts 0.08 um from its edge (via.5a).
     set ref_left [expr {$sink_x - $ref_nf / 2.0 * $sink_pitch}]
     set ref_right [expr {$sink_x + $ref_nf / 2.0 * $sink_pitch}]
     set refg_x [expr {$sink_x - 1.5}]
     set source_x [expr {$sink_x + 1.5}]
     foreach yc $split_rows {
-        set island [list [expr {$yc - 7.15}] [expr {$yc - 4.4}]]
+        set island [list [expr {$yc - 6.95}] [expr {$yc - 4.4}]]
         paint_rect metal2 [expr {$ref_left - 0.3}] [lindex $island 0] [expr {$ref_right + 0.3}] [lindex $island 1]
         foreach x [list $ref_left $ref_right] {
             paint_rect via1 [expr {$x - 0.13}] [expr {[lindex $island 0] + 0.1}] [expr {$x + 0.13}] [expr {[lindex $island 1] - 0.1}]
         }
         fold_via2 [expr {$source_x - 0.3}] [expr {$yc - 6.1}] [expr {$source_x + 0.3}] [expr {$yc - 5.5}]
 
-        set island [list [expr {$yc + 4.4}] [expr {$yc + 7.15}]]
+        set island [list [expr {$yc + 4.4}] [expr {$yc + 6.95}]]
         paint_rect metal2 [expr {$sink_x - 0.5}] [lindex $island 0] [expr {$sink_x + 0.5}] [lindex $island 1]
         paint_rect via1 [expr {$sink_x - 0.13}] [expr {[lindex $island 0] + 0.1}] [expr {$sink_x + 0.13}] [expr {[lindex $island 1] - 0.1}]
         fold_via2 [expr {$sink_x - 0.3}] [expr {$yc + 5.5}] [expr {$sink_x + 0.3}] [expr {$yc + 6.1}]
