@@ -99,7 +99,7 @@ proc scrim_load::draw {} {
     device_cell scrim_load_cap sky130_fd_pr__cap_mim_m3_1 {w 25 l 25 nx 8 ny 5} scrim_load
 
     # Set the columns
-    # The array grows to the left only, over the hold resistor, because the output diode sits close on its right.
+    # The output diode fixes the array's right end, so the array is off centre and its left straps run over the hold resistor.
     set width 224.5
     set xs 93.575
     set xd 193.5
