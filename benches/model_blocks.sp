@@ -112,7 +112,7 @@ vshort_ld ld_short 0 dc 0
 * reference partners that the macro draws inside the core's arrays, for the copies with no fold or load of their own
 * The devices are those of cells/scrim_fold.spice (reference sink) and cells/scrim_load.spice (reference diode).
 .subckt reference_partners vdd vss rfold gref unitref
-xsink_ref rfold gref ref_source vss sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsink_ref rfold gref ref_source vss sky130_fd_pr__nfet_01v8 w=60 l=2.5 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
 xsink_ref_res ref_source vss vss sky130_fd_pr__res_high_po w=1.41 l=38
 xref_diode unitref unitref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3 nf=1 mult=8 m=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 .ends reference_partners
