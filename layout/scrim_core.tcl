@@ -69,6 +69,22 @@ proc write_cell {name} {
     puts "wrote $name.mag in $layout_dir"
 }
 
+# Paint a p+ tap ring whose contact strips run width um wide inside x1 y1 x2 y2, with metal1 over them
+proc tap_ring {x1 y1 x2 y2 width} {
+    foreach strip [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]] {
+        lassign $strip left bottom right top
+        paint_rect psd [expr {$left - 0.12}] [expr {$bottom - 0.12}] [expr {$right + 0.12}] [expr {$top + 0.12}]
+        paint_rect psc $left $bottom $right $top
+        paint_rect locali [expr {$left - 0.08}] [expr {$bottom - 0.08}] [expr {$right + 0.08}] [expr {$top + 0.08}]
+        paint_rect mcon $left $bottom $right $top
+        paint_rect metal1 [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+    }
+}
+
 namespace eval core {
     variable channel_pitch 1.2
 }
@@ -214,6 +230,13 @@ proc draw_scrim_core {} {
     core::via3 $vdd_x1 [core::edge $trim vdd y1] $vdd_x2 [core::edge $trim vdd y2]
     core::via3 $vdd_x1 [core::edge $load vdd y1] $vdd_x2 [core::edge $load vdd y2]
     paint_rect metal4 $vdd_x1 [core::edge $trim vdd y1] $vdd_x2 [core::edge $load vdd y2]
+
+    # ring the trim switches with their own tap, tied to their vss rail
+    # The inverters switch at the trim pins' edges, so their substrate current is taken before it reaches the load.
+    lassign $boxes(scrim_trim) - - trim_width trim_height
+    tap_ring [expr {$trim_x - 1.5}] [expr {$trim_y - 1.5}] [expr {$trim_x + $trim_width + 1.5}] \
+        [expr {$trim_y + $trim_height + 1.5}] 0.5
+    paint_rect metal1 [expr {$trim_x + $trim_width - 6.0}] [expr {$trim_y - 1.06}] [expr {$trim_x + $trim_width - 1.0}] [expr {$trim_y + 0.5}]
 
     # core ports
     set core_ports [dict create]

@@ -24,15 +24,6 @@ namespace eval macro {
     }
 }
 
-# Paint a p+ tap strip over a contact rectangle, with metal1 over it
-proc macro::tap {x1 y1 x2 y2} {
-    paint_rect psd [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
-    paint_rect psc $x1 $y1 $x2 $y2
-    paint_rect locali [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    paint_rect mcon $x1 $y1 $x2 $y2
-    paint_rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-}
-
 # Paint metal1 to metal4 over a rectangle, with vias 0.1 um inside it
 proc macro::stack {x1 y1 x2 y2} {
     foreach layer {metal1 metal2 metal3 metal4} {
@@ -202,11 +193,9 @@ proc draw_scrim_preamp {} {
     core::via3 {*}[list [lindex $vss_x 0] $core_vss_y1 [lindex $vss_x 1] $core_vss_y2]
 
     # draw the substrate ring and strap it to vss at the bottom right
-    set inner [expr {$ring_edge + 0.62}]
-    macro::tap [expr {$ring_edge + 0.12}] [expr {$ring_edge + 0.12}] [expr {$width - $ring_edge - 0.12}] $inner
-    macro::tap [expr {$ring_edge + 0.12}] [expr {$height - $inner}] [expr {$width - $ring_edge - 0.12}] [expr {$height - $ring_edge - 0.12}]
-    macro::tap [expr {$ring_edge + 0.12}] [expr {$ring_edge + 0.12}] $inner [expr {$height - $ring_edge - 0.12}]
-    macro::tap [expr {$width - $inner}] [expr {$ring_edge + 0.12}] [expr {$width - $ring_edge - 0.12}] [expr {$height - $ring_edge - 0.12}]
+    set inner [expr {$ring_edge + 0.12 + 0.5}]
+    tap_ring [expr {$ring_edge + 0.12}] [expr {$ring_edge + 0.12}] [expr {$width - $ring_edge - 0.12}] \
+        [expr {$height - $ring_edge - 0.12}] 0.5
     macro::stack [lindex $vss_x 0] [expr {$ring_edge + 0.06}] [lindex $vss_x 1] [expr {$inner + 0.06}]
 
     # label the pins
