@@ -40,7 +40,8 @@ xtail_diode tailref tailref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad
 * tail gate filter, 50 kohm into 300 pF to vdd (15 us, equal to the sink filter)
 * A pfet gate capacitor is used because 300 pF of MIM would be larger than the core.
 xtail_res tailref tailg vss sky130_fd_pr__res_high_po w=0.35 l=53
-xtail_cap vdd tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 mult=18 m=18 ad=14.5 as=14.5 pd=205.8 ps=205.8
+xtail_cap vdd tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=14 m=14 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xtail_mim tailg vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=30 m=30
 
 * tail, 96 fingers of 12/1, 1.44 mA with Vdsat near 0.2 V
 * Not cascoded because source sits 0.5 V under vdd at ss, 0 C, 1.62 V.
@@ -60,16 +61,18 @@ xcasc_replica gref casc rfold vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.5 nf=1 ad=1.
 * shares their centroid. It takes rfold and gref as ports of the core, and sits at the fold level while the sink copies
 * tail plus cascode reference.
 * loop pole of the replica, also a first filter for the sink gate
-xgref_cap vss gref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=1 m=1 ad=14.5 as=14.5 pd=205.8 ps=205.8
+xgref_cap vss gref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=4 mult=1 m=1 ad=14.5 as=21.75 pd=101.16 ps=151.74
 
 * sink gate filter, 50 kohm into 300 pF (15 us)
 * Sink gate noise reaches fold times the mirror ratio, so a small resistor and a large capacitor are used.
 xsink_res gref sinkg vss sky130_fd_pr__res_high_po w=0.35 l=53
-xsink_cap vss sinkg vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 mult=18 m=18 ad=14.5 as=14.5 pd=205.8 ps=205.8
+xsink_cap vss sinkg vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=4 mult=15 m=15 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xsink_mim sinkg vss sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=33 m=33
 
 * current-source gate, a 1:17 copy of the load's current-source fingers
 * The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 75 at ff, 0 C with the smaller pair current. The 600 pF sets its crossover near 14 kHz.
 xxdiode xref xref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xx_res xref xgate vss sky130_fd_pr__res_high_po w=0.35 l=3230
-xx_cap vdd xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 mult=36 m=36 ad=14.5 as=14.5 pd=205.8 ps=205.8
+xx_cap vdd xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=27 m=27 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xx_mim xgate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=29.5 mult=60 m=60
 .ends scrim_bias
