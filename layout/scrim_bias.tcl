@@ -661,13 +661,13 @@ proc bias::draw {} {
     # Paint the plates
     paint_rect metal3 [expr {$a_left + 1.0}] $plate_bottom [expr {$b_right - 0.8}] $a_top
     paint_rect metal3 $xs $plate_bottom [expr {$b_right - 0.8}] 478.0
-    paint_rect metal3 [expr {$c_left - 0.3}] $plate_bottom [expr {$c_right - 0.8}] [expr {$gref_y + 3.0}]
+    paint_rect metal3 $c_left $plate_bottom [expr {$c_right - 0.8}] [expr {$gref_y + 3.0}]
 
     # Place the MIM capacitors over the columns, top plates on the gate nets
     # Each array keeps its MIM 1.34 um from the metal3 of the spine islands (capm.11).
     set a_bar [mim_array scrim_bias_tail_mim [expr {$a_left + 1.8}] [expr {$y0 + 3.0}] $tail_mim $a_left]
     set b_bar [mim_array scrim_bias_x_mim [expr {$xs + 0.6}] [expr {$y0 + 3.5}] $x_mim $b_right]
-    set c_bar [mim_array scrim_bias_sink_mim [expr {$c_left + 0.5}] [expr {$y0 + 3.0}] $sink_mim $c_right]
+    set c_bar [mim_array scrim_bias_sink_mim [expr {$c_left + 0.8}] [expr {$y0 + 3.0}] $sink_mim $c_right]
 
     # Draw the rails and strap the plates down to them
     paint_rect metal4 0 0 $width 4.0
