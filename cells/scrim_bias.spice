@@ -37,8 +37,10 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=
 * tail diode, one tail unit of two fingers (ratio 48)
 xtail_diode tailref tailref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* tail gate filter, 50 kohm into 300 pF to vdd (15 us, equal to the sink filter)
-* A pfet gate capacitor is used because 300 pF of MIM would be larger than the core.
+* tail gate filter, 50 kohm into 194 pF to vdd (9.7 us)
+* Mostly pfet gate capacitance, because MIM alone would be larger than the core. A unit of w=100 l=20 holds
+* 10.78 pF at the tailg bias (tt, 1.13 V), well under its oxide figure, and each 24 x 29.5 MIM unit drawn over
+* the units adds 1.43 pF, so 14 units and 30 MIM give the 194 pF of the former 18 units alone.
 xtail_res tailref tailg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xtail_cap vdd tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=14 m=14 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xtail_mim tailg vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=30 m=30
@@ -63,14 +65,17 @@ xcasc_replica gref casc rfold vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.5 nf=1 ad=1.
 * loop pole of the replica, also a first filter for the sink gate
 xgref_cap vss gref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=4 mult=1 m=1 ad=14.5 as=21.75 pd=101.16 ps=151.74
 
-* sink gate filter, 50 kohm into 300 pF (15 us)
+* sink gate filter, 50 kohm into 275 pF (14 us)
 * Sink gate noise reaches fold times the mirror ratio, so a small resistor and a large capacitor are used.
+* A unit holds 15.18 pF at the sinkg bias (tt, 1.02 V) and each 24 x 29.5 MIM unit over the units 1.43 pF.
 xsink_res gref sinkg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xsink_cap vss sinkg vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=4 mult=15 m=15 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xsink_mim sinkg vss sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=33 m=33
 
 * current-source gate, a 1:17 copy of the load's current-source fingers
-* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 75 at ff, 0 C with the smaller pair current. The 600 pF sets its crossover near 14 kHz.
+* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 75 at ff, 0 C with the smaller pair current. The 420 pF sets its crossover near 14 kHz.
+* A unit holds 11.93 pF at the xgate bias (tt, 1.08 V) and each 27.4 x 29.5 MIM unit over the units 1.63 pF,
+* so 27 units and 60 MIM give 420 pF, 2% under the 429 pF of the former 36 units.
 xxdiode xref xref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xx_res xref xgate vss sky130_fd_pr__res_high_po w=0.35 l=3230
 xx_cap vdd xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=27 m=27 ad=14.5 as=21.75 pd=101.16 ps=151.74

@@ -35,13 +35,6 @@ namespace eval bias {
     variable x_res_length 59.8
 }
 
-# Paint metal1 to metal2 with a via1 array inside
-proc bias::via1 {x1 y1 x2 y2} {
-    paint_rect metal1 $x1 $y1 $x2 $y2
-    paint_rect metal2 $x1 $y1 $x2 $y2
-    paint_rect via1 [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] [expr {$x2 - 0.03}] [expr {$y2 - 0.03}]
-}
-
 # Paint metal2 to metal3 with a via2 array inside
 proc bias::via2 {x1 y1 x2 y2} {
     paint_rect metal2 $x1 $y1 $x2 $y2
@@ -131,8 +124,7 @@ proc bias::cap_column {cell type fingers xc rows spine_side plate_bottom} {
     return $top
 }
 
-# Place a MIM array over a column and join its top plates to a bar above it
-# Returns the bar's y extent.
+# Place a MIM array over a column with its left MIM edge at capm_left, and join its top plates to the spine
 proc bias::mim_array {cell capm_left yb spec spine_x} {
     variable mim_l
     variable mim_pitch_y
@@ -148,7 +140,6 @@ proc bias::mim_array {cell capm_left yb spec spine_x} {
     set x2 [expr {$xc + $width / 2.0}]
     set top [expr {$yb + $height}]
     paint_rect metal4 [expr {min($x1, $spine_x - 0.4)}] [expr {$top - 0.2}] [expr {max($x2, $spine_x + 0.4)}] [expr {$top + 1.0}]
-    return [list $x1 $x2 [expr {$top - 0.2}] [expr {$top + 1.0}]]
 }
 
 # Tie a dummy gate pad to the ring's locali below or above it
@@ -167,7 +158,7 @@ proc bias::pad_via {x pad_y side} {
 }
 
 # Draw the mirror rows, the pmos bias devices and the channel tracks along the bottom edge
-proc bias::bottom {geometry} {
+proc bias::bottom {} {
     variable pairs
     variable mirror_pitch
     variable tracks
@@ -222,7 +213,7 @@ proc bias::bottom {geometry} {
     paint_rect metal2 3.0 [expr {$yv - 0.19}] [expr {$xl + 0.2}] [expr {$yv + 0.19}]
     via2 3.0 [expr {$yv - 0.19}] 4.0 [expr {$yv + 0.19}]
 
-    # Draw the tracks
+    # Set the track heights
     set track_y [dict create]
     foreach {name y} $tracks {
         dict set track_y $name [list $y [expr {$y + 0.5}]]
@@ -665,9 +656,9 @@ proc bias::draw {} {
 
     # Place the MIM capacitors over the columns, top plates on the gate nets
     # Each array keeps its MIM 1.34 um from the metal3 of the spine islands (capm.11).
-    set a_bar [mim_array scrim_bias_tail_mim [expr {$a_left + 1.8}] [expr {$y0 + 3.0}] $tail_mim $a_left]
-    set b_bar [mim_array scrim_bias_x_mim [expr {$xs + 0.6}] [expr {$y0 + 3.5}] $x_mim $b_right]
-    set c_bar [mim_array scrim_bias_sink_mim [expr {$c_left + 0.8}] [expr {$y0 + 3.0}] $sink_mim $c_right]
+    mim_array scrim_bias_tail_mim [expr {$a_left + 1.8}] [expr {$y0 + 3.0}] $tail_mim $a_left
+    mim_array scrim_bias_x_mim [expr {$xs + 0.6}] [expr {$y0 + 3.5}] $x_mim $b_right
+    mim_array scrim_bias_sink_mim [expr {$c_left + 0.8}] [expr {$y0 + 3.0}] $sink_mim $c_right
 
     # Draw the rails and strap the plates down to them
     paint_rect metal4 0 0 $width 4.0
@@ -685,7 +676,7 @@ proc bias::draw {} {
     }
 
     # Draw the bottom rows and run the tracks out to their channels
-    lassign [bottom {}] track_y reach
+    lassign [bottom] track_y reach
     set ends [dict create \
         iref {3.0 right} ncas {- right} \
         pbias [list - [lindex [dict get $channel pbias] 1]] \
@@ -734,10 +725,10 @@ proc bias::draw {} {
     via2 260.0 [expr {$gref_y - 1.0}] 260.6 [expr {$gref_y + 1.0}]
     paint_rect metal3 260.0 [expr {$gref_y - 1.0}] 260.6 490.8
 
-    # Source plane over the tail rows, out to the top left corner
+    # Spread the source plane over the tail rows, out to the top left corner
     paint_rect metal4 0 455.8 82.6 $top
 
-    # Port stubs at the top edge
+    # Run the port stubs up to the top edge
     via2 109.5 488.5 110.5 489.0
     paint_rect metal3 109.5 488.5 110.5 $top
     via2 113.5 489.4 114.5 489.9
