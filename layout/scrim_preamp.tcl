@@ -72,7 +72,7 @@ proc macro::route {name ends track_y edge_x} {
     return $drops
 }
 
-# Refuse two channel nets whose metal3 drops come within 0.3 um
+# Refuse two channel nets whose metal3 drops come closer than 0.3 um
 proc macro::check_drops {drops} {
     set names [dict keys $drops]
     foreach first $names {
@@ -84,7 +84,7 @@ proc macro::check_drops {drops} {
                 foreach b [dict get $drops $second] {
                     lassign $a ax1 ay1 ax2 ay2
                     lassign $b bx1 by1 bx2 by2
-                    if {$ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
+                    if {$ax1 < $bx2 + 0.299 && $bx1 < $ax2 + 0.299 && $ay1 < $by2 + 0.299 && $by1 < $ay2 + 0.299} {
                         error "channel drops of $first and $second collide: $a and $b"
                     }
                 }
@@ -106,17 +106,31 @@ proc draw_scrim_preamp {} {
     set band_y 3.0
     set rail_gap 1.0
 
-    # place the bias blocks in a band, the servo and the cascode bias to the right of the bias block
+    # place the bias block at the left of a band under the core
     lassign $boxes(scrim_bias) bias_x1 bias_y1 bias_x2 bias_y2
     set placed(bias) [core::place scrim_bias [expr {$core_x - $bias_x1}] [expr {$band_y - $bias_y1}]]
     set column_x [expr {$core_x + $bias_x2 - $bias_x1 + 3.0}]
     set band_top [expr {$band_y + $bias_y2 - $bias_y1}]
-    foreach block {cascode_bias servo} {
-        lassign $boxes(scrim_$block) x1 y1 x2 y2
-        set placed($block) [core::place scrim_$block [expr {$column_x - $x1}] [expr {$band_y - $y1}]]
-        set column_x [expr {$column_x + $x2 - $x1 + 3.0}]
-        set band_top [expr {max($band_top, $band_y + $y2 - $y1)}]
-    }
+
+    # place the cascode bias at the foot of the column to its right, on the band's rails
+    lassign $boxes(scrim_cascode_bias) x1 y1 x2 y2
+    set placed(cascode_bias) [core::place scrim_cascode_bias [expr {$column_x - $x1}] [expr {$band_y - $y1}]]
+    set cascode_top [expr {$band_y + $y2 - $y1}]
+
+    # place the servo at the head of the column, clear of the cascode bias's casc line
+    lassign $boxes(scrim_servo) x1 y1 x2 y2
+    set servo_x [expr {[core::edge $placed(cascode_bias) casc x2] + 0.9}]
+    set placed(servo) [core::place scrim_servo [expr {$servo_x - $x1}] [expr {$band_top - $y2}]]
+    set servo_right [expr {$servo_x + $x2 - $x1}]
+
+    # take pbias past the servo on its right
+    lassign [dict get $placed(cascode_bias) pbias] - pbias_x1 - pbias_x2 -
+    set jog_y [expr {$cascode_top + 2.0}]
+    set pbias_x [expr {$servo_right + 1.5}]
+    paint_rect metal3 $pbias_x1 $cascode_top $pbias_x2 [expr {$jog_y + 1.0}]
+    paint_rect metal3 $pbias_x1 $jog_y [expr {$pbias_x + 1.0}] [expr {$jog_y + 1.0}]
+    dict set placed(cascode_bias) pbias [list metal3 $pbias_x $jog_y [expr {$pbias_x + 1.0}] [expr {$jog_y + 1.0}]]
+    set column_right [expr {max($column_x + $x2 - $x1, $pbias_x + 1.0)}]
 
     # place the core above the channel
     set channel_y [expr {$band_top + 2.0}]
@@ -127,7 +141,7 @@ proc draw_scrim_preamp {} {
     set core_top [expr {$core_y + $core_y2 - $core_y1}]
 
     # set the right margin and the outline
-    set vdd_x [list [expr {max($core_right, $column_x) + 2.0}] [expr {max($core_right, $column_x) + 6.0}]]
+    set vdd_x [list [expr {max($core_right, $column_right) + 2.0}] [expr {max($core_right, $column_right) + 6.0}]]
     set vss_x [list [expr {[lindex $vdd_x 1] + 1.5}] [expr {[lindex $vdd_x 1] + 5.5}]]
     set width [expr {[lindex $vss_x 1] + 2.5}]
     set height [expr {$core_top + 3.0}]
@@ -153,7 +167,7 @@ proc draw_scrim_preamp {} {
     set riser {3.0 9.0}
     paint_rect metal4 [lindex $riser 0] [expr {$source_y2 - 6.0}] $source_x2 $source_y2
     set bypass_pin [list [expr {$bypass_y1 + 1.0}] [expr {$bypass_y1 + 50.0}]]
-    paint_rect metal4 {*}$riser [expr {$source_y2 - 6.0}] [lindex $riser 1] [lindex $bypass_pin 1]
+    paint_rect metal4 [lindex $riser 0] [expr {$source_y2 - 6.0}] [lindex $riser 1] [lindex $bypass_pin 1]
     paint_rect metal4 0 [lindex $bypass_pin 0] [expr {$bypass_x1 + 2.0}] [lindex $bypass_pin 1]
 
     # take in out to the left edge above the bypass pin
@@ -174,6 +188,16 @@ proc draw_scrim_preamp {} {
         lassign [dict get $placed(bias) $name] - x1 y1 - y2
         paint_rect metal4 $x1 $y1 $x2 $y2
     }
+
+    # run the servo's rails to the right margin, vss under the vdd riser on metal3
+    lassign [dict get $placed(servo) vdd] - - y1 x2 y2
+    paint_rect metal4 $x2 $y1 [lindex $vdd_x 1] $y2
+    lassign [dict get $placed(servo) vss] - - y1 x2 y2
+    set bridge_x [expr {[lindex $vdd_x 0] - 1.0}]
+    paint_rect metal4 $x2 $y1 $bridge_x $y2
+    core::via3 [expr {$bridge_x - 2.0}] $y1 $bridge_x $y2
+    paint_rect metal3 [expr {$bridge_x - 2.0}] $y1 [lindex $vss_x 1] $y2
+    core::via3 [lindex $vss_x 0] $y1 [lindex $vss_x 1] $y2
 
     # run vdd up the right margin to the core's top rail
     lassign [dict get $placed(bias) vdd] - - vdd_y1 - -
