@@ -34,8 +34,8 @@ xncas_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.
 * pmos bias diode, two 5 uA units
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* tail diode, one tail unit of two fingers (ratio 48)
-xtail_diode tailref tailref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* tail diode, one tail unit of four fingers (ratio 48)
+xtail_diode tailref tailref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * tail gate filter, 50 kohm into 194 pF to vdd (9.7 us)
 * Mostly pfet gate capacitance, because MIM alone would be larger than the core. A unit of w=100 l=20 holds
@@ -45,14 +45,17 @@ xtail_res tailref tailg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xtail_cap vdd tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=14 m=14 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xtail_mim tailg vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=30 m=30
 
-* tail, 96 fingers of 12/1, 1.44 mA with Vdsat near 0.2 V
+* tail, 192 fingers of 15/2.5, 1.44 mA with Vdsat near 0.2 V
 * Not cascoded because source sits 0.5 V under vdd at ss, 0 C, 1.62 V.
-* L 1 rather than 0.5, because source falls 0.15 V from 0 C to 85 C and the short tail's current rose 12% with it, which moved the gain by 0.5 dB.
-xtail source tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1152 l=1 nf=96 ad=167 as=170.5 pd=1180 ps=1204
+* The tail's output conductance sets the in-band supply rejection, because the external bypass holds source while vdd
+* moves. L 2.5 instead of 1 gives about 5 dB more at 100 kHz at the same W/L.
+* The long channel also keeps the current steady over temperature. Source falls 0.15 V from 0 C to 85 C, and a tail of
+* L 0.5 rose 12% in current with it, which moved the gain by 0.5 dB.
+xtail source tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2880 l=2.5 nf=192 ad=417.6 as=421.95 pd=2935.68 ps=2966.26
 
 * tail replica, one tail unit into a 5-finger copy of the input device
 * The copy holds the replica drain at the input's source level, so channel-length modulation and supply cancel.
-xtail_replica rsource tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xtail_replica rsource tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xinput_copy rfold vss rsource rsource sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5 ad=20.88 as=20.88 pd=145.74 ps=145.74
 
 * cascode reference, 5 uA from one pmos unit through a 1:48 cascode replica
