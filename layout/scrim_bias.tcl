@@ -351,105 +351,172 @@ proc draw_scrim_bias {} {
     return [bias::draw]
 }
 
-# Draw the tail rows, the input copy and the xgate and tail resistors above the tail cap column
-# The diode row keeps its tailref drain on the lower strap side and the replica row its rsource drain on the upper,
-# so that each leaves the row through a gap in the vdd strap.
-proc bias::tail_section {xt yd yr vdd_x} {
+# Keep the parts of x1 to x2 that lie outside every gap, as a flat list of ends
+proc bias::spans {x1 x2 gaps} {
+    set pieces [list [list $x1 $x2]]
+    foreach {g1 g2} $gaps {
+        set kept {}
+        foreach piece $pieces {
+            lassign $piece p1 p2
+            if {$g2 <= $p1 || $g1 >= $p2} {
+                lappend kept $piece
+                continue
+            }
+            if {$g1 - $p1 >= 1.0} {
+                lappend kept [list $p1 $g1]
+            }
+            if {$p2 - $g2 >= 1.0} {
+                lappend kept [list $g2 $p2]
+            }
+        }
+        set pieces $kept
+    }
+    return [concat {*}$pieces]
+}
+
+# Draw the tail rows across the top, and the input copy and the xgate and tail resistors above the tail cap column
+# The diode row sits under the replica row, their gates facing each other across a shared ring, so that one metal1
+# band carries tailg. Every line that crosses the rows runs on metal3 through gaps in the drain islands and vdd straps.
+proc bias::tail_section {xt yd top vdd_x crossings} {
     variable x_res_segments
     variable x_res_length
-    device_cell scrim_bias_tail sky130_fd_pr__pfet_01v8_lvt {w 12 l 1 nf 52 guard 1 viagl 90 viagr 90} scrim_bias
+    device_cell scrim_bias_tail sky130_fd_pr__pfet_01v8_lvt {w 15 l 2.5 nf 102 guard 1 viagl 90 viagr 90} scrim_bias
     device_cell scrim_bias_input_copy sky130_fd_pr__pfet_01v8 {w 24 l 1 nf 5 guard 1 viagl 90 viagr 90} scrim_bias
     device_cell scrim_bias_tail_res sky130_fd_pr__res_high_po_0p35 {l 53 guard 0} scrim_bias
     device_cell scrim_bias_x_res sky130_fd_pr__res_high_po_0p35 [list l $x_res_length nx $x_res_segments snake 1 guard 0] scrim_bias
     device_cell scrim_bias_x_diode sky130_fd_pr__pfet_01v8_lvt {w 12 l 4 nf 1 guard 1 viagl 90 viagr 90} scrim_bias
-    set pitch 1.29
+    set pitch 2.79
+    set yr [expr {$yd + 16.66}]
+    set left [expr {$xt - 51 * $pitch - 0.57}]
+    set right [expr {$xt + 51 * $pitch + 0.57}]
+    set x50 [expr {$xt - $pitch}]
+    set x52 [expr {$xt + $pitch}]
     set tailg_x 13.5
+    set links [list $left [expr {$xt - 75.0}] [expr {$xt + 75.0}] $right]
 
-    # Place the two tail rows and join their wells
+    # Place the diode row and the replica row on their shared ring
     place_cell scrim_bias_tail $xt $yd
     place_cell scrim_bias_tail $xt $yr
-    paint_rect nwell [expr {$xt - 34.375}] $yd [expr {$xt + 34.375}] $yr
 
-    foreach y [list $yd $yr] row {diode replica} {
-        set drain_side [expr {$row eq "diode" ? 1 : -1}]
+    # Set the metal3 gaps in each row
+    set passing {}
+    foreach {x1 x2} $crossings {
+        lappend passing [expr {$x1 - 0.5}] [expr {$x2 + 0.5}]
+    }
+    set tailg_gap [list [expr {$tailg_x - 0.8}] [expr {$tailg_x + 0.8}]]
+    set centre_gap [list [expr {$x50 - 1.0}] [expr {$x52 + 1.0}]]
+    set drain_gaps [concat $passing $tailg_gap]
+    foreach x $links {
+        lappend drain_gaps [expr {$x - 0.9}] [expr {$x + 0.9}]
+    }
+    # Clear the lower vdd strap over the rsource riser, which ends 0.3 under it, because wide metal3 needs 0.4 (met3.3d).
+    set vdd_gaps [dict create $yd [concat $passing $tailg_gap $centre_gap 8.5 10.4] $yr $passing]
 
-        # strap the strips, the drains on one half and vdd on the other
-        for {set k 0} {$k <= 52} {incr k} {
-            set x [expr {$xt + ($k - 26) * $pitch}]
-            set side [expr {($k % 2 == 0 && $k > 0 && $k < 52) ? $drain_side : -$drain_side}]
-            if {$k == 26} {
-                set side [expr {-$drain_side}]
+    foreach yc [list $yd $yr] side {1 -1} {
+        lassign [lsort -real [list [expr {$yc + $side * 1.2}] [expr {$yc + $side * 6.95}]]] d1 d2
+        lassign [lsort -real [list [expr {$yc - $side * 1.2}] [expr {$yc - $side * 5.0}]]] v1 v2
+
+        # strap the odd strips, the end strips and the ring to vdd on the outer half, the rest to the inner half
+        for {set k 0} {$k <= 102} {incr k} {
+            set x [expr {$xt + ($k - 51) * $pitch}]
+            if {$k % 2 == 1 || $k == 0 || $k == 102} {
+                strip_via $x $v1 $v2
+            } else {
+                strip_via $x $d1 $d2
             }
-            strip_via $x [expr {$y + min($side * 1.0, $side * 4.0)}] [expr {$y + max($side * 1.0, $side * 4.0)}]
         }
-        foreach x [list [expr {$xt - 34.11}] [expr {$xt + 34.11}]] {
-            strip_via $x [expr {$y - $drain_side * 4.0}] [expr {$y - $drain_side * 1.0}]
+        foreach x [list $left $right] {
+            strip_via $x $v1 $v2
         }
-        set d1 [expr {$y + min($drain_side, $drain_side * 4.0)}]
-        set d2 [expr {$y + max($drain_side, $drain_side * 4.0)}]
-        set v1 [expr {$y - max($drain_side, $drain_side * 4.0)}]
-        set v2 [expr {$y - min($drain_side, $drain_side * 4.0)}]
-        paint_rect metal2 [expr {$xt - 24 * $pitch - 0.17}] $d1 [expr {$xt + 24 * $pitch + 0.17}] $d2
-        paint_rect metal2 [expr {$xt - 34.28}] $v1 [expr {$xt - 1.29 + 0.17}] $v2
-        paint_rect metal2 [expr {$xt + 1.29 - 0.17}] $v1 [expr {$xt + 34.28}] $v2
-        paint_rect via2 [expr {$xt - 34.0}] [expr {$v1 + 0.1}] [expr {$xt - 1.3}] [expr {$v2 - 0.1}]
-        paint_rect via2 [expr {$xt + 1.3}] [expr {$v1 + 0.1}] [expr {$xt + 34.0}] [expr {$v2 - 0.1}]
-        paint_rect metal3 [expr {$xt - 34.28}] $v1 [expr {$vdd_x + 1.5}] $v2
-        via2 [expr {$xt - 24 * $pitch}] $d1 [expr {$xt + 24 * $pitch}] $d2
-        via3 [expr {$xt - 24 * $pitch}] $d1 [expr {$xt + 24 * $pitch}] $d2
 
-        # tie the dummy gates to the ring and bring the gate bar out to the tailg line
-        set pad [expr {$y + $drain_side * 6.32}]
-        foreach sign {-1 1} {
-            set ring [expr {$xt + $sign * 34.11}]
-            set dummy [expr {$xt + $sign * 25.5 * $pitch}]
-            paint_rect metal1 [expr {min($ring, $dummy) - 0.115}] [expr {$pad - 0.115}] [expr {max($ring, $dummy) + 0.115}] [expr {$pad + 0.115}]
-            paint_rect metal1 [expr {$ring - 0.115}] [expr {min($pad, $y + $drain_side * 6.0)}] [expr {$ring + 0.115}] [expr {max($pad, $y + $drain_side * 6.0)}]
+        # double the vdd strap on metal3
+        paint_rect metal2 [expr {$left - 0.17}] $v1 [expr {$right + 0.17}] $v2
+        foreach {x1 x2} [spans [expr {$left - 0.5}] [expr {$right + 0.5}] [dict get $vdd_gaps $yc]] {
+            via2 $x1 $v1 $x2 $v2
         }
-        set first [expr {$xt - 24.5 * $pitch}]
-        if {$row eq "diode"} {
-            # Join the two halves of the gate bar over the diode fingers, whose pads meet the drain strip.
-            paint_rect metal1 [expr {$first - 0.48}] [expr {$pad - 0.115}] [expr {$xt - 1.5 * $pitch + 0.48}] [expr {$pad + 0.115}]
-            paint_rect metal1 [expr {$xt + 1.5 * $pitch - 0.48}] [expr {$pad - 0.115}] [expr {$xt + 24.5 * $pitch + 0.48}] [expr {$pad + 0.115}]
-            paint_rect metal1 [expr {$xt - 0.5 * $pitch - 0.48}] [expr {$pad - 0.115}] [expr {$xt + 0.5 * $pitch + 0.48}] [expr {$pad + 0.115}]
-            paint_rect metal1 [expr {$xt - 0.115}] [expr {$y + 5.9}] [expr {$xt + 0.115}] $pad
-            set ya [pad_via [expr {$xt - 1.5 * $pitch}] $pad $drain_side]
-            pad_via [expr {$xt + 1.5 * $pitch}] $pad $drain_side
-            paint_rect metal2 [expr {$xt - 1.5 * $pitch}] [expr {$ya - 0.2}] [expr {$xt + 1.5 * $pitch}] [expr {$ya + 0.2}]
-        } else {
-            paint_rect metal1 [expr {$first - 0.48}] [expr {$pad - 0.115}] [expr {$xt + 24.5 * $pitch + 0.48}] [expr {$pad + 0.115}]
+
+        # strap the tail drains either side of the centre unit and lift them to the source plane
+        foreach {s1 s2} [list [expr {$xt - 49 * $pitch - 0.17}] [expr {$xt - 3 * $pitch + 0.17}] \
+            [expr {$xt + 3 * $pitch - 0.17}] [expr {$xt + 49 * $pitch + 0.17}]] {
+            paint_rect metal2 $s1 $d1 $s2 $d2
+            foreach {x1 x2} [spans $s1 $s2 $drain_gaps] {
+                via2 $x1 $d1 $x2 $d2
+                via3 $x1 $d1 $x2 $d2
+            }
         }
-        set yv [pad_via $first $pad $drain_side]
-        paint_rect metal2 [expr {$tailg_x - 0.3}] [expr {$yv - 0.2}] $first [expr {$yv + 0.2}]
-        dict set exits $row $yv
+        paint_rect metal2 [expr {$x50 - 0.17}] $d1 [expr {$x52 + 0.17}] $d2
     }
 
-    # Run tailg down to the spine and the tail resistor
-    set yt [expr {[dict get $exits replica] + 0.2}]
-    paint_rect metal2 [expr {$tailg_x - 0.3}] 392.2 [expr {$tailg_x + 0.3}] $yt
+    # Join the gates of both rows on one band, around the diode's own pads
+    set band1 [expr {$yd + 7.705}]
+    set band2 [expr {$yd + 8.955}]
+    set first [expr {$xt - 50 * $pitch + 0.165}]
+    set last [expr {$xt + 50 * $pitch - 0.165}]
+    paint_rect metal1 $first $band1 [expr {$xt - 2 * $pitch - 0.165}] $band2
+    paint_rect metal1 [expr {$xt + 2 * $pitch + 0.165}] $band1 $last $band2
+    paint_rect metal1 $first [expr {$yd + 8.725}] $last $band2
+
+    # Tie the diode's pads to its drains
+    paint_rect metal1 [expr {$xt - 2 * $pitch + 0.165}] $band1 [expr {$xt + 2 * $pitch - 0.165}] [expr {$yd + 7.935}]
+    foreach x [list $x50 $x52] {
+        paint_rect metal1 [expr {$x - 0.115}] [expr {$yd + 7.4}] [expr {$x + 0.115}] [expr {$yd + 7.8}]
+    }
+
+    # Tie the end dummies' gates to the ring sides
+    foreach ring [list $left $right] pad [list [expr {$first - 0.33}] [expr {$last + 0.33}]] {
+        paint_rect metal1 [expr {$ring - 0.115}] [expr {$yd + 7.4}] [expr {$ring + 0.115}] [expr {$yr - 7.4}]
+        paint_rect metal1 $ring $band1 $pad $band2
+    }
+
+    # Join the rows' vdd straps at the ring sides and between
+    foreach x $links {
+        paint_rect metal3 [expr {$x - 0.5}] [expr {$yd - 5.0}] [expr {$x + 0.5}] [expr {$yr + 5.0}]
+    }
+
+    # Spread the source plane over both rows, out to the top left corner
+    paint_rect metal4 0 [expr {$yd - 5.0}] [expr {$right + 0.5}] $top
+
+    # Take tailg down from the band to the tail resistor
+    set yg [expr {$yd + 8.33}]
+    paint_rect via1 [expr {$tailg_x - 0.13}] [expr {$yg - 0.13}] [expr {$tailg_x + 0.13}] [expr {$yg + 0.13}]
+    via2 [expr {$tailg_x - 0.3}] [expr {$yg - 0.4}] [expr {$tailg_x + 0.3}] [expr {$yg + 0.4}]
+    paint_rect metal3 [expr {$tailg_x - 0.3}] 392.2 [expr {$tailg_x + 0.3}] $yg
+    via2 [expr {$tailg_x - 0.3}] 392.2 [expr {$tailg_x + 0.3}] 392.8
+
+    # Take tailref and rsource down from the centre units to their lines under the rows
+    set tailref_y [expr {$yd - 6.6}]
+    set rsource_y [expr {$yd - 5.8}]
+    via2 [expr {$x50 - 0.5}] [expr {$yd + 1.2}] [expr {$x50 + 0.5}] [expr {$yd + 3.0}]
+    paint_rect metal3 [expr {$x50 - 0.5}] $tailref_y [expr {$x50 + 0.5}] [expr {$yd + 3.0}]
+    via2 [expr {$x52 - 0.5}] [expr {$yr - 3.0}] [expr {$x52 + 0.5}] [expr {$yr - 1.2}]
+    paint_rect metal3 [expr {$x52 - 0.5}] $rsource_y [expr {$x52 + 0.5}] [expr {$yr - 1.2}]
+    paint_rect metal2 11.7 $tailref_y [expr {$x50 + 0.5}] [expr {$tailref_y + 0.5}]
+    via2 [expr {$x50 - 0.5}] $tailref_y [expr {$x50 + 0.5}] [expr {$tailref_y + 0.5}]
+    via2 11.7 $tailref_y 12.3 [expr {$tailref_y + 0.5}]
+    paint_rect metal2 9.0 $rsource_y [expr {$x52 + 0.5}] [expr {$rsource_y + 0.5}]
+    via2 [expr {$x52 - 0.5}] $rsource_y [expr {$x52 + 0.5}] [expr {$rsource_y + 0.5}]
+    via2 9.0 $rsource_y 9.9 [expr {$rsource_y + 0.5}]
 
     # Place the tail resistor, tailref at its top, tailg at its bottom
     set xr 12.0
     set yres 420.0
     place_cell scrim_bias_tail_res $xr $yres
     pillar $xr [expr {$yres + 27.5}] metal3
-    paint_rect metal3 [expr {$xr - 0.3}] [expr {$yres + 27.2}] [expr {$xr + 0.3}] 452.3
+    paint_rect metal3 [expr {$xr - 0.3}] [expr {$yres + 27.2}] [expr {$xr + 0.3}] $tailref_y
     pillar $xr [expr {$yres - 27.5}] metal2
     paint_rect metal2 3.0 [expr {$yres - 27.8}] [expr {$tailg_x + 0.3}] [expr {$yres - 27.2}]
     via2 2.95 [expr {$yres - 27.85}] 3.65 [expr {$yres - 27.15}]
     via3 2.95 [expr {$yres - 27.85}] 3.65 [expr {$yres - 27.15}]
 
-    # Bring tailref across from its channel to the resistor and down from the diode drain
-    paint_rect metal3 0.3 451.5 [expr {$xt + 0.3}] 452.3
-    paint_rect metal2 [expr {$xt - 0.17}] 451.5 [expr {$xt + 0.17}] [expr {$yd - 1.0}]
-    via2 [expr {$xt - 0.2}] 451.5 [expr {$xt + 0.2}] 452.3
+    # Bring tailref across from its channel to the resistor
+    paint_rect metal3 0.3 451.5 [expr {$xr + 0.3}] 452.3
 
     # Place the input copy in its own well, which is rsource
     set xi 6.0
     set yi 473.0
     place_cell scrim_bias_input_copy $xi $yi
     foreach k {0 1 2 3 4 5} {
-        set x [expr {$xi + ($k - 2.5) * $pitch}]
+        set x [expr {$xi + ($k - 2.5) * 1.29}]
         if {$k % 2 == 0} {
             strip_via $x [expr {$yi + 1.0}] [expr {$yi + 10.0}]
         } else {
@@ -469,10 +536,10 @@ proc bias::tail_section {xt yd yr vdd_x} {
     via2 0.3 [expr {$yv - 0.2}] 1.3 [expr {$yv + 0.2}]
     paint_rect metal3 0.3 [expr {$yv - 0.2}] 1.3 490.8
 
-    # Join rsource from the replica drain to the input copy's sources and well
-    paint_rect metal2 [expr {$xt - 0.17}] [expr {$yr + 1.0}] [expr {$xt + 0.17}] 486.0
-    paint_rect metal2 [expr {$xi + 3.0}] 485.5 [expr {$xt + 0.17}] 486.0
+    # Take rsource up from the input copy's sources and well to its line
     paint_rect metal2 [expr {$xi + 3.0}] [expr {$yi + 9.0}] [expr {$xi + 3.9}] 486.0
+    via2 [expr {$xi + 3.0}] 485.0 [expr {$xi + 3.9}] 486.0
+    paint_rect metal3 [expr {$xi + 3.0}] 485.0 [expr {$xi + 3.9}] [expr {$rsource_y + 0.5}]
 
     # Take rfold up from the input copy's drains to the top band
     via2 4.5 [expr {$yi - 9.5}] 5.5 [expr {$yi - 1.5}]
@@ -627,7 +694,10 @@ proc bias::draw {} {
         set x [expr {$x + 1.3}]
     }
     set width $x
-    set top 492.0
+
+    # Set the tail rows over the top band, the lower well 1.27 clear of the xgate column's
+    set tail_y 497.72
+    set top [expr {$tail_y + 25.3}]
 
     # Draw the columns
     # The tail column keeps its spine on the left, the xgate and sink columns on the right by their ports.
@@ -705,10 +775,10 @@ proc bias::draw {} {
     paint_rect metal4 [expr {$a_left - 0.4}] $a_top [expr {$a_left + 0.4}] 393.0
     paint_rect metal4 [expr {$c_right - 0.4}] $c_top [expr {$c_right + 0.4}] 489.7
 
-    # Draw the tail section, with vdd on a metal3 bar down its right side to the tail plate
+    # Draw the tail section, with vdd up from the tail plate on a metal3 bar into the lower row's strap
     set vdd_x 83.0
-    tail_section 48.5 463.2 478.0 $vdd_x
-    paint_rect metal3 $vdd_x [expr {$a_top - 0.6}] [expr {$vdd_x + 1.5}] 482.5
+    tail_section 143.6 $tail_y $top $vdd_x [list 109.5 110.5 113.5 114.5 [expr {$b_right - 0.5}] [expr {$b_right + 0.5}]]
+    paint_rect metal3 $vdd_x [expr {$a_top - 0.6}] [expr {$vdd_x + 1.5}] [expr {$tail_y - 1.2}]
 
     # Draw the replica section
     replica_section $xc $gref_y $c_right $channel
@@ -724,9 +794,6 @@ proc bias::draw {} {
     via2 260.0 490.3 260.6 490.8
     via2 260.0 [expr {$gref_y - 1.0}] 260.6 [expr {$gref_y + 1.0}]
     paint_rect metal3 260.0 [expr {$gref_y - 1.0}] 260.6 490.8
-
-    # Spread the source plane over the tail rows, out to the top left corner
-    paint_rect metal4 0 455.8 82.6 $top
 
     # Run the port stubs up to the top edge
     via2 109.5 488.5 110.5 489.0
