@@ -45,7 +45,7 @@ xtail_res tailref tailg vss sky130_fd_pr__res_high_po w=0.35 l=53
 xtail_cap vdd tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=14 m=14 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xtail_mim tailg vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=30 m=30
 
-* tail, 192 fingers of 15/2.5, 1.44 mA with Vdsat near 0.2 V
+* tail, 192 fingers of 15/2.5, 1.39 mA at tt with Vdsat near 0.2 V, 3% under 48 times its 30 uA leg because its drain sits nearer vdd than the diode's
 * Not cascoded because source sits 0.5 V under vdd at ss, 0 C, 1.62 V.
 * The tail's output conductance sets the in-band supply rejection, because the external bypass holds source while vdd
 * moves. L 2.5 instead of 1 gives about 5 dB more at 100 kHz at the same W/L.
