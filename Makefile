@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT_DIR ?= build/layout
 BLOCKS ?= input fold load trim core bias cascode_bias servo preamp
 
-.PHONY: all tools results test unit signoff ci-profile layout layout-image headroom supply-ends noise-sources plots calibration clean
+.PHONY: all tools results test unit signoff ci-profile layout macro-netlist layout-image headroom supply-ends noise-sources plots calibration clean
 
 all: results
 
@@ -26,26 +26,32 @@ tools:
 	}
 
 # typical-corner benches and their results table
-results: tools layout
+results: tools macro-netlist
 	$(SIGNOFF) sim signoff/preamp.toml $(BENCHES) --corner tt --samples 0 --out build/results
 	@cat build/results/spec/table.md
 
-# core layout from the kit's device generators, .mag and .gds under build/
+# macro layout from the kit's device generators, .mag, .gds and the macro's LEF under build/
 layout:
 	LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_BLOCKS="$(BLOCKS)" $(MAGIC) layout/scrim_core.tcl < /dev/null
 	for block in $(BLOCKS); do \
 		LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_GDS=scrim_$$block $(MAGIC) layout/scrim_core.tcl < /dev/null || exit 1; \
 	done
 
-# picture of the drawn core for the documents
+# extracted macro with its parallel fingers merged, which signoff/preamp.toml simulates
+# One device for each group of fingers with the same nets and length makes a run of the macro about ten times as fast.
+macro-netlist: layout
+	$(SIGNOFF) extract signoff/macro.toml scrim_preamp
+	tclsh lib/netlist.tcl build/extracted/scrim_preamp.spice build/extracted/scrim_preamp_merged.spice
+
+# picture of the drawn macro for the documents
 layout-image: layout
-	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/scrim_core.gds doc/scrim_core.png
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/scrim_preamp.gds doc/scrim_preamp.png
 
 # everything CI runs
 test: tools signoff unit
 
 # Each run's time file sits beside its folder, because signoff empties the folder.
-signoff: tools layout
+signoff: tools macro-netlist
 	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -98,7 +104,7 @@ CALIBRATION_RUNS := tt ss ff ff_hot_low_supply ss_cold_low_passives ff_hot_low_s
 CALIBRATION_PARTS := 400
 CALIBRATION_WORST_PARTS := 2000
 CALIBRATION_JOBS := 4
-calibration: tools layout
+calibration: tools macro-netlist
 	for run in $(CALIBRATION_RUNS); do \
 		$(SIGNOFF) sim signoff/preamp.toml model --corner $$run --samples 0 --at temp=0,27,85 \
 			-j $(CALIBRATION_JOBS) --out $(CALIBRATION)/model_$$run || exit 1; \

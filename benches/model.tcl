@@ -145,10 +145,10 @@ spice::run $session "ac dec 20 1k 1g\nlet gain_sweep = db(v(out))\nwrdata $sweep
 lassign [measure::read_columns $sweep_table] sweep gain_sweep - signal_re signal_im
 set transistor_edges [measure::band_edges $sweep $gain_sweep $tone_hz]
 spice::run $session "setplot op1"
-set macro_levels [spice::values $session {
-    v_bypass v(bypass) v_fold v(xdut.xcore.fold) v_mirror v(xdut.mirror) v_casc v(xdut.casc)
-    v_sinkg v(xdut.sinkg) v_xgate v(xdut.xgate) v_out v(out)
-}]
+set fold [spice::macro_net [measure::read_text $env(SIGNOFF_NETLIST) "netlist"] xcore.fold]
+set macro_levels [spice::values $session [list \
+    v_bypass v(bypass) v_fold "v($fold)" v_mirror v(xdut.mirror) v_casc v(xdut.casc) \
+    v_sinkg v(xdut.sinkg) v_xgate v(xdut.xgate) v_out v(out)]]
 
 # supply rejection of the transistors
 # The signal gains come from the sweep, and one AC run from vdd gives the supply gains at 100 kHz, 1 MHz and 10 MHz.

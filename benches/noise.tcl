@@ -30,10 +30,10 @@ if {[lsearch -glob [dict get $core lines] "* $input_cell"] >= 0} {
     puts "core from its schematic, so no drawn wiring is added"
     set wiring 1e-6
 } else {
-    set bias [spice::values $session {
-        source_gate {v(bypass) - v(in)}
-        source_drain {v(bypass) - v(xdut.xcore.fold)}
-    }]
+    set fold [spice::macro_net $netlist xcore.fold]
+    set bias [spice::values $session [list \
+        source_gate {v(bypass) - v(in)} \
+        source_drain "v(bypass) - v($fold)"]]
     lassign [drawn::flatten $layout $input_cell $folder flat] flat scale
     set fingers [drawn::fingers $flat $scale $netlist $cell $gate_port]
     set values [drawn::finger_values [dict get $fingers models] $folder \

@@ -104,7 +104,6 @@ proc draw_scrim_preamp {} {
     set ring_edge 0.5
     set core_x 11.0
     set band_y 3.0
-    set rail_gap 1.0
 
     # place the bias block at the left of a band under the core
     lassign $boxes(scrim_bias) bias_x1 bias_y1 bias_x2 bias_y2
@@ -170,7 +169,7 @@ proc draw_scrim_preamp {} {
     paint_rect metal4 [lindex $riser 0] [expr {$source_y2 - 6.0}] [lindex $riser 1] [lindex $bypass_pin 1]
     paint_rect metal4 0 [lindex $bypass_pin 0] [expr {$bypass_x1 + 2.0}] [lindex $bypass_pin 1]
 
-    # take in out to the left edge above the bypass pin
+    # take the in pin to the left edge above the bypass pin
     lassign [dict get $placed(core) in] - in_x1 in_y1 in_x2 in_y2
     set in_pin [list [expr {[lindex $bypass_pin 1] + 5.0}] [expr {$in_y2 - 1.0}]]
     paint_rect metal3 0 [lindex $in_pin 0] [expr {$in_x1 + 2.0}] [lindex $in_pin 1]

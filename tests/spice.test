@@ -49,3 +49,13 @@ case spice_parameter_overrides {
     unset ::env(SIGNOFF_IREF_SCALE) ::env(SIGNOFF_BYPASS_ESR)
     check_error {spice::parameter_overrides [file join $::temp_folder absent.spice]} "*not found*" "absent board"
 }
+
+case spice_macro_net {
+    set flat ".subckt scrim_preamp in out vdd vss\nX0 vdd mirror xcore_fold vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3\n.ends\n"
+    check_equal [spice::macro_net $flat xcore.fold] xdut.xcore_fold "extracted macro"
+    set other ".subckt scrim_core in out vdd vss\nX0 vdd mirror fold vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3\n.ends\n"
+    check_equal [spice::macro_net $other xcore.fold] xdut.xcore.fold "macro from its schematic"
+    set outside ".subckt scrim_preamp in out vdd vss\nX0 vdd mirror mirror vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=3\n.ends\nX1 xcore_fold 0 1k\n"
+    check_error {spice::macro_net $outside xcore.fold} "*holds no net xcore_fold*" "net only outside the macro"
+    check_error {spice::macro_net $flat xcore.xinput.fold} "*holds no net xcore_xinput_fold*" "missing net"
+}

@@ -33,18 +33,35 @@ The macro holds no logic besides the four inverters of the trim array, which are
 
 ## Layout
 
-The core (input device, fold sink and cascode, load array and trim switches) is drawn by `layout/scrim_core.tcl` from the kit's device generators, one short file for each block, and `make layout` writes its .mag and .gds files under `build/layout`. The bias, cascode bias and servo blocks stay schematic.
+The whole macro is drawn by `layout/scrim_core.tcl` from the kit's device generators, one short file for each block and `layout/scrim_preamp.tcl` for the top cell, and `make layout` writes the .mag and .gds files and the macro's LEF abstract (Magic's `lef write -hide`) under `build/layout`. The core (input device, fold sink and cascode, load array and trim switches) sits on top. The bias block, the cascode bias and the servo sit in a band under it, with a channel of metal2 tracks and metal3 drops between. vdd and vss run up the right margin on metal4, a p+ substrate ring on vss goes round the macro, and the trim switches have their own p+ ring.
 
-![drawn core](doc/scrim_core.png)
+![drawn macro](doc/scrim_preamp.png)
 
-The picture is made by `make layout-image` from the drawn GDS. The core is 373 by 336 um (125,650 um2 as `signoff run signoff/core.toml` measures it), and the 50 pF hold capacitor fills its upper part.
+The picture is made by `make layout-image` from the drawn GDS. The macro is 406.3 by 892.3 um, 362,560 um2 as `signoff run signoff/macro.toml` measures it (scrim_preamp.area_um2), against an aim of 0.30 mm2 that stays open in `signoff/pending` (see the design failures). The filter capacitors of the bias block take most of its lower half.
 
 | block | size (um) | contents |
 |---|---|---|
 | input | 94 x 117 | four rows of 60 fingers of 24/1, gates contacted at both ends, n-well on `source` with each n-tap ring strapped on metal1, metal4 source plane out to the core's edge as `bypass`, p+ ring on vss |
-| fold | 199 x 122 | sink of 192 fingers of 15/2.5 in three rings, 48 high-poly units with dummies, cascode of 16 fingers of 20/0.5, every ring strapped to vss on metal1 along both sides |
-| load | 224 x 211 | 140 units of 2.8/3 in four rows about a common centroid with dummies, 34 current-source fingers, output diode of 14 fingers of 24/1 in its own well, hold resistor and 40 MIM units |
-| trim | 30 x 15 | four bits of two transmission gates per group gate and one inverter |
+| fold | 207 x 122 | sink of 192 fingers of 15/2.5 in three rings, with the reference sink's two pairs in the middle of the outer rows, 48 high-poly units with the reference unit in their middle and dummies at the ends, cascode of 16 fingers of 20/0.5, every ring strapped to vss on metal1 |
+| load | 224 x 213 | 148 units of 2.8/3 in four rows about a common centroid with dummies, the servo's 8 reference units among them, 34 current-source fingers, output diode of 14 fingers of 24/1 in its own well, hold resistor and 40 MIM units |
+| trim | 30 x 15 | four bits of two transmission gates per group gate and one inverter, in a p+ ring of their own |
+| bias | 298 x 523 | reference mirror and legs interleaved with dummies, tail of 192 fingers of 15/2.5 with its diode and replica in the middle of its two rows, input copy in its own well, replica cascode and reference, 3 Mohm serpentine, tail, sink and xgate filters of MOS units under MIM |
+| cascode bias | 67 x 66 | 5 uA unit, cascode copy, level and filter serpentines, 20 pF filter of a MOS gate under two MIM units |
+| servo | 56 x 24 | pair of 8/8 as ABBA halves with dummies, pmos mirror load |
+
+The pins are labelled on metal at the macro's edges, as the LEF gives them.
+
+| pin | edge | metal | position (um) |
+|---|---|---|---|
+| in | left | metal3 | y 610.8 to 666.0 |
+| bypass | left | metal4 | y 556.8 to 605.8 |
+| out | right | metal3 | y 679.0 to 682.0 |
+| trim3, trim2, trim1, trim0 | right | metal2 | y 542.8, 544.4, 546.0 and 547.6, each 0.8 high |
+| iref | bottom | metal3 | x 14.0 to 15.0 |
+| vss | bottom | metal4 | x 399.8 to 403.8 |
+| vdd | top | metal4 | x 394.3 to 398.3 |
+
+`signoff/macro.toml` judges the macro and the three bias blocks (DRC in KLayout and Magic, LVS, extraction and the LEF), and holds one row on each bias block alone at tt, ss and ff: the tail current over iref (72 within 5%), the servo's input offset (within 2 mV) and the fold level that the cascode bias gives a copy of the fold cascode at 230 uA (0.50 to 0.68 V). `signoff/core.toml` judges the core and its blocks.
 
 The gate resistance of the drawn input device is 0.68 ohm at tt, 0.82 ohm at ss and 0.57 ohm at ff (rg testbench of `signoff/core.toml`). The testbench extracts the gate net of the drawn input in the corner's own Magic style (ngspice(hrhc) at ss, ngspice(lrlc) at ff) with every gate region made the body of a poly resistor, and adds each finger's channel at the kit's poly of the corner as a distributed line. With the gates contacted at one end only, the planted layout fault gives 2.61 ohm at ss.
 
@@ -133,10 +150,10 @@ The testbenches are plain ngspice decks in `benches/`, except the noise testbenc
 
 | command | what it does |
 |---|---|
-| `make` | draws the core, installs what it runs, runs the typical-corner testbenches and prints the results table |
-| `make test` | draws the core, runs `signoff run` on each configuration in `signoff/`, prints the open items and runs the unit tests, as CI does |
-| `make layout` | draws the core and its blocks under `build/layout` |
-| `make layout-image` | draws the core and renders `doc/scrim_core.png` |
+| `make` | draws the macro, installs what it runs, runs the typical-corner testbenches and prints the results table |
+| `make test` | draws the macro, runs `signoff run` on each configuration in `signoff/`, prints the open items and runs the unit tests, as CI does |
+| `make layout` | draws the macro, its blocks and its LEF under `build/layout` |
+| `make layout-image` | draws the macro and renders `doc/scrim_preamp.png` |
 | `make plots` | draws the datasheet's plots in `doc/plots` from the run folders of the last `signoff run signoff/preamp.toml` |
 | `make results-tables` | writes the results and model tables of this file and of the datasheet from the same run |
 | `make ci-profile` | writes the CI profile of this file from the last `make test` |

@@ -178,3 +178,47 @@ With the input at 24/1 and the new load units, the f_low row at 42.3 nF gave 89.
 ## Noise rows at the tolerance ends read the nominal part
 
 After the noise testbench became a command bench, the rows noise_iref_low and noise_bypass_esr gave exactly the noise row's figures at every corner, 1.3188 nV/rtHz at ff_hot_low_supply among them. A command bench writes its own deck, and signoff passes a row's parameters to it only as SIGNOFF_<NAME>, which the deck never read. The deck writer now appends a `.param` for every board parameter that the run sets (the last `.param` wins in ngspice) and prints it, and the rows read 1.3745 and 1.3258 nV/rtHz there.
+
+## Supply rejection in band set by the tail
+
+At 100 kHz the supply rejection was 45.9 dB at tt and 43.9 dB at ss (schematic, `signoff sim signoff/preamp.toml psrr`), against the own aim of 50 dB at tt and ss, and 45.6 dB at tt on the first extraction of the whole macro. Below 1 MHz the external bypass holds the input's source while vdd moves, so the tail's output conductance turns the ripple into current into the source node. Holding iref instead of letting it follow vdd gained only 0.2 dB, and the tail's filtered gate moved 41 dB below the supply, so the conductance itself dominated. Three tail lengths were run on the schematic at the same W/L, the tail diode and the replica scaled alike.
+
+| attempt | tail | 100 kHz at tt | 100 kHz at ss | 1 MHz at ss |
+| --- | --- | --- | --- | --- |
+| 1 | 2304/2 | 51.4 dB | 49.7 dB | 65.6 dB |
+| 2 | 3456/3 | 53.7 dB | 52.2 dB | 66.9 dB |
+| 3 | 2880/2.5 | 52.7 dB | 51.1 dB | 66.4 dB |
+
+The first missed at ss. The second met, but its 36 um fingers break the latch-up rule's 15 um to a tap unless they are split, and it costs 1.7 times the third's gate area. The tail is now 192 fingers of 15/2.5 in two rows across the bias block, which keeps every diffusion within reach of the rings. The noise, the lower edge and the tail's headroom (0.32 V at ss, 0 C, 1.62 V) did not move on the schematic at L 3. The psrr_100k and psrr_every_corner rows hold it on the extracted macro.
+
+## Filter capacitors smaller than their comments
+
+The tail, sink and xgate filters were written as 300, 300 and 600 pF of MOS gate capacitance, from the oxide figure. Measured at their operating points at tt, a pfet unit of 2000 um2 holds 10.8 pF at tailg and 11.9 pF at xgate, and an nfet unit 15.2 pF at sinkg, because the gates sit close to threshold. The filters were 194, 273 and 429 pF, which is what the benches had verified. The drawn filters keep those values with MIM above MOS (14 units and 30 MIM for the tail, 15 units and 33 MIM for the sink, 27 units and 60 MIM for xgate), and the comments give the measured figures.
+
+## Faults met while drawing the bias blocks
+
+- LU.2 in the cascode bias's MOS capacitor: 36 um fingers put their middle 18 um from a tap. Two rows of 18 um fingers now share one ring row.
+- met1.2 at the corners of the servo load's small n-well ring, where the generator's side metal1 came within 0.14 um of the top and bottom rows. Metal1 is drawn on the top and bottom rows only.
+- LVS length of the cascode bias's level resistor: Magic extracts a serpentine shorter than the generator's l (126.27 for 129). The stripes are drawn longer (10.98 and 10.78 um) so that both resistors extract within 0.05% of the schematic.
+- m1.2 where two capacitor columns of the bias block share a ring side, because the generator stops the ring's top metal1 0.025 um short of the corner. The ring's metal1 now runs out to the corners.
+- capm.8, capm.11 and capm.2b_a: via2 of the strip straps sat under the MIM, and gate-spine via islands came within 1.34 um of it. The strips reach the plate over a metal2 bus on one ring side, and each MIM array keeps 1.34 um from the islands.
+- LVS: capacitor-row gates were not joined, because the via1 sat on a 0.23 um gate pad, too thin for a cut. The pads are widened to the 0.39 um window.
+- LVS: each pair of a mirror leg and its cascode had its own middle node instead of the shared nref, ntl, nxl and nul. Four metal3 lines now join them.
+- LVS: the xgate end of the 3 Mohm resistor was open, because its metal4 met the MIM between two rows, where the top plate is not continuous. It joins at the middle of a row.
+- LVS: the well of the 5 uA cascode reference floated after the plate edge moved, because its vdd feed stopped 0.3 um short. The feed reaches the plate.
+- m3.3d and met3.3d: wide metal3 needs 0.4 um, and a plate edge and a riser's via pad were 0.3 um from it.
+- nwell.2a: the tail rows' well came 1.21 um from the xgate column's well after a row moved 2 um. The rows moved back up.
+- In the fold and load (partners of finding L4): met1.3b from metal1 plates between the narrower middle ring and the vss buses, m2.5 and via.5a at the metal2 bridge over the reference pair, and met2.2 where the load's left strap moved. The plates were removed and the vias and the link widened or lengthened.
+- The first top cell stopped on two channel drops 0.3 um apart, which its own check refused as a collision. Drops at exactly the metal3 spacing are allowed now.
+
+## Macro over its area aim
+
+The macro aims at 0.30 mm2. The core is 381 by 338 um (129,000 um2), and the filter capacitors of the bias block take about 130,000 um2 even with MIM above the MOS units, because those units hold only 5 to 7.6 fF/um2 at their bias. Three arrangements were drawn and measured by the LVS of the whole macro.
+
+| attempt | arrangement | area |
+| --- | --- | --- |
+| 1 | servo and cascode bias beside the bias block in the band under the core | 454.6 by 861.3 um, 0.392 mm2 |
+| 2 | servo stacked over the cascode bias in the column under the core's right part | 406.3 by 861.3 um, 0.350 mm2 |
+| 3 | as 2, with the tail at L 2.5 for the in-band supply rejection | 406.3 by 892.3 um, 0.363 mm2 |
+
+MIM over MOS took the MOS units from 73 to 57, and the cascode bias's 20 pF became a MOS gate under two MIM units (2,600 um2 instead of about 10,000). The column right of the bias block is still mostly empty, and so is the core's upper left corner. Reaching 0.30 mm2 would take the bias block reflowed to the core's width and the core compacted, or smaller filters, which the noise and the servo's crossover do not allow. The goal stays in `signoff/pending`.
