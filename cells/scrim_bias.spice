@@ -76,11 +76,13 @@ xsink_cap vss sinkg vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=4 mult=15 m=15
 xsink_mim sinkg vss sky130_fd_pr__cap_mim_m3_1 w=24 l=29.5 mult=33 m=33
 
 * current-source gate, a 1:17 copy of the load's current-source fingers
-* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 75 at ff, 0 C with the smaller pair current. The 420 pF sets its crossover near 14 kHz.
+* The servo pulls xgate through 3 Mohm, twice the earlier 1.5 Mohm, for a loop gain near 75 at ff, 0 C with the smaller pair current. The 371 pF sets its crossover near 15 kHz.
 * A unit holds 11.93 pF at the xgate bias (tt, 1.08 V) and each 27.4 x 29.5 MIM unit over the units 1.63 pF,
-* so 27 units and 60 MIM give 420 pF, 2% under the 429 pF of the former 36 units.
+* so 27 units and 30 MIM give 371 pF. The MIM holds its value while xgate leaves vdd at power-up, where the MOS units
+* are depleted, so 60 MIM (420 pF) left the output 1.03% from its final value after 200 us at ss_hot with iref 10% low.
+* At 30 f_low at 42.3 nF, code 15 and ff, 0 C is 89.1 kHz on the schematic, and without MIM it passes 90.
 xxdiode xref xref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xx_res xref xgate vss sky130_fd_pr__res_high_po w=0.35 l=3230
 xx_cap vdd xgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=4 mult=27 m=27 ad=14.5 as=21.75 pd=101.16 ps=151.74
-xx_mim xgate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=29.5 mult=60 m=60
+xx_mim xgate vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=29.5 mult=30 m=30
 .ends scrim_bias

@@ -21,7 +21,7 @@ namespace eval bias {
     variable mim_l 29.5
     variable mim_pitch_y 31.1
     variable tail_mim {24.0 3 10}
-    variable x_mim {27.4 4 15}
+    variable x_mim {27.4 2 15}
     variable sink_mim {24.0 3 11}
 
     # mirror rows
