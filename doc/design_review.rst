@@ -363,3 +363,70 @@ The changed plan (A1 to A4) was then reviewed by a reviewer who had only the spe
      - minor
      - The trim procedure states the longest test for a part with even steps, seven codes and 432 us.
      - ``tests/procedure.test``, case procedure_longest_test.
+
+Review of the drawn macro
+-------------------------
+
+The bias block, the cascode bias and the servo were drawn, the ratio partners of the core's arrays were drawn inside them (L4, from the review of the drawn core), and the supply rejection in band (A5, from the review of margin for the application) was judged on the extracted macro. The figures in the last column come from ``signoff run signoff/preamp.toml`` of 2026-12-24 05:18 UTC, with the whole macro extracted from its layout and its parallel fingers merged, and ``signoff run signoff/macro.toml`` of 2026-12-24 05:08 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L4
+     - The ratio partners of the drawn arrays were schematic: the servo's eight-unit reference diode, the sink's four-finger and one-resistor reference of ratio 48 and the tail unit. They shared no centroid with the devices that they set. The cascode's 236 uA is the difference of the 1.63 mA sink and the 1.39 mA input, so 1% of error in the sink's ratio moves it by about 7%.
+     - serious
+     - The reference sink's two pairs are drawn in the middle of the lowest and the highest sink row, its resistor unit in the middle of the 48 units, and the reference diode as one more interleaved group of the load's array, with rfold, refg and unitref as core ports. The tail diode and the replica sit in the middle of the tail's two rows, the mirror's legs are interleaved with dummies, and the servo's pair is ABBA.
+     - LVS of ``signoff/core.toml`` and ``signoff/macro.toml``. replica_drain row, 0.19 to 3.69 mV against 100. sink_gm row, 0.154 to 0.217 against 0.5. bias_tail_ratio row (bias block alone), 71.8 to 72.8.
+   * - A5
+     - At 1 MHz the rejection was 59.97 dB at ss, and at 100 kHz 47.6 dB at tt and 45.9 dB at ss, because the tail's output conductance turns supply ripple into current into the input's source, which only the external bypass holds.
+     - moderate
+     - The tail, its diode and its replica go from L 1 to L 2.5 at the same W/L, three lengths having been tried (design failures). New rows hold the rejection at 1 MHz at every corner and crossing and at 100 kHz at tt and ss, and the recovery after a supply step with iref held. The datasheet gives the rejection over frequency at tt and ss.
+     - psrr_every_corner row, at least 60 dB: 63.87 to 67.36. psrr_100k row, at least 50 dB: 50.21 at ss and 51.89 at tt. supply_step_recovery row, at most 20 us: at most 6.9 us (ss).
+
+The changed plan (the drawn blocks, L4, MIM over MOS and A5) was then reviewed by a reviewer who had only the specification and the changed plan. Its findings and what was done with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The trim range was read as short of +/-2 dB, on the assumption that the output diode's current follows the code, which would put g_out under the code's control.
+     - serious, as raised
+     - No change. Every output unit conducts into ``out`` at every code, a disabled one from ``hold``, so the diode's current does not follow the code (as in R1 above). The changed plan did not say so.
+     - trim_span row, at least 4 dB over the 16 codes: 4.109 to 4.144 dB.
+   * - M2
+     - The plan gave 1.36 mA for the input, 1.5 mA for the sink and 72 times iref for the tail, which do not add up at ``fold``.
+     - moderate
+     - The figures were those of the first cut. At tt the macro runs 1.39 mA in the tail and the input, 1.63 mA in the sink and 0.24 mA in the cascode (schematic operating point), and the cells' comments now give them. The tail sits 3% under 48 times its leg because its drain is nearer vdd than its diode's.
+     - bias_tail_ratio row with the tail's drain at the input's source level: 71.8 to 72.8 against 72 +/- 5%. f_low rows at ff_cold on the extracted macro.
+   * - M3
+     - The cascode bias row's lower limit of 0.40 V passed a fold level at which the sink's fingers are out of saturation, since the 180 ohm drops about 0.3 V.
+     - moderate
+     - The lower limit is 0.50 V, the resistor's drop plus about 0.15 V for the fingers and 50 mV to spare.
+     - cascode_fold_level row (cascode bias alone): 0.575 to 0.611 V.
+   * - M4
+     - Start-up within 200 us at ss was not shown, with the sink gate charged by 5 uA and ``xgate`` slewed by the servo.
+     - moderate, raised as a suspicion
+     - The MIM over the filters did slow it (design failures). The xgate filter keeps 30 MIM units instead of 60 (371 pF).
+     - startup row, at most 1%: 0.398% at ss_hot. startup_iref_low row: 0.428% there.
+   * - M5
+     - Stability of the servo and the replica loop and the upper edge at code 15 were not shown in the plan.
+     - minor, raised as a suspicion
+     - No change. Rows hold them on the drawn blocks and the extracted macro.
+     - servo_margin 92.8 degrees and replica_margin 104.5 degrees at worst. f_high_tolerance row (codes 0 and 15, 18 uA): 10.66 MHz at worst against 10.
+   * - M6
+     - The output diode's well, the reference resistor unit and the filters' values at other corners were questioned: a well on vdd would give about 38 dB of rejection, a 47:1 sink ratio 2% of error, and the filters were measured at tt only.
+     - minor, raised as a suspicion
+     - No change. The diode's well is on ``out``, and the reference unit is a 49th unit beside the sink's 48. The filters are measured at tt, and every row that depends on them runs on the extracted macro at every corner and crossing.
+     - psrr rows above. LVS of the fold.

@@ -222,3 +222,31 @@ The macro aims at 0.30 mm2. The core is 381 by 338 um (129,000 um2), and the fil
 | 3 | as 2, with the tail at L 2.5 for the in-band supply rejection | 406.3 by 892.3 um, 0.363 mm2 |
 
 MIM over MOS took the MOS units from 73 to 57, and the cascode bias's 20 pF became a MOS gate under two MIM units (2,600 um2 instead of about 10,000). The column right of the bias block is still mostly empty, and so is the core's upper left corner. Reaching 0.30 mm2 would take the bias block reflowed to the core's width and the core compacted, or smaller filters, which the noise and the servo's crossover do not allow. The goal stays in `signoff/pending`.
+
+## Start-up slowed by the MIM on the servo's gate
+
+On the first run of the whole extracted macro the output was 0.93% from its final value 200 us after the supply ramp at ss_hot (limit 1%) and 1.03% with iref 10% low (`signoff run signoff/preamp.toml`, per-finger extraction), against 0.32 and 0.36% before the blocks were drawn. `xgate` starts near vdd after the ramp and the servo slews it down by about 0.7 V on its 2.25 uA. The pfet units of its filter are depleted near vdd and hold little charge there, but the MIM above them holds its full value over the whole swing, and every microsecond added to the slew leaves the servo's settling, with a time constant near 13 us, further behind at 200 us. On the schematic at ss_hot the error was 0.73% with 60 MIM units on `xgate`, 0.39% with the former 36 MOS units and no MIM, and 0.55% with the sink filter's MIM taken off instead. With 30 MIM units (371 pF) it was 0.32% (0.36% with iref 10% low), and f_low at 42.3 nF, code 15 and ff_cold rose from 88.4 to 89.1 kHz against 90. With no MIM on `xgate` (322 pF) it was 0.15%, but f_low reached 90.1 kHz. The xgate filter now has 30 MIM units.
+
+## A whole-macro run far over the CI budget
+
+The first `signoff run signoff/preamp.toml` on the whole extracted macro took 154 CPU minutes (150 user, 5 system), against 59.5 on the extracted core with schematic bias blocks, so CI would have needed 2.5 hours on a 2-core machine. Magic extracts every finger as a device of its own, and the drawn bias blocks added the tail's 200 fingers and the filters' 228 MOS fingers to the core's 788 devices, 1451 in all, each evaluated at every time step. `make macro-netlist` now merges the fingers that share all four nets and the length into one device whose width, junction areas, perimeters and finger count are the sums, which leaves 115 devices and every extracted capacitor. Copies made with `m` are refused, because they share one mismatch draw, while a merged device draws the mismatch of its total area, as its fingers do together. The tone testbench at tt gave 24.13428 dB with the fingers and 24.13422 dB merged, in 17 s against 1.4 s, and signoff judges the merged netlist against the schematic and against Magic's capacitance.
+
+The trim_step_mismatch row gave 0.2801 to 0.3048 dB over its 20 samples on the per-finger netlist, one sample above 0.3, and 0.2787 to 0.2906 dB merged. Both are the same statistics drawn differently, because the devices are numbered differently, so the row's margin over mismatch is about one sample in 20 and not a guaranteed bound (see the trim steps above).
+
+## Figures moved by the drawn macro
+
+The whole extracted macro (`signoff run signoff/preamp.toml` of 2026-12-24 05:18 UTC, parallel fingers merged) moved these worst figures by more than a tenth of their margin against the run of 01:49 UTC on the extracted core with schematic bias blocks. Every row is still met.
+
+| row | limit | before | drawn macro | cause |
+| --- | --- | --- | --- | --- |
+| noise_iref_low | at most 1.45 nV/rtHz | 1.374 | 1.388 (ff_hot_low_supply) | not traced; the noise row moved by the same 0.011 nV/rtHz there |
+| gain | 23.5 to 24.5 dB | 23.83 to 24.08 | 23.79 to 24.06 (ff, 85 C) | not traced; the code is chosen at 27 C and held, so the gain at 85 C carries any change of the drift |
+| f_low_bypass_low | at most 90 kHz | 89.5 | 88.7 (ff_cold, code 15) | lower, with the drawn tail and the servo's filter of 371 pF |
+| f_low_tolerance | at most 100 kHz | 95.9 | 95.2 (ff_cold, code 15) | lower, as above |
+| psrr | at least 34 dB | 60.45 | 63.87 (ss) | higher, the tail at L 2.5 |
+| psrr_tolerance | at least 34 dB | 59.45 | 63.33 (ss) | higher, as above |
+| startup | at most 1% | 0.319 | 0.398 (ss_hot) | the MIM on the servo's gate and the sink's gate (see the start-up above) |
+| startup_iref_low | at most 1% | 0.359 | 0.428 (ss_hot) | as above |
+| trim_step_mismatch | at most 0.3 dB | 0.293 | 0.2965 | other mismatch draws of the same statistics (see the CI budget above) |
+| model | at most 0.5 dB | 0.083 | 0.128 (ff_hot_low_supply) | not traced; the model takes its bias from the bias blocks run alone, and only the macro holds the wiring between them |
+| live_gain | 23.5 to 24.5 dB | 23.89 to 24.02 | 23.87 to 24.06 | the trimmed gain moves with the untrimmed one |

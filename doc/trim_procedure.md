@@ -99,8 +99,8 @@ The first MEASURE of a part is asked to wait 300 us, counted from vdd and iref i
 
 The live testbench (`benches/live.tcl`) runs the procedure on one transient of the macro from 0 V: the supply ramps in 10 us, the tone starts at the end of the ramp, APPLY changes the trim pin drivers where the transient has stopped, and MEASURE runs the transient on by the wait and the window. The trim testbench (`benches/trim.tcl`) starts the macro from its operating point, discards its own 14 us of tone start in place of the power-up wait, and then changes the codes where its transient stops, with the procedure's 2 us wait. The calibration run (`trim/calibration.tcl`) runs the procedure on the model. A tester implements the commands with its pin drivers and digitizer, and can use `measure::tone_amplitude` on the captured samples.
 
-The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 23.89 and 24.02 dB and every live gain within 0.0047 dB of the same code from the operating point (`signoff run signoff/preamp.toml` of 2026-12-24 01:49 UTC, extracted core with schematic bias blocks).
+The live testbench at every corner and crossing chose the same code as the trim testbench, with the gain at that code between 23.87 and 24.06 dB and every live gain within 0.0056 dB of the same code from the operating point (`signoff run signoff/preamp.toml` of 2026-12-24 05:18 UTC, extracted macro).
 
 ## Calibration record
 
-`make calibration` trims 400 virtual parts of the model with this procedure at every corner, and 2000 at the corner with the most refusals or the noisiest reading, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. In the run of 2026-12-24 02:31 UTC every part was trimmed and stayed within 24 +/- 0.5 dB, and no part was refused, which bounds the refusal rate below 0.19% (95%) at ss_cold_low_passives, where 2000 parts were trimmed.
+`make calibration` trims 400 virtual parts of the model with this procedure at every corner, and 2000 at the corner with the most refusals or the noisiest reading, with the mismatch spread of the transistor trim sweep and the noise of the part and of the tester added to every capture, and holds each code at 0, 27 and 85 C. Its record, with the spread before and after trim, the yield and the test time, is kept in `doc/calibration.md`. In the run of 2026-12-24 02:31 UTC, made on the extracted core with the bias blocks from their schematics before they were drawn, every part was trimmed and stayed within 24 +/- 0.5 dB, and no part was refused, which bounds the refusal rate below 0.19% (95%) at ss_cold_low_passives, where 2000 parts were trimmed.
