@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tone noise ac psrr supply startup trimsweep trim live linearity model replica servo_loop replica_loop sink_ratio
+BENCHES := tone noise ac psrr supply supply_step startup trimsweep trim live linearity model replica servo_loop replica_loop sink_ratio
 
 # Debian packages that the targets run (patch applies the planted faults, time measures the signoff runs)
 PACKAGES := tcl tcllib patch iverilog time
