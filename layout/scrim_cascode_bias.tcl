@@ -4,30 +4,6 @@ namespace eval cascode_bias {
     variable cap_pitch 10.29
 }
 
-# Stack vias between two metals, metal1 to metal3 unless told, centred at x y
-proc cascode_bias::contact {x y {bottom metal1} {top metal3}} {
-    set layers {metal2 0.185}
-    if {$bottom eq "metal1"} {
-        lappend layers metal1 0.16 via1 0.13
-    }
-    if {$top eq "metal3"} {
-        lappend layers via2 0.14 metal3 0.3
-    }
-    foreach {layer half} $layers {
-        paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-# Paint metal1 to metal3 over a rectangle, with vias 0.1 um inside it
-proc cascode_bias::stack {x1 y1 x2 y2} {
-    foreach layer {metal1 metal2 metal3} {
-        paint_rect $layer $x1 $y1 $x2 $y2
-    }
-    foreach via {via1 via2} {
-        paint_rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-}
-
 # Contact a resistor end at x, whose poly contact spans y1 to y2, and run metal1 down to y
 proc cascode_bias::terminal {x y1 y2 y} {
     paint_rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.01}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
@@ -95,10 +71,10 @@ proc draw_scrim_cascode_bias {} {
     # tie the capacitor's strips to its rings
     foreach y $rows {
         foreach k {0 1 2 3 4 5 6} {
-            cascode_bias::contact [expr {$cx + ($k - 3) * $cap_pitch}] $y metal1 metal2
+            via_pillar [expr {$cx + ($k - 3) * $cap_pitch}] $y metal1 metal2
         }
         foreach x [list [expr {$cx - 31.44}] [expr {$cx + 31.44}]] {
-            cascode_bias::contact $x $y metal1 metal2
+            via_pillar $x $y metal1 metal2
         }
         paint_rect metal2 [expr {$cx - 31.44}] [expr {$y - 0.15}] [expr {$cx + 31.44}] [expr {$y + 0.15}]
     }
@@ -114,28 +90,28 @@ proc draw_scrim_cascode_bias {} {
         set x [expr {$cx + ($f - 2.5) * $cap_pitch}]
         set low [expr {$cy - $row_offset + $pad_offset}]
         set high [expr {$cy + $row_offset - $pad_offset}]
-        cascode_bias::contact $x $low metal1 metal2
-        cascode_bias::contact $x $high metal1 metal2
+        via_pillar $x $low metal1 metal2
+        via_pillar $x $high metal1 metal2
         paint_rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
     }
 
     # join the MIM bottom plates and take them and the ring down to the vss rail
     paint_rect metal3 [expr {$cx - 0.6}] [expr {$cy - 15.2}] [expr {$cx + 0.6}] [expr {$cy + 15.2}]
-    cascode_bias::stack 3.0 9.8 8.0 [expr {$cy - 2 * $row_offset + 0.05}]
+    metal_stack 3.0 9.8 8.0 [expr {$cy - 2 * $row_offset + 0.05}]
     paint_rect metal3 3.0 0.3 8.0 [expr {$cy - 15.0}]
     paint_rect via3 3.2 0.5 7.8 3.5
 
     # bring casc from the gates and the filter resistor to the MIM top plates and up to the top edge
     set casc_x [expr {$cx - 29.0}]
     set casc_pad [expr {$cy + $row_offset + $pad_offset}]
-    cascode_bias::contact $casc_x $casc_pad metal1 metal2
+    via_pillar $casc_x $casc_pad metal1 metal2
     paint_rect metal2 [expr {$casc_x - 0.15}] $casc_pad [expr {$casc_x + 0.15}] $casc_row
-    cascode_bias::contact $casc_x $casc_row metal2
+    via_pillar $casc_x $casc_row metal2
     set filter_casc [expr {$filter_x - 7.885}]
     set filter_contact [expr {$uy - $filter_l / 2}]
     set level_contact [expr {$uy - $level_l / 2}]
     cascode_bias::terminal $filter_casc $filter_contact [expr {$filter_contact + 2.16}] $casc_row
-    cascode_bias::contact $filter_casc $casc_row
+    via_pillar $filter_casc $casc_row
     paint_rect metal3 [expr {$filter_casc - 0.3}] [expr {$casc_row - 0.3}] [expr {$casc_x + 0.3}] [expr {$casc_row + 0.3}]
     paint_rect via3 [lindex $casc_column 0] [expr {$casc_row - 0.7}] [lindex $casc_column 1] [expr {$casc_row + 0.2}]
     paint_rect metal4 [lindex $casc_column 0] [expr {$casc_row - 0.8}] [expr {$cx + 14.0}] [expr {$casc_row + 0.2}]
@@ -156,10 +132,10 @@ proc draw_scrim_cascode_bias {} {
     set diode_drain [expr {$diode_x + 0.395}]
     set supply_drain [expr {$supply_x - 1.145}]
     cascode_bias::terminal $filter_diode $filter_contact [expr {$filter_contact + 2.16}] $diode_row
-    cascode_bias::contact $filter_diode $diode_row metal1 metal2
+    via_pillar $filter_diode $diode_row metal1 metal2
     paint_rect metal1 [expr {$diode_x + 0.1}] [expr {$diode_y + 3.2}] [expr {$diode_drain + 0.115}] [expr {$diode_y + 3.65}]
-    cascode_bias::contact $diode_drain [expr {$diode_y + 0.5}] metal1 metal2
-    cascode_bias::contact $supply_drain $supply_y metal1 metal2
+    via_pillar $diode_drain [expr {$diode_y + 0.5}] metal1 metal2
+    via_pillar $supply_drain $supply_y metal1 metal2
     foreach x [list $diode_drain $supply_drain] y [list [expr {$diode_y + 0.5}] $supply_y] {
         paint_rect metal2 [expr {$x - 0.15}] [expr {$diode_row - 0.15}] [expr {$x + 0.15}] $y
     }
@@ -169,16 +145,16 @@ proc draw_scrim_cascode_bias {} {
     set level_node [expr {$level_x - 4.565}]
     set diode_source [expr {$diode_x - 0.395}]
     cascode_bias::terminal $level_node $level_contact [expr {$level_contact + 2.16}] $level_row
-    cascode_bias::contact $level_node $level_row metal1 metal2
-    cascode_bias::contact $diode_source [expr {$diode_y - 1.0}] metal1 metal2
+    via_pillar $level_node $level_row metal1 metal2
+    via_pillar $diode_source [expr {$diode_y - 1.0}] metal1 metal2
     paint_rect metal2 [expr {$diode_source - 0.15}] [expr {$level_row - 0.15}] [expr {$diode_source + 0.15}] [expr {$diode_y - 1.0}]
     paint_rect metal2 $level_node [expr {$level_row - 0.15}] $diode_source [expr {$level_row + 0.15}]
 
     # take the supply unit's source and well down the right edge to the vdd rail
     set supply_source [expr {$supply_x + 1.145}]
     set vdd_column [list [expr {$width - 1.0}] [expr {$width - 0.4}]]
-    cascode_bias::contact $supply_source $supply_y metal1 metal2
-    cascode_bias::contact $supply_source [expr {$supply_y - 2.0}] metal1 metal2
+    via_pillar $supply_source $supply_y metal1 metal2
+    via_pillar $supply_source [expr {$supply_y - 2.0}] metal1 metal2
     paint_rect metal2 [expr {$supply_source - 0.15}] [expr {$supply_y - 2.0}] [expr {$supply_source + 0.15}] $supply_y
     paint_rect metal2 $supply_source [expr {$supply_y - 2.15}] [lindex $vdd_column 1] [expr {$supply_y - 1.85}]
     paint_rect metal2 [lindex $vdd_column 0] 5.7 [lindex $vdd_column 1] [expr {$supply_y - 1.85}]
@@ -189,7 +165,7 @@ proc draw_scrim_cascode_bias {} {
     set ports [dict create]
     dict set ports vdd [label_port vdd 1 metal4 0 5.5 $width 9.5]
     dict set ports vss [label_port vss 2 metal4 0 0 $width 4.0]
-    cascode_bias::contact $supply_x [expr {$supply_y + 1.32}]
+    via_pillar $supply_x [expr {$supply_y + 1.32}]
     dict set ports pbias [label_port pbias 3 metal3 [expr {$supply_x - 0.5}] [expr {$supply_y + 1.0}] [expr {$supply_x + 0.5}] $top]
     dict set ports casc [label_port casc 4 metal3 [lindex $casc_column 0] [expr {$casc_row - 0.3}] [lindex $casc_column 1] $top]
     return $ports

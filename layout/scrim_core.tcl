@@ -69,6 +69,30 @@ proc write_cell {name} {
     puts "wrote $name.mag in $layout_dir"
 }
 
+# Stack vias between two metals, metal1 to metal3 unless told, centred at x y
+proc via_pillar {x y {bottom metal1} {top metal3}} {
+    set layers {metal2 0.185}
+    if {$bottom eq "metal1"} {
+        lappend layers metal1 0.16 via1 0.13
+    }
+    if {$top eq "metal3"} {
+        lappend layers via2 0.14 metal3 0.3
+    }
+    foreach {layer half} $layers {
+        paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Paint metal1 to metal3 over a rectangle, with vias 0.1 um inside it
+proc metal_stack {x1 y1 x2 y2} {
+    foreach layer {metal1 metal2 metal3} {
+        paint_rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach via {via1 via2} {
+        paint_rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
 # Paint a p+ tap ring whose contact strips run width um wide inside x1 y1 x2 y2, with metal1 over them
 proc tap_ring {x1 y1 x2 y2 width} {
     foreach strip [list \

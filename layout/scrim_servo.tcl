@@ -5,30 +5,6 @@ namespace eval servo {
     variable load_pitch 4.29
 }
 
-# Stack vias between two metals, metal1 to metal3 unless told, centred at x y
-proc servo::contact {x y {bottom metal1} {top metal3}} {
-    set layers {metal2 0.185}
-    if {$bottom eq "metal1"} {
-        lappend layers metal1 0.16 via1 0.13
-    }
-    if {$top eq "metal3"} {
-        lappend layers via2 0.14 metal3 0.3
-    }
-    foreach {layer half} $layers {
-        paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-# Paint metal1 to metal3 over a rectangle, with vias 0.1 um inside it
-proc servo::stack {x1 y1 x2 y2} {
-    foreach layer {metal1 metal2 metal3} {
-        paint_rect $layer $x1 $y1 $x2 $y2
-    }
-    foreach via {via1 via2} {
-        paint_rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-}
-
 proc draw_scrim_servo {} {
     variable servo::pair_pitch
     variable servo::load_pitch
@@ -71,33 +47,33 @@ proc draw_scrim_servo {} {
     set sense_bar [list [expr {$py + 0.9}] [expr {$py + 1.5}]]
     set tail_bar [list [expr {$py - 1.5}] [expr {$py - 0.9}]]
     foreach k {0 1 5 6} {
-        servo::contact [lindex $strip_x $k] [expr {$py + 1.2}] metal1 metal2
+        via_pillar [lindex $strip_x $k] [expr {$py + 1.2}] metal1 metal2
     }
     foreach k {2 4} {
-        servo::contact [lindex $strip_x $k] [expr {$py - 1.2}] metal1 metal2
+        via_pillar [lindex $strip_x $k] [expr {$py - 1.2}] metal1 metal2
     }
     paint_rect metal2 [lindex $strip_x 0] [lindex $sense_bar 0] [lindex $strip_x 6] [lindex $sense_bar 1]
     paint_rect metal2 [lindex $strip_x 2] [lindex $tail_bar 0] [lindex $strip_x 4] [lindex $tail_bar 1]
-    servo::contact $xgate_x $py
+    via_pillar $xgate_x $py
 
     # join the gates, mirror halves on the top pads and unitref halves on the bottom pads
     # The dummies' gates go to sense as well, so that each dummy has drain, gate and source on one net and LVS drops it.
     foreach f {1 4} {
-        servo::contact [lindex $finger_x $f] [expr {$py + $pad_y}] metal1 metal2
+        via_pillar [lindex $finger_x $f] [expr {$py + $pad_y}] metal1 metal2
     }
     paint_rect metal2 [lindex $finger_x 1] [expr {$py + $pad_y - 0.13}] [lindex $finger_x 4] [expr {$py + $pad_y + 0.13}]
     foreach f {2 3} {
-        servo::contact [lindex $finger_x $f] [expr {$py - $pad_y}] metal1 metal2
+        via_pillar [lindex $finger_x $f] [expr {$py - $pad_y}] metal1 metal2
     }
     paint_rect metal2 [lindex $finger_x 2] [expr {$py - $pad_y - 0.13}] [lindex $finger_x 3] [expr {$py - $pad_y + 0.13}]
     foreach f {0 5} {
         set x [lindex $finger_x $f]
-        servo::contact $x [expr {$py + $pad_y}] metal1 metal2
+        via_pillar $x [expr {$py + $pad_y}] metal1 metal2
         paint_rect metal2 [expr {$x - 0.13}] [lindex $sense_bar 0] [expr {$x + 0.13}] [expr {$py + $pad_y}]
     }
 
     # tie the pair's ring down to the vss rail
-    servo::stack [expr {$px - 22.0}] [expr {$py - 3.9}] [expr {$px - 12.0}] [expr {$py - 2.7}]
+    metal_stack [expr {$px - 22.0}] [expr {$py - 3.9}] [expr {$px - 12.0}] [expr {$py - 2.7}]
     paint_rect metal3 [expr {$px - 22.0}] 0.3 [expr {$px - 18.0}] [expr {$py - 2.7}]
     paint_rect via3 [expr {$px - 21.8}] 0.5 [expr {$px - 18.2}] 3.5
 
@@ -106,22 +82,22 @@ proc draw_scrim_servo {} {
     paint_rect metal1 [expr {$lx - 0.3}] [expr {$ly + 1.205}] [expr {$lx + 0.3}] [expr {$ly + 1.435}]
 
     # join the load's source and ring and take them down to the vdd rail
-    servo::contact $lx $ly metal1 metal2
+    via_pillar $lx $ly metal1 metal2
     paint_rect metal2 [expr {$lx - 0.15}] [expr {$ly - 1.75}] [expr {$lx + 0.15}] $ly
-    servo::stack [expr {$lx - 0.5}] [expr {$ly - 2.6}] [expr {$lx + 0.5}] [expr {$ly - 1.75}]
+    metal_stack [expr {$lx - 0.5}] [expr {$ly - 2.6}] [expr {$lx + 0.5}] [expr {$ly - 1.75}]
     paint_rect metal3 [expr {$lx - 0.5}] 5.7 [expr {$lx + 0.5}] [expr {$ly - 2.0}]
     paint_rect via3 [expr {$lx - 0.4}] 5.9 [expr {$lx + 0.4}] 9.1
 
     # run sense from the load's diode down to the pair
-    servo::contact $sense_x $ly
-    servo::contact $sense_x [expr {$py + 1.2}] metal2
+    via_pillar $sense_x $ly
+    via_pillar $sense_x [expr {$py + 1.2}] metal2
     paint_rect metal3 [expr {$sense_x - 0.3}] [expr {$py + 1.2}] [expr {$sense_x + 0.3}] $ly
 
     # run the port columns up to the top edge
-    servo::contact $xgate_x $ly
-    servo::contact $unitref_x [expr {$py - $pad_y}] metal2
-    servo::contact $tail_x [expr {$py - 1.2}] metal2
-    servo::contact $mirror_x [expr {$py + $pad_y}] metal2
+    via_pillar $xgate_x $ly
+    via_pillar $unitref_x [expr {$py - $pad_y}] metal2
+    via_pillar $tail_x [expr {$py - 1.2}] metal2
+    via_pillar $mirror_x [expr {$py + $pad_y}] metal2
     set ports [dict create]
     dict set ports vdd [label_port vdd 1 metal4 0 5.5 $width 9.5]
     dict set ports vss [label_port vss 2 metal4 0 0 $width 4.0]
