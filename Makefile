@@ -40,7 +40,7 @@ layout:
 # extracted macro with its parallel fingers merged, which signoff/preamp.toml simulates
 # One device for each group of fingers with the same nets and length makes a run of the macro about ten times as fast.
 macro-netlist: layout
-	$(SIGNOFF) extract signoff/macro.toml scrim_preamp
+	$(SIGNOFF) extract signoff/macro.toml scrim_preamp --out build/macro_netlist
 	tclsh lib/netlist.tcl build/extracted/scrim_preamp.spice build/extracted/scrim_preamp_merged.spice
 
 # picture of the drawn macro for the documents
