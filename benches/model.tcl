@@ -3,6 +3,7 @@
 set root [file join [file dirname [info script]] ..]
 source [file join $root lib model.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib gate.tcl]
 source [file join $root lib units.tcl]
 
 set folder $env(SIGNOFF_DIR)

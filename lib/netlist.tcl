@@ -1,20 +1,9 @@
 # Parallel fingers of an extracted netlist
 
-namespace eval netlist {
-    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    variable summed {w ad as pd ps}
-}
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-# Read a SPICE number with its scale suffix
-proc netlist::number {text} {
-    variable scales
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
-        error "unreadable number \"$text\""
-    }
-    if {$suffix eq ""} {
-        return [expr {double($value)}]
-    }
-    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+namespace eval netlist {
+    variable summed {w ad as pd ps}
 }
 
 # Join continuation lines
@@ -50,7 +39,7 @@ proc netlist::mosfet {line} {
         }
     }
     foreach key {m mult} {
-        if {[dict exists $parameters $key] && [number [dict get $parameters $key]] != 1} {
+        if {[dict exists $parameters $key] && [spice::number [dict get $parameters $key]] != 1} {
             error "a copy made with $key shares one mismatch draw and cannot be merged: $line"
         }
     }
@@ -84,12 +73,12 @@ proc netlist::merge_parallel {text} {
                 set parameters [dict get $device parameters]
                 set rest [dict remove $parameters {*}$summed nf]
                 set key [list [dict get $device nets] [dict get $device model] [lsort -stride 2 $rest]]
-                set fingers [expr {[dict exists $parameters nf] ? [number [dict get $parameters nf]] : 1}]
+                set fingers [expr {[dict exists $parameters nf] ? [spice::number [dict get $parameters nf]] : 1}]
                 if {[dict exists $devices $key]} {
                     set known [dict get $devices $key]
                     foreach name $summed {
                         if {[dict exists $parameters $name]} {
-                            dict set known sums $name [expr {[dict get $known sums $name] + [number [dict get $parameters $name]]}]
+                            dict set known sums $name [expr {[dict get $known sums $name] + [spice::number [dict get $parameters $name]]}]
                         }
                     }
                     dict incr known fingers [expr {int($fingers)}]
@@ -98,7 +87,7 @@ proc netlist::merge_parallel {text} {
                 } else {
                     set sums [dict create]
                     foreach name $summed {
-                        dict set sums $name [expr {[dict exists $parameters $name] ? [number [dict get $parameters $name]] : 0.0}]
+                        dict set sums $name [expr {[dict exists $parameters $name] ? [spice::number [dict get $parameters $name]] : 0.0}]
                     }
                     dict set device sums $sums
                     dict set device fingers [expr {int($fingers)}]

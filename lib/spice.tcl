@@ -177,24 +177,19 @@ proc spice::element_value {path element} {
 
 # Name an inner net of the macro under xdut, as the netlist that signoff hands over holds it
 # An extracted macro is flat, with xcore/fold written xcore_fold. A macro not in the netlist comes from its
-# schematic, where the net keeps its path.
+# schematic, where the net keeps its path. Needs lib/gate.tcl for the subcircuit's lines.
 proc spice::macro_net {netlist path} {
-    set found 0
-    set inside 0
-    foreach line [split $netlist \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "scrim_preamp"} {
-            set found 1
-            set inside 1
-            set flat [string map {. _} [string tolower $path]]
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [lsearch -exact $words $flat] >= 0} {
-            return "xdut.[string map {. _} $path]"
+    if {[catch {gate::subckt_lines $netlist scrim_preamp} macro]} {
+        if {$macro ne "netlist holds no subcircuit scrim_preamp"} {
+            error $macro
+        }
+        return "xdut.$path"
+    }
+    set flat [string map {. _} $path]
+    foreach line [dict get $macro lines] {
+        if {[lsearch -exact [regexp -all -inline {\S+} [string tolower $line]] [string tolower $flat]] >= 0} {
+            return "xdut.$flat"
         }
     }
-    if {$found} {
-        error "the extracted macro holds no net [string map {. _} $path]"
-    }
-    return "xdut.$path"
+    error "the extracted macro holds no net $flat"
 }

@@ -17,16 +17,6 @@ proc line_value {line key} {
     return $value
 }
 
-case netlist_numbers {
-    check_near [netlist::number 2.8] 2.8 1e-12 "plain"
-    check_near [netlist::number 3.23193k] 3231.93 1e-9 "kilo"
-    check_near [netlist::number 2u] 2e-6 1e-18 "micro"
-    check_near [netlist::number 1.5MEG] 1.5e6 1e-6 "mega before milli"
-    check_near [netlist::number 4m] 4e-3 1e-15 "milli"
-    check_error {netlist::number 2.8x} "*unreadable number*" "unknown suffix"
-    check_error {netlist::number w} "*unreadable number*" "no digits"
-}
-
 case netlist_merge_fingers {
     set channel [open [case_file netlist_fingers.spice] r]
     set text [read $channel]
@@ -55,6 +45,6 @@ case netlist_merge_refused {
     check_error {netlist::merge_parallel $base} "*shares one mismatch draw*" "copies made with m"
     check_error {netlist::merge_parallel ".subckt block d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=1\n.ends\n"} "*no l in*" "no length"
     check_error {netlist::merge_parallel ".subckt block d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad\n.ends\n"} "*unreadable parameter*" "garbled parameter"
-    check_error {netlist::merge_parallel ".subckt block d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=1x l=0.5\nX1 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n.ends\n"} "*unreadable number*" "garbled width"
+    check_error {netlist::merge_parallel ".subckt block d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=1x l=0.5\nX1 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n.ends\n"} "*not a SPICE number*" "garbled width"
     check_error {netlist::merge_parallel ".subckt block d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"} "*no .ends*" "cut short"
 }

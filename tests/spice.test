@@ -1,8 +1,16 @@
 # SPICE value cases
 
 source [file join $root_folder lib spice.tcl]
+source [file join $root_folder lib gate.tcl]
 
 case spice_numbers {
+    check_near [spice::number 2.8] 2.8 1e-12 "plain"
+    check_near [spice::number 3.23193k] 3231.93 1e-9 "kilo"
+    check_near [spice::number 2u] 2e-6 1e-18 "micro"
+    check_near [spice::number 1.5MEG] 1.5e6 1e-6 "mega before milli"
+    check_near [spice::number 4m] 4e-3 1e-15 "milli"
+    check_error {spice::number 2.8x} "*not a SPICE number*" "unknown suffix"
+    check_error {spice::number w} "*not a SPICE number*" "no digits"
     check_relative [spice::number 47n] 47e-9 1e-12 "47n"
     check_relative [spice::number 1meg] 1e6 1e-12 "1meg against milli"
     check_relative [spice::number 50m] 50e-3 1e-12 "50m"
