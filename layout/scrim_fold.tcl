@@ -1,15 +1,5 @@
 # scrim-preamp fold block layout
 
-# Paint metal1 to metal3 over a rectangle, with vias 0.1 um inside it
-proc fold_stack {x1 y1 x2 y2} {
-    foreach layer {metal1 metal2 metal3} {
-        paint_rect $layer $x1 $y1 $x2 $y2
-    }
-    foreach via {via1 via2} {
-        paint_rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-}
-
 # Strap every other source/drain strip of a finger row with metal2
 # The generator puts strip k of an nf-finger row at (k - nf/2) pitch from the device centre.
 proc fold_strap {cx nf pitch first y1 y2 x1 x2} {
@@ -153,10 +143,10 @@ proc draw_scrim_fold {} {
     set res_mid [expr {$res_first + $res_ref * $res_pitch}]
     set bottom_end [list [expr {$res_y - 21.05}] [expr {$res_y - 18.945}]]
     set top_end [list [expr {$res_y + 18.945}] [expr {$res_y + 21.05}]]
-    fold_stack [expr {$res_first - 0.655}] [lindex $bottom_end 0] [expr {$res_last + 0.655}] [lindex $bottom_end 1]
-    fold_stack [expr {$res_first + $res_pitch - 0.655}] [lindex $top_end 0] \
+    metal_stack [expr {$res_first - 0.655}] [lindex $bottom_end 0] [expr {$res_last + 0.655}] [lindex $bottom_end 1]
+    metal_stack [expr {$res_first + $res_pitch - 0.655}] [lindex $top_end 0] \
         [expr {$res_mid - $res_pitch + 0.655}] [lindex $top_end 1]
-    fold_stack [expr {$res_mid + $res_pitch - 0.655}] [lindex $top_end 0] \
+    metal_stack [expr {$res_mid + $res_pitch - 0.655}] [lindex $top_end 0] \
         [expr {$res_last - $res_pitch + 0.655}] [lindex $top_end 1]
     paint_rect metal2 [expr {$res_mid - $res_pitch}] [lindex $top_end 0] [expr {$res_mid + $res_pitch}] [lindex $top_end 1]
     paint_rect metal3 [expr {$res_last - $res_pitch}] [lindex $top_end 0] [lindex $source_bus 1] [lindex $top_end 1]
@@ -170,7 +160,7 @@ proc draw_scrim_fold {} {
     # take the reference unit's top end down over its body to metal3
     set ref_tap_y [expr {$res_y + 16.1}]
     paint_rect metal1 [expr {$res_mid - 0.4}] [expr {$ref_tap_y - 0.3}] [expr {$res_mid + 0.4}] [expr {[lindex $top_end 0] + 0.1}]
-    fold_stack [expr {$res_mid - 0.3}] [expr {$ref_tap_y - 0.3}] [expr {$res_mid + 0.3}] [expr {$ref_tap_y + 0.3}]
+    metal_stack [expr {$res_mid - 0.3}] [expr {$ref_tap_y - 0.3}] [expr {$res_mid + 0.3}] [expr {$ref_tap_y + 0.3}]
 
     # run the vss buses up both sides of the rings
     # The bottom bar joins both buses and the resistor ring's lower side to the vss port on metal3.
@@ -179,7 +169,7 @@ proc draw_scrim_fold {} {
     set casc_top [expr {$casc_y + $casc_half_y}]
     set res_right [expr {$res_x + $res_half_x}]
     set pad_right [expr {$res_right + 16.0}]
-    fold_stack [expr {$device_left - 0.1}] [expr {$ring_bottom - 0.165}] $pad_right [expr {$ring_bottom + 0.335}]
+    metal_stack [expr {$device_left - 0.1}] [expr {$ring_bottom - 0.165}] $pad_right [expr {$ring_bottom + 0.335}]
     paint_rect metal1 $pad_right [expr {$ring_bottom - 0.165}] [lindex $vss_right 1] [expr {$ring_bottom + 0.335}]
     paint_rect metal1 [lindex $vss_left 0] [expr {$ring_bottom - 0.165}] [lindex $vss_left 1] [expr {$casc_top + 0.03}]
     paint_rect metal1 [lindex $vss_right 0] [expr {$ring_bottom - 0.165}] [lindex $vss_right 1] [expr {$sink_top + 0.03}]
@@ -274,7 +264,7 @@ proc draw_scrim_fold {} {
 
         set y [expr {$yc + $sink_gate_y}]
         fold_gate_bar $y [expr {$ref_left + 0.3}] [expr {$ref_right - 0.3}]
-        fold_stack [expr {$refg_x - 0.25}] [expr {$y - 0.25}] [expr {$refg_x + 0.25}] [expr {$y + 0.25}]
+        metal_stack [expr {$refg_x - 0.25}] [expr {$y - 0.25}] [expr {$refg_x + 0.25}] [expr {$y + 0.25}]
     }
 
     # join the two pairs on metal3 over the middle row
@@ -326,7 +316,7 @@ proc draw_scrim_fold {} {
 
     # drop the gate lines to their ports
     foreach line [list $casc_line $sinkg_line] {
-        fold_stack [lindex $line 0] 0.5 [lindex $line 1] 2.5
+        metal_stack [lindex $line 0] 0.5 [lindex $line 1] 2.5
     }
     return $ports
 }

@@ -1,12 +1,10 @@
 # scrim-preamp macro layout
 
 namespace eval macro {
-    # channel tracks from the band's top upward, one net each
-    variable tracks {servo_tail pbias casc rfold gref xgate unitref mirror sinkg trim3 trim2 trim1 trim0}
     variable track_pitch 1.6
     variable track_width 0.8
 
-    # ends of each channel net, a block and its port
+    # ends of each channel net, a block and its port, one track each from the band's top upward
     variable ends {
         servo_tail {bias servo_tail servo servo_tail}
         pbias {bias pbias cascode_bias pbias}
@@ -37,7 +35,7 @@ proc macro::stack {x1 y1 x2 y2} {
 # Route one channel net: a metal2 track and a metal3 drop from every port to it
 # A metal4 port steps 2 um out of its block on metal4 and drops to metal3 there, because the blocks keep other nets
 # on metal3 under it, right up to their edges.
-proc macro::route {name ends track_y edge_x} {
+proc macro::route {ends track_y edge_x} {
     variable track_width
     set half [expr {$track_width / 2.0}]
     set drops {}
@@ -95,7 +93,6 @@ proc macro::check_drops {drops} {
 
 proc draw_scrim_preamp {} {
     global ports boxes
-    variable macro::tracks
     variable macro::ends
     variable macro::track_pitch
 
@@ -133,7 +130,7 @@ proc draw_scrim_preamp {} {
 
     # place the core above the channel
     set channel_y [expr {$band_top + 2.0}]
-    set core_y [expr {$channel_y + [llength $tracks] * $track_pitch + 2.0}]
+    set core_y [expr {$channel_y + [dict size $ends] * $track_pitch + 2.0}]
     lassign $boxes(scrim_core) core_x1 core_y1 core_x2 core_y2
     set placed(core) [core::place scrim_core [expr {$core_x - $core_x1}] [expr {$core_y - $core_y1}]]
     set core_right [expr {$core_x + $core_x2 - $core_x1}]
@@ -148,13 +145,13 @@ proc draw_scrim_preamp {} {
     # run the channel
     set drops [dict create]
     set track_y [expr {$channel_y + $track_pitch / 2.0}]
-    foreach name $tracks {
+    dict for {name net_ends} $ends {
         set shapes {}
-        foreach {block port} [dict get $ends $name] {
+        foreach {block port} $net_ends {
             lappend shapes [expr {$block eq "core" ? "core" : "band"}] [dict get $placed($block) $port]
         }
         set edge_x [expr {[string match trim* $name] ? $width : ""}]
-        dict set drops $name [macro::route $name $shapes $track_y $edge_x]
+        dict set drops $name [macro::route $shapes $track_y $edge_x]
         dict set track_of $name $track_y
         set track_y [expr {$track_y + $track_pitch}]
     }
