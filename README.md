@@ -37,7 +37,7 @@ The whole macro is drawn by `layout/scrim_core.tcl` from the kit's device genera
 
 ![drawn macro](doc/scrim_preamp.png)
 
-The picture is made by `make layout-image` from the drawn GDS. The macro is 406.3 by 892.3 um, 362,560 um2 as `signoff run signoff/macro.toml` measures it (scrim_preamp.area_um2), against an aim of 0.30 mm2 that stays open in `signoff/pending` (see the design failures). The filter capacitors of the bias block take most of its lower half.
+The picture is made by `make layout-image` from the drawn GDS. The macro is 406.3 by 892.3 um, 362,560 um2 as `signoff run signoff/macro.toml` of 2026-12-24 05:08 UTC measures it (scrim_preamp.area_um2), against an aim of 0.30 mm2 that stays open in `signoff/pending` (see the design failures). The filter capacitors of the bias block take most of its lower half.
 
 | block | size (um) | contents |
 |---|---|---|
@@ -49,7 +49,7 @@ The picture is made by `make layout-image` from the drawn GDS. The macro is 406.
 | cascode bias | 67 x 66 | 5 uA unit, cascode copy, level and filter serpentines, 20 pF filter of a MOS gate under two MIM units |
 | servo | 56 x 24 | pair of 8/8 as ABBA halves with dummies, pmos mirror load |
 
-The pins are labelled on metal at the macro's edges, as the LEF gives them.
+The pins are labelled on metal at the macro's edges, at the positions that `make layout` prints for the top cell and the LEF repeats.
 
 | pin | edge | metal | position (um) |
 |---|---|---|---|
@@ -115,7 +115,7 @@ From `signoff run signoff/preamp.toml` of 2026-12-24 05:18 UTC (verdict PASS)
 
 <!-- end results -->
 
-The replica, loop, sink, live trim, trim_step_mismatch, tolerance and supply rows and the five model edge and rejection rows are the project's own, in `signoff/preamp.toml`. The trim_step_mismatch row holds the largest step between adjacent codes under 0.3 dB in each of the 20 mismatch samples at tt, because the carry from code 7 to 8 moves 15 units on each side at once and adds their errors. The live rows trim the macro from power-up on one transient (see Gain trim). The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. The servo crosses over at 12.1 to 15.6 kHz and the replica loop at 0.66 to 0.91 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
+The replica, loop, sink, live trim, trim_step_mismatch, tolerance and supply rows and the five model edge and rejection rows are the project's own, in `signoff/preamp.toml`. The trim_step_mismatch row holds the largest step between adjacent codes under 0.3 dB in each of the 20 mismatch samples at tt, because the carry from code 7 to 8 moves 15 units on each side at once and adds their errors. The live rows trim the macro from power-up on one transient (see Gain trim). The replica rows keep the case in which the replica of the tail would leave its operating point and stop tracking the tail. The loop rows open the servo between `mirror` and its sense gate and the replica loop at the reference sink's gate, with a series source in the testbench. In the run of the table above, the servo crosses over at 12.1 to 15.6 kHz and the replica loop at 0.66 to 0.91 MHz. The sink row takes the degenerated sink's transconductance as the ratio of the sink-gate and input paths to `out` at 500 kHz.
 
 The tolerance rows hold the macro at the ends of the external parts that the datasheet's operating conditions allow: at least 42.3 nF of effective bypass with at most 0.5 ohm of ESR, and 20 uA +/- 10% into iref. `benches/board.spice` gives them as the parameters bypass_c, bypass_esr and iref_scale, which a row's `at` sets at every corner, and the command testbenches pass them on to their own decks. The lower edge at 42.3 nF is judged at codes 0, 8 and 15, because code 15 leaves fewer fed-back units on `mirror` and raises the servo's loop gain. The servo's own crossover is a second high-pass edge beside the bypass's, so it is kept at 12.1 to 15.6 kHz, and the trim procedure waits 300 us for it after power-up.
 

@@ -192,7 +192,7 @@ Return the bypass capacitor to vss, the SQUID's reference. Returned to vdd, it w
 
 ## Layout
 
-The macro is drawn by `layout/scrim_core.tcl` and `layout/scrim_preamp.tcl` from the kit's device generators and measures 406.3 by 892.3 um, 362,560 um2 as `signoff run signoff/macro.toml` reports it (scrim_preamp.area_um2). It passes DRC in KLayout and Magic, matches its schematic in LVS, and its LEF abstract passes the lef check. The core (input device, fold, load and trim array, 381 by 338 um) sits on top, and the bias block (298 by 523 um), the cascode bias and the servo sit in a band under it.
+The macro is drawn by `layout/scrim_core.tcl` and `layout/scrim_preamp.tcl` from the kit's device generators and measures 406.3 by 892.3 um, 362,560 um2 as `signoff run signoff/macro.toml` of 2026-12-24 05:08 UTC reports it (scrim_preamp.area_um2). It passes DRC in KLayout and Magic, matches its schematic in LVS, and its LEF abstract passes the lef check. The core (input device, fold, load and trim array, 381 by 338 um) sits on top, and the bias block (298 by 523 um), the cascode bias and the servo sit in a band under it.
 
 ![drawn macro](scrim_preamp.png)
 

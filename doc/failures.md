@@ -250,3 +250,15 @@ The whole extracted macro (`signoff run signoff/preamp.toml` of 2026-12-24 05:18
 | trim_step_mismatch | at most 0.3 dB | 0.293 | 0.2965 | other mismatch draws of the same statistics (see the CI budget above) |
 | model | at most 0.5 dB | 0.083 | 0.128 (ff_hot_low_supply) | not traced; the model takes its bias from the bias blocks run alone, and only the macro holds the wiring between them |
 | live_gain | 23.5 to 24.5 dB | 23.89 to 24.02 | 23.87 to 24.06 | the trimmed gain moves with the untrimmed one |
+
+## Inner nets of the flat macro unknown to the command testbenches
+
+On the first run of the whole extracted macro, the noise and model testbenches stopped at every corner with `v(xdut.xcore.fold)` invalid. signoff maps a plain deck's hierarchical probes onto the flat extraction, but a command testbench writes its own deck, and there the net is `xdut.xcore_fold`. `spice::macro_net` now names the net as the netlist that signoff hands over holds it, flat for the extracted macro and with its path for the schematic, and refuses an extracted macro that lacks it.
+
+## Planted supply fault invisible on the extracted macro
+
+The fault `tail_filter_to_vss` patched only `cells/scrim_bias.spice`. Once the bias block was drawn and the macro simulated from its extraction, the patch no longer changed any simulated netlist, and it no longer applied to the changed schematic either. It was replaced by `servo_inputs_crossed`, which changes the drawn servo and its schematic alike, so LVS still matches and the function row fails.
+
+## CI profile stopped by the extraction's log folder
+
+The first clean-clone `.ci/run` after `make macro-netlist` passed every signoff run and then failed in `doc/ci_profile.tcl`, because `signoff extract` had left its log folder in `build/signoff` without a time file beside it, and the profile refuses a run folder it cannot time. The extraction now writes its logs to `build/macro_netlist`, and the next clean-clone run passed.
