@@ -17,7 +17,7 @@ namespace eval procedure {
     variable cycles 8
 
     # Wait from vdd and iref in range, with the tone running, to the first capture.
-    # The servo's crossover sits near 15 kHz to keep the bypass edge low, so at the start-up row's 200 us the first capture is still up to 0.06 dB off (ss, and ff at 85 C, 1.62 V with high passives). At 300 us the live testbench read it there within 0.002 dB.
+    # The servo's crossover sits near 15 kHz to keep the bypass edge low, so at the start-up row's 200 us it has not yet settled the gain. After 300 us every live capture of the live testbench reads within 0.0056 dB of the same code from the operating point (live_settle row of signoff/preamp.toml, extracted macro).
     variable powerup_s 300e-6
 
     # Wait after a code change

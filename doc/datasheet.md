@@ -1,6 +1,6 @@
 # scrim-preamp datasheet
 
-scrim-preamp is a low-noise preamplifier macro for SKY130. It amplifies the voltage of a DC-SQUID by 24 dB, with 1.2 nV/rtHz of input noise at 500 kHz from a 10 ohm source, and drives the 2 pF input of a flux-locked-loop demodulator. It is direct coupled, so no resonant tank sits between the SQUID and the preamplifier, and its band runs from below 100 kHz to above 30 MHz. The output level is referenced to ground and the load is built so that supply ripple from the digital logic on the same die reaches the output only through output conductance, which gives about 60 dB of input-referred supply rejection at 1 MHz. A 4-bit trim, set once at test by the procedure in [the gain trim procedure](trim_procedure.md), brings every part to 24 +/- 0.5 dB.
+scrim-preamp is a low-noise preamplifier macro for SKY130. It amplifies the voltage of a DC-SQUID by 24 dB, with 1.2 nV/rtHz of input noise at 500 kHz from a 10 ohm source, and drives the 2 pF input of a flux-locked-loop demodulator. It is direct coupled, so no resonant tank sits between the SQUID and the preamplifier, and its band runs from below 100 kHz to above 10 MHz into 2 pF. The output level is referenced to ground and the load is built so that supply ripple from the digital logic on the same die reaches the output only through output conductance, which gives about 60 dB of input-referred supply rejection at 1 MHz. A 4-bit trim, set once at test by the procedure in [the gain trim procedure](trim_procedure.md), brings every part to 24 +/- 0.5 dB.
 
 The macro is analog only. Besides the four inverters inside the trim array, it holds no logic, so it has no timing views.
 
@@ -121,7 +121,7 @@ After a 50 mV step of vdd with a 1 ns edge, with the reference current held, `ou
 
 The gain expands with the input amplitude, because the load units and the output diode carry small currents that a large signal swings by a large fraction, and it stays within 0.1 dB of its small-signal value up to 1.33 mV of input amplitude (ff_cold), 1.42 mV at tt and 1.69 mV at ff_hot_low_supply_high_passives (linearity testbench in the run named above, extracted macro). At tt the gain is 0.05 dB above its small-signal value at 1 mV and 0.11 dB above at 1.5 mV. Keep the SQUID's open-loop swing below this range where the demodulator relies on the small-signal gain, or close the flux-locked loop so that the swing at `in` stays small. The trim tone of 300 uV reads the gain within 0.0051 dB of its small-signal value at every corner (tone_error row).
 
-The input presents 28.4 pF at tt (an ac run of the schematic outside CI), so with the 10 ohm source it makes a pole of 549 to 580 MHz over the corners, far above the upper edge of 12.7 MHz at worst. The upper edge is set by `mirror`, which carries the gates of every load unit.
+The schematic's input presents 28.4 pF at tt (an ac run of the schematic outside CI), and the drawn wiring on `in` adds to it. With the 10 ohm source the input pole still lies far above the upper edge of 12.7 MHz at worst. The upper edge is set by `mirror`, which carries the gates of every load unit.
 
 ## Gain before and after trim
 

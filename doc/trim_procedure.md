@@ -19,7 +19,7 @@ The part must be at 27 C and at its own supply, because the code is chosen for t
 ## Sequence
 
 1. Power the part with the tone already applied, or apply it together with vdd and iref. The clock of the procedure starts when vdd and iref are in range.
-2. Write code 8 and wait 300 us. This is longer than the 200 us of the specification's start-up row, because the slow servo that holds the unit current still moves the gain by up to 0.06 dB at 200 us at ss and at ff, 85 C, 1.62 V with high passives. The wait also covers the settling of the bypass capacitor after the tone starts (about 8 us).
+2. Write code 8 and wait 300 us. This is longer than the 200 us of the specification's start-up row, because the slow servo that holds the unit current has not yet settled the gain at 200 us. The wait also covers the settling of the bypass capacitor after the tone starts (about 8 us).
 3. Capture the output over 8 cycles (16 us). The amplitude is taken from a least-squares fit of a sine, a cosine and an offset at exactly 500 kHz, so the output's DC level and the noise outside the fit's bandwidth drop out. The gain is the output amplitude over the 300 uV tone.
 4. Choose the second code from the first gain with the nominal step of 0.29 dB. From there the search moves one code at a time until two measured codes lie on either side of 24 dB, and keeps the one nearer to 24 dB (the lower code on a tie). Wait 2 us after every code change before the capture. A code change settles at once, because every finger carries its current at every code, and the live testbench reads every code within 0.007 dB of its settled gain after those 2 us.
 5. Measure the four codes that differ from the chosen code in one bit, where they have not been measured yet, the widest group first.
